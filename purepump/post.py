@@ -1,0 +1,120 @@
+"""Figures of the whole-circuit benches, printed as name = number.
+
+Run by signoff after each deck, in the project's root, with SIGNOFF_DIR set
+to the run folder where the deck wrote BENCH.raw.
+"""
+
+import glob
+import os
+import sys
+
+import numpy as np
+
+from purepump import measure, netlist, stress
+from purepump.waveform import MeasurementError, read_raw
+
+CLOCK_PERIOD = 50e-9
+START_LEVEL = 2.85
+SETTLE_AFTER_START = 4e-6
+REGULATION_SETTLE = 2e-6
+JUNCTION_WINDOW = 2e-6
+
+
+def supply(wave):
+    """Supply voltage and the current it delivers."""
+    return wave["v(vdd)"], -wave["i(vdd)"]
+
+
+def clock_window(wave, start):
+    vdd = float(np.median(wave["v(vdd)"]))
+    return measure.skip_window(wave.time, wave["v(xdut.gclk)"], vdd / 2, CLOCK_PERIOD, start)
+
+
+def regulated_figures(wave, start):
+    begin, end = clock_window(wave, start)
+    vout = wave["v(vout)"]
+    vdd, idd = supply(wave)
+    figures = {
+        "vout_mean_v": measure.mean(wave.time, vout, begin, end),
+        "ripple_mv": 1e3 * measure.ripple(wave.time, vout, begin, end),
+        "pin_uw": 1e6 * measure.mean(wave.time, vdd * idd, begin, end),
+        "window_us": 1e6 * (end - begin),
+    }
+    iload = wave["i(vsense)"]
+    if measure.mean(wave.time, iload, begin, end) > 1e-7:
+        figures["efficiency_pct"] = measure.efficiency(wave.time, vout, iload, vdd, idd, begin, end)
+    return figures, begin, end
+
+
+def startup(wave, run_dir):
+    t_start = measure.crossing_time(wave.time, wave["v(vout)"], START_LEVEL)
+    figures, _, _ = regulated_figures(wave, t_start + SETTLE_AFTER_START)
+    return {
+        "t_start_us": 1e6 * t_start,
+        "vout_settled_v": figures["vout_mean_v"],
+        "ripple_settled_mv": figures["ripple_mv"],
+    }
+
+
+def regulation(wave, run_dir):
+    figures, begin, end = regulated_figures(wave, REGULATION_SETTLE)
+    if "i(vmo)" in wave:
+        forward, reverse = measure.charge(wave.time, wave["i(vmo)"], begin, end)
+        figures["q_rev_mo_pct"] = 100.0 * reverse / forward
+    return figures
+
+
+def idle_power(wave, run_dir):
+    figures, _, _ = regulated_figures(wave, REGULATION_SETTLE)
+    return {"pin_uw": figures["pin_uw"], "vout_mean_v": figures["vout_mean_v"]}
+
+
+def stress_figures(wave, run_dir):
+    files = sorted(glob.glob(os.path.join(run_dir, "*.sp")) + glob.glob(os.path.join(run_dir, "*.spice")))
+    found = netlist.devices(files, prefix="sg13_hv_")
+    worst = stress.terminal_stress(wave, found)
+    print(f"worst device: {worst[0][1]} v{worst[0][2]} of {len(found)} high-voltage devices")
+    start = wave.time[0]
+    nplus, pplus = stress.junction_bias(wave, found, start, start + JUNCTION_WINDOW)
+    nplus_all, pplus_all = stress.junction_bias(wave, found)
+    print(f"most negative n+ node: {nplus[1]}, largest p+ forward bias: {pplus[1]}")
+    return {
+        "hv_max_v": worst[0][0],
+        "hv_devices": len(found),
+        "nplus_min_v": nplus[0],
+        "pplus_forward_max_v": pplus[0],
+        "nplus_min_all_v": nplus_all[0],
+        "pplus_forward_max_all_v": pplus_all[0],
+    }
+
+
+BENCHES = {
+    "startup": startup,
+    "regulation": regulation,
+    "idle_power": idle_power,
+    "stress": stress_figures,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m purepump.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        wave = read_raw(os.path.join(run_dir, f"{bench}.raw"))
+        figures = BENCHES[bench](wave, run_dir)
+    except MeasurementError as error:
+        print(f"error: {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,93 @@
+import os
+
+import numpy as np
+import pytest
+
+from purepump import measure, post
+from purepump.waveform import MeasurementError, read_raw, read_table
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_sawtooth_mean_and_ripple():
+    wave = read_table(case("sawtooth.txt"))
+    begin, end = measure.skip_window(wave.time, wave["gclk"], 0.6, 50e-9, 0.0)
+    assert end - begin == pytest.approx(6e-6, rel=1e-6)
+    assert measure.mean(wave.time, wave["vout"], begin, end) == pytest.approx(3.00, abs=1e-6)
+    assert measure.ripple(wave.time, wave["vout"], begin, end) == pytest.approx(0.08, abs=1e-6)
+
+
+def test_skip_window_needs_whole_periods():
+    wave = read_table(case("sawtooth.txt"))
+    with pytest.raises(MeasurementError, match="bursts"):
+        measure.skip_window(wave.time, wave["gclk"], 0.6, 50e-9, 5e-6, least=4)
+
+
+def test_continuous_clock_gives_whole_clock_periods():
+    time = np.arange(0.0, 1e-6, 1e-9)
+    clock = np.where(np.mod(time, 50e-9) < 25e-9, 1.2, 0.0)
+    begin, end = measure.skip_window(time, clock, 0.6, 50e-9, 0.1e-6)
+    assert (end - begin) / 50e-9 == pytest.approx(round((end - begin) / 50e-9), abs=1e-6)
+    assert end - begin == pytest.approx(0.8e-6, rel=1e-3)
+
+
+def test_exponential_startup_time():
+    wave = read_table(case("startup_exp.txt"))
+    expected = 4e-6 * np.log(3.2 / (3.2 - 2.85))
+    assert measure.crossing_time(wave.time, wave["vout"], 2.85) == pytest.approx(expected, rel=1e-3)
+
+
+def test_startup_that_never_arrives_is_an_error():
+    wave = read_table(case("startup_short.txt"))
+    with pytest.raises(MeasurementError, match="never reaches 2.85"):
+        measure.crossing_time(wave.time, wave["vout"], 2.85)
+
+
+def test_efficiency_of_pulsed_supply():
+    wave = read_table(case("pulsed_supply.txt"))
+    begin, end = measure.skip_window(wave.time, wave["gclk"], 0.6, 50e-9, 0.0)
+    value = measure.efficiency(wave.time, wave["vout"], wave["iload"], wave["vdd"], wave["idd"], begin, end)
+    assert value == pytest.approx(40.0, rel=1e-6)
+
+
+def test_efficiency_rejects_a_supply_that_gives_nothing():
+    wave = read_table(case("pulsed_supply.txt"))
+    with pytest.raises(MeasurementError, match="supply"):
+        measure.efficiency(wave.time, wave["vout"], wave["iload"], wave["vdd"], -wave["idd"], 0.0, 9e-6)
+
+
+def test_charge_splits_forward_and_reverse():
+    time = np.linspace(0.0, 4e-9, 401)
+    current = np.where(time < 2e-9, 3e-3, -1e-3)
+    forward, reverse = measure.charge(time, current, 0.0, 4e-9)
+    assert forward == pytest.approx(6e-12, rel=2e-2)
+    assert reverse == pytest.approx(2e-12, rel=5e-2)
+
+
+@pytest.mark.parametrize("name", ["skip_binary.raw", "skip_ascii.raw"])
+def test_raw_files_give_the_known_figures(name, monkeypatch):
+    wave = read_raw(case(name))
+    figures, begin, end = post.regulated_figures(wave, 0.0)
+    assert figures["vout_mean_v"] == pytest.approx(3.00, abs=1e-6)
+    assert figures["ripple_mv"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["pin_uw"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["efficiency_pct"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_post_prints_figures_and_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    source = read_raw(case("skip_binary.raw"))
+    assert source.names()
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    (tmp_path / "unused").write_text("")
+    os.symlink(case("skip_binary.raw"), tmp_path / "regulation.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "regulation"]) == 0
+    printed = capsys.readouterr().out
+    assert "vout_mean_v = 3" in printed
+    assert "efficiency_pct = 40" in printed
+    assert post.main(["post", "startup"]) == 1
+    assert "no such file" in capsys.readouterr().err
