@@ -1,50 +1,0 @@
-* run at tt, 1.2 V, 27 C
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 method=gear reltol=1e-4
-.temp 27
-.param vdd=1.2
-.include cells.spice
-.param vout0=3.0 vstep=0.05
-.csparam vout0=3.0 vstep=0.05
-vdd vdd 0 {vdd}
-vss vss 0 0
-vsrc src 0 pwl(0 {vout0} 100n {vout0} 101n {vout0+vstep} 3.1u {vout0+vstep} 3.101u {vout0})
-xrs src vout vss rhigh w=2u l=1.37u b=0
-xdut vout vfb vss divider
-xtie clkin vdd vss sg13g2_tiehi
-xclk clk clkin vdd vss sg13g2_inv_1
-xcmp clk inp vfb out vdd vss comparator
-vref ref 0 0.6
-xrref ref inp vss rhigh w=1u l=7u b=0
-.control
-set num_threads=1
-save vout vfb vsrc#branch
-op
-let ratio = v(vout)/v(vfb)
-let i_ua = -i(vsrc)*1e6
-print ratio i_ua
-echo "ratio = $&ratio"
-echo "i_uA = $&i_ua"
-dc vsrc 2.90 3.05 1m
-meas dc vth_v when v(vfb)=0.6
-echo "vth_v = $&vth_v"
-tran 0.1n 6.1u 0 1n
-let up = 0.01*vstep/ratio
-let vfb_hi = (vout0+vstep)/ratio
-let vfb_lo = vout0/ratio
-let err_up = abs(v(vfb)-vfb_hi)/up
-let err_dn = abs(v(vfb)-vfb_lo)/up
-meas tran t_up when err_up=1 cross=last from=100n to=3.1u
-meas tran t_dn when err_dn=1 cross=last from=3.1u to=6.1u
-let t_settle_ns = max(t_up-100.5n, t_dn-3.1005u)*1e9
-echo "t_settle_ns = $&t_settle_ns"
-.endc
-.param vdd=1.2
-.param signoff_spare0=0 signoff_spare1=0 signoff_spare2=0 signoff_spare3=0 signoff_spare4=0 signoff_spare5=0 signoff_spare6=0 signoff_spare7=0 signoff_spare8=0 signoff_spare9=0 signoff_spare10=0 signoff_spare11=0 signoff_spare12=0 signoff_spare13=0 signoff_spare14=0 signoff_spare15=0 signoff_spare16=0 signoff_spare17=0 signoff_spare18=0 signoff_spare19=0 signoff_spare20=0 signoff_spare21=0 signoff_spare22=0 signoff_spare23=0 signoff_spare24=0 signoff_spare25=0 signoff_spare26=0 signoff_spare27=0 signoff_spare28=0 signoff_spare29=0 signoff_spare30=0 signoff_spare31=0 signoff_spare32=0 signoff_spare33=0 signoff_spare34=0 signoff_spare35=0 signoff_spare36=0 signoff_spare37=0 signoff_spare38=0 signoff_spare39=0 signoff_spare40=0 signoff_spare41=0 signoff_spare42=0 signoff_spare43=0 signoff_spare44=0 signoff_spare45=0 signoff_spare46=0 signoff_spare47=0 signoff_spare48=0 signoff_spare49=0 signoff_spare50=0 signoff_spare51=0 signoff_spare52=0 signoff_spare53=0 signoff_spare54=0 signoff_spare55=0 signoff_spare56=0 signoff_spare57=0 signoff_spare58=0 signoff_spare59=0 signoff_spare60=0 signoff_spare61=0 signoff_spare62=0 signoff_spare63=0 signoff_spare64=0 signoff_spare65=0 signoff_spare66=0 signoff_spare67=0 signoff_spare68=0 signoff_spare69=0 signoff_spare70=0 signoff_spare71=0 signoff_spare72=0 signoff_spare73=0 signoff_spare74=0 signoff_spare75=0 signoff_spare76=0 signoff_spare77=0 signoff_spare78=0 signoff_spare79=0 signoff_spare80=0 signoff_spare81=0 signoff_spare82=0 signoff_spare83=0 signoff_spare84=0 signoff_spare85=0 signoff_spare86=0 signoff_spare87=0 signoff_spare88=0 signoff_spare89=0 signoff_spare90=0 signoff_spare91=0 signoff_spare92=0 signoff_spare93=0 signoff_spare94=0 signoff_spare95=0 signoff_spare96=0 signoff_spare97=0 signoff_spare98=0 signoff_spare99=0
-.end
