@@ -1,0 +1,25 @@
+purepump input power at no load
+.include ../netlist/purepump.sp
+.include ../netlist/clock_gate.sp
+.include ../netlist/nov_gen.sp
+.include ../netlist/pump_core.sp
+.include ../netlist/divider.sp
+.include ../netlist/comparator.sp
+.include fixture.inc
+.include skip_state.inc
+
+.param iload=0
+
+* enable held high through 1 kOhm
+ven enable_source 0 {vdd}
+ren enable_source en 1k
+
+.save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
+.tran 0.2n 40u
+
+.control
+set num_threads=1
+run
+write idle_power.raw
+.endc
+.end

@@ -1,0 +1,26 @@
+purepump regulation in skip mode
+.include ../netlist/purepump.sp
+.include ../netlist/clock_gate.sp
+.include ../netlist/nov_gen.sp
+.include ../netlist/pump_core.sp
+.include ../netlist/divider.sp
+.include ../netlist/comparator.sp
+.include fixture.inc
+.include skip_state.inc
+
+* enable held high through 1 kOhm
+ven enable_source 0 {vdd}
+ren enable_source en 1k
+
+* run long enough for four skip periods at no load, ten microseconds at load
+.param tstop={iload < 1u ? 40u : 14u}
+
+.save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
+.tran 0.2n {tstop}
+
+.control
+set num_threads=1
+run
+write regulation.raw
+.endc
+.end

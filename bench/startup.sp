@@ -1,0 +1,27 @@
+purepump start-up from a discharged output at 40 uA
+.include ../netlist/purepump.sp
+.include ../netlist/clock_gate.sp
+.include ../netlist/nov_gen.sp
+.include ../netlist/pump_core.sp
+.include ../netlist/divider.sp
+.include ../netlist/comparator.sp
+.include fixture.inc
+
+.param iload=40u
+
+* enable held high through 1 kOhm
+ven enable_source 0 {vdd}
+ren enable_source en 1k
+
+* discharged output, supply already up
+.ic v(vout)=0
+
+.save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
+.tran 0.2n 30u
+
+.control
+set num_threads=1
+run
+write startup.raw
+.endc
+.end
