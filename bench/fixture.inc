@@ -18,3 +18,7 @@ xdut vdd 0 clk en vref vout purepump
 cload vout 0 200p
 vsense vout sink 0
 iload sink 0 {iload}
+
+* operating point
+* The core's switch gates and wells float in DC, and the op fails without it.
+.options rshunt=1e12

@@ -3,32 +3,43 @@
 .subckt comparator CLK INP INN OUT VDD VSS
 
 * tail switch
-XM0 tail CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* small, so the tail falls over about 1 ns
+XM0 tail CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * input pair
-* 8 um2 a device, sigma Vt 1.4 mV each
-XM1 dp INP tail VSS sg13_lv_nmos w=8u l=1u ng=2
-XM2 dn INN tail VSS sg13_lv_nmos w=8u l=1u ng=2
+* 8 um2 a device, 1.4 mV sigma each
+XM1 dp INP tail VSS sg13_lv_nmos w=4u l=2u ng=1
+XM2 dn INN tail VSS sg13_lv_nmos w=4u l=2u ng=1
 
 * latch nmos
-XM3 outn outp dp VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XM4 outp outn dn VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XM3 outn outp dp VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XM4 outp outn dn VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * latch pmos
-XM5 outn outp VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
-XM6 outp outn VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XM5 outn outp VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XM6 outp outn VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
 * reset switches
-XM7 outn CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM8 outp CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM9 dp CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM10 dn CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XM7 outn CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM8 outp CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM9 dp CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM10 dn CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* output buffers
+* equal loads on outn and outp in either state; a latch gate straight
+* on them loads them unequally and gave 8 mV of hysteresis
+XIN set outn VDD VSS sg13g2_inv_1
+XIP reset outp VDD VSS sg13g2_inv_1
 
 * output SR latch
-XL1 OUT outn outb VDD VSS sg13g2_nand2_1
-XL2 outb outp OUT VDD VSS sg13g2_nand2_1
+XL1 OUT reset outb VDD VSS sg13g2_nor2_1
+XL2 outb set OUT VDD VSS sg13g2_nor2_1
 
-* VREF decoupling, 1 pF
-XCREF INP VSS cap_cmim w=25.8u l=25.8u
+* VREF decoupling, 18.2 pF
+* equal to the divider tap's 18.1 pF, so the kickback is common mode
+XCREF1 INP VSS cap_cmim w=55u l=55u
+XCREF2 INP VSS cap_cmim w=55u l=55u
+XCREF3 INP VSS cap_cmim w=55u l=55u
+XCREF4 INP VSS cap_cmim w=55u l=55u
 
 .ends comparator

@@ -20,9 +20,10 @@ WORK = Path(os.environ.get("DRIVER_DELAY_WORK", "/tmp/driver_delay"))
 CORNERS = {"tt": ("mos_tt", 27.0, 1.2), "slow": ("mos_ss", -40.0, 1.08),
            "fast": ("mos_ff", 125.0, 1.32)}
 
-PERIOD_NS = 400.0
+PERIOD_NS = 100.0
 TAPER = 4.0
 MIN_WIDTH_UM = 0.15
+FINGER_UM = 5.0
 CMIM_F_PER_UM2 = 1.5e-15
 CMIM_UNIT_UM2 = 75.0 * 75.0
 
@@ -46,9 +47,15 @@ def cmim_units(capacitance_pf):
     return count, side
 
 
+def fingers(width):
+    return max(1, math.ceil(width / FINGER_UM - 1e-9))
+
+
+# Split wide devices into fingers of at most 5 um: one 80 um sg13_lv_pmos
+# finger carries a third of the current of the same width in 5 um fingers.
 def inverter(name, inp, out, wn, wp):
-    return (f"{name}p {out} {inp} vdd vdd sg13_lv_pmos w={wp:.3g}u l=0.13u\n"
-            f"{name}n {out} {inp} 0 0 sg13_lv_nmos w={wn:.3g}u l=0.13u\n")
+    return (f"{name}p {out} {inp} vdd vdd sg13_lv_pmos w={wp:.3g}u l=0.13u ng={fingers(wp)}\n"
+            f"{name}n {out} {inp} 0 0 sg13_lv_nmos w={wn:.3g}u l=0.13u ng={fingers(wn)}\n")
 
 
 def load_lines(tag, node, load, gate):
@@ -114,7 +121,7 @@ def deck(corner):
                                     lambda n, i, o: f"{n} {o} {i} vdd 0 sg13g2_inv_1\n"))
             lines.append(measure_lines(tag, f"in{tag}", f"out{tag}", vdd, "_inv_" in cell))
 
-    lines.append(f".control\nset num_threads=1\ntran 5p {2.2 * PERIOD_NS:g}n\nquit\n.endc\n.end\n")
+    lines.append(f".control\nset num_threads=1\ntran 50p {2.2 * PERIOD_NS:g}n\nquit\n.endc\n.end\n")
     return "".join(lines)
 
 
