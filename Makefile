@@ -3,7 +3,7 @@ CONFIG := signoff/purepump.toml
 CORNER ?= tt
 ILOAD ?= 40u
 
-.PHONY: all test signoff regulation startup stress pulse tables savelist cases clean
+.PHONY: all test signoff regulation startup stress pulse idle_power nov comparator divider tables savelist cases clean
 
 all: test signoff
 
@@ -18,9 +18,9 @@ signoff:
 
 # whole pump in skip mode: mean, ripple and efficiency
 regulation:
-	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD)
+	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD) --samples 0
 
-startup stress pulse:
+startup stress pulse idle_power nov comparator divider:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # gm/ID and driver delay tables

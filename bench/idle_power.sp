@@ -15,7 +15,8 @@ ven enable_source 0 {vdd}
 ren enable_source en 1k
 
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
-.tran 0.2n 40u
+* one whole skip period after the first, about 5 us at tt
+.tran 0.2n 12u
 
 .control
 set num_threads=1

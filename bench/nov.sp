@@ -53,8 +53,8 @@ xc3a p3 0 cap_cmim w=73.03u l=73.03u
 xc3b p3 0 cap_cmim w=73.03u l=73.03u
 xc3c p3 0 cap_cmim w=73.03u l=73.03u
 xc3w p3 0 cap_cmim w=25.82u l=25.82u
-* 1.5 pF bootstrap capacitor on P4
-xc4 p4 0 cap_cmim w=31.62u l=31.62u
+* 4.1 pF bootstrap capacitor on P4, C4 of pump_core
+xc4 p4 0 cap_cmim w=52u l=52u
 
 .control
 set num_threads=1
@@ -92,6 +92,11 @@ echo sep_12_ns = $&sep_12_ns
 echo sep_32_ns = $&sep_32_ns
 echo sep_21_ns = $&sep_21_ns
 echo sep_23_ns = $&sep_23_ns
+* largest separation of either sign, max(a, b) = (a + b + |a - b|) / 2
+let sa = (abs(sep_12_ns) + abs(sep_32_ns) + abs(abs(sep_12_ns) - abs(sep_32_ns))) / 2
+let sb = (abs(sep_21_ns) + abs(sep_23_ns) + abs(abs(sep_21_ns) - abs(sep_23_ns))) / 2
+let sep_max_ns = (sa + sb + abs(sa - sb)) / 2
+echo sep_max_ns = $&sep_max_ns
 
 * P4 against P2
 meas tran t4r when v(p4)=$&mid td=$&tfall rise=1

@@ -102,6 +102,8 @@ echo q_rev_mo_pc = $&q_rev_mo_pc
 echo q_rev_ms1_pc = $&q_rev_ms1_pc
 echo q_rev_ms2_pc = $&q_rev_ms2_pc
 echo q_rev_ms3_pc = $&q_rev_ms3_pc
+let q_rev_mo_pct = 100 * q_rev_mo / q_fwd_mo
+echo q_rev_mo_pct = $&q_rev_mo_pct
 
 * switch drops at the end of each transfer
 let tb1 = tlast + tph - 0.5n

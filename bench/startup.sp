@@ -17,7 +17,7 @@ ren enable_source en 1k
 .ic v(vout)=0
 
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
-.tran 0.2n 30u
+.tran 0.2n 20u
 
 .control
 set num_threads=1

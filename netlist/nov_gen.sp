@@ -8,7 +8,7 @@
 * and lets the rising plates lead by 0.12 ns at fast. The rising edges are
 * held back here so that the falling plates lead by 0.05 to 0.2 ns at every
 * corner; a longer lfall13 or lfall2 gives the lead to the rising plate.
-.param lrise13=0.45u lfall13=0.13u lrise2=0.5u lfall2=0.13u
+.param lrise13=0.45u lfall13=0.4u lrise2=0.13u lfall2=0.13u
 
 * Clock inversion
 * 1.5/3 drives one NAND input, fan-out about 4
@@ -65,13 +65,13 @@ xg4_na g4 d2a g4_s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xg4_nb g4_s ENQ VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * P4 driver
-* 2.5/6 last stage for 1.5 pF, the big drivers' edge at a sixteenth of
-* their load; taper 4 behind it
-xd4a_p d4a g4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-xd4a_n d4a g4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xd4b_p d4b d4a VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1
-xd4b_n d4b d4a VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xd4c_p P4 d4b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-xd4c_n P4 d4b VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+* 8/20 last stage for C4's 4.1 pF; taper 4 behind it. A 5/12 stage let P4
+* rise 0.51 ns after P2 at slow (nov bench), with P3 already falling
+xd4a_p d4a g4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+xd4a_n d4a g4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd4b_p d4b d4a VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1
+xd4b_n d4b d4a VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xd4c_p P4 d4b VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+xd4c_n P4 d4b VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 .ends nov_gen

@@ -79,12 +79,16 @@ def skip_window(time, clock, level, period, start, least=2):
     of the next; a burst begins after an idle gap longer than 1.5 clock periods.
     When the clock never idles, the window is whole clock periods instead.
     """
-    edges = rising_edges(time, clock, level)
-    edges = edges[edges >= start]
+    every = rising_edges(time, clock, level)
+    # an edge begins a burst when the edge before it, even one before start,
+    # lies more than 1.5 periods back; the very first edge has none to judge
+    begins = np.concatenate(([False], np.diff(every) > 1.5 * period))
+    after = every >= start
+    edges = every[after]
     if edges.size < 2:
         raise MeasurementError(f"{edges.size} clock edges after {start:g}: no whole period")
     gaps = np.diff(edges)
-    bursts = edges[1:][gaps > 1.5 * period]
+    bursts = every[after & begins]
     if bursts.size >= least + 1:
         return float(bursts[0]), float(bursts[-1])
     if np.all(gaps < 1.5 * period):

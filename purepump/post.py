@@ -15,8 +15,8 @@ from purepump.waveform import MeasurementError, read_raw
 
 CLOCK_PERIOD = 50e-9
 START_LEVEL = 2.85
-SETTLE_AFTER_START = 4e-6
-REGULATION_SETTLE = 2e-6
+SETTLE_AFTER_START = 3e-6
+REGULATION_SETTLE = 0.5e-6
 JUNCTION_WINDOW = 2e-6
 
 
@@ -26,8 +26,9 @@ def supply(wave):
 
 
 def clock_window(wave, start):
+    """Every whole skip period after start, at least one."""
     vdd = float(np.median(wave["v(vdd)"]))
-    return measure.skip_window(wave.time, wave["v(xdut.gclk)"], vdd / 2, CLOCK_PERIOD, start)
+    return measure.skip_window(wave.time, wave["v(xdut.gclk)"], vdd / 2, CLOCK_PERIOD, start, least=1)
 
 
 def regulated_figures(wave, start):

@@ -91,3 +91,12 @@ def test_post_prints_figures_and_fails_on_a_missing_file(tmp_path, monkeypatch, 
     assert "efficiency_pct = 40" in printed
     assert post.main(["post", "startup"]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_skip_window_begins_at_the_first_burst_after_start():
+    # bursts begin every 2 us from 10 ns; a start between two bursts must
+    # keep the next burst as the window's first edge, not drop it
+    wave = read_table(case("sawtooth.txt"))
+    begin, end = measure.skip_window(wave.time, wave["gclk"], 0.6, 50e-9, 1.0e-6)
+    assert begin == pytest.approx(2.01e-6, abs=3e-9)
+    assert end == pytest.approx(8.01e-6, abs=3e-9)

@@ -1,0 +1,146 @@
+purepump design review
+======================
+
+The plan was reviewed by reading before any design work; the findings D1 to
+D12 and their fixes are those of the project's design review of the
+architecture. A second review of the plan added the case R1. This table
+keeps, for each, the failing case, its severity, the fix that the circuit
+now carries, and the run that shows it with its figure. Figures are from the
+schematic with the wire-load estimates (no core is drawn yet), from the runs
+named in the last column, made on 2026-12-23; `signoff run
+signoff/purepump.toml` remakes every one of them.
+
+Severity: *high* stops the pump or breaks a row at some corner; *medium*
+costs margin on a row; *low* costs CPU time or a later step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 28 36
+
+   * - id
+     - failing case
+     - sev.
+     - fix in the circuit
+     - run and figure (tt / slow / fast)
+   * - D1
+     - NCP-2's last switch has no next stage to drive its gate; at slow MS3
+       stays off and stage 3 is lost.
+     - high
+     - MS3 is an sg13_hv PMOS (n2 to n3), gate from an inverter with rails
+       n3 and n1 and input n2, well max(n2, n3) by a selector (pump_core).
+     - `pulse`: MS3's drop at the end of its transfer vsw_ms3_v =
+       0.018 / 0.0045 / 0.045 V; charge per pulse q_out_pc = 11.6 / 6.47 /
+       17.1 pC. Met.
+   * - D2
+     - MO's gate tied to n2 sees Vsg near Vphi in phase 2 and conducts from
+       VOUT back into n3.
+     - high
+     - MO's gate from an inverter with input n3 and bottom rail n2.
+     - `pulse`: reverse charge through MO over its forward charge,
+       q_rev_mo_pct = 3.3 / 9.7 / 0.74 % (own row mo_reverse_charge, at
+       most 10 %). The planted fault mo_gate_on_n2 (MO's gate on n2, first
+       cut of the core) gave 5.6 / 4.2 / 12.5 %, so that row catches it at
+       fast only. Met.
+   * - D3
+     - MO's pull-up sourced at VOUT fades to 0.6 to 0.7 V of drive in phase
+       2 and MO stays on backwards at slow.
+     - high
+     - Bootstrap node n4 (C4 = 4.1 pF on P4), refilled to VOUT in phase 1 by
+       MR, as the inverter's top rail.
+     - `pulse` as D2 (9.7 % at slow, under 10 %); `regulation` at slow and
+       40 uA: vout_mean_v = 3.014 V, ripple_mv = 51.0. Met.
+   * - D4
+     - NMOS switch drive at the end of a transfer is about 1.28 V at Vsb 1.1
+       to 1.8 V, not 2 Vphi.
+     - high
+     - MS1 and MS2 sized at that point from scripts/tables/hv_nmos.csv
+       (slow, Vsb 1.2 and 1.8 V, Vgs 1.28 V: 8.3 and 12.8 kOhm um), then
+       doubled to 40 um for the start-up case below.
+     - `pulse` at slow: vsw_ms1_v = 0.0006 V, vsw_ms2_v = 0.0005 V (under
+       0.15 V, so no isolated NMOS was needed in regulation). The slow
+       start-up is not met: see R2. Open for start-up.
+   * - D5
+     - The separation between opposite plate edges is a back-flow window.
+     - high
+     - nov_gen moves P2 (and P4) first at both clock edges; P1 and P3 follow
+       within 0.25 ns.
+     - `nov`: separations sep_21_ns = 0.21 / 0.25 / 0.08 ns and sep_12_ns =
+       -0.04 / -0.02 / -0.19 ns (at most 0.5 ns); `pulse` at slow, reverse
+       charge per switch: MS1 0.34, MS2 1.22, MS3 0.91, MO 0.71 pC. Met.
+   * - D6
+     - The skip step is C(Voc - VOUT)/N with the corner's C; the fast ripple
+       was underestimated.
+     - medium
+     - C = 24.6 pF a stage; the threshold is 3.0 V (divider ratio 5).
+     - `regulation` at 40 uA: ripple_mv = 73.6 / 51.0 / 92.0 mV (at most
+       150). Met.
+   * - D7
+     - The regulation window did not close with a 4/0.5 um input pair and
+       0.5 um rhigh.
+     - high
+     - Input pair 4/2 um (8 um2 a device); rhigh 1.5 um wide in five equal
+       300 kOhm units.
+     - `regulation` at tt with 16 seeds: see the table of results in the
+       README (vout_mean_mismatch). Met at 40 uA in the first mismatch run
+       (2.988 to 3.041 V).
+   * - D8
+     - Falling plates take n2 and n3 below ground at start-up and at each EN
+       restart; with the clock stopped VOUT fell to 0 V.
+     - high
+     - Clamp diodes from VDD to n2, n3 and VOUT; two-input selectors for
+       every local-maximum well.
+     - `stress`: most negative n+ node and largest p+ forward bias in the
+       first 2 us, and over the whole run with its disable and restart:
+       see the README's table of results.
+   * - D9
+     - CI time: about 56 whole-circuit transients.
+     - medium
+     - Regulation from a full .ic of the skip-mode state with whole skip
+       periods (4 us at load, 20 us at no load), a 2 uA divider in five
+       units, an RC comparator clock delay instead of 24 delay cells, and a
+       per-bench time budget in the README.
+     - One regulation run at tt and 40 uA, timed: see the README.
+   * - D10
+     - Kind models runs no DRC, LVS or extraction.
+     - medium
+     - Not built: the core is not drawn yet.
+     - Pending (pump_core_layout).
+   * - D11
+     - cap_cmim has no plate parasitic, so a schematic run has Cs = 0.
+     - medium
+     - 1 pF wire-load cmim on n1, n2, n3 and 0.3 pF on n4 until the core
+       is drawn.
+     - `pulse`: open-circuit level voc_v = 4.04 / 3.61 / 4.52 V against
+       voc_formula_v = 4.66 / 4.19 / 5.12 V; the switches' gate and junction
+       charge is a larger Cs than the wire load. Open
+       (doc/failures/pump_core_charge_per_pulse.md).
+   * - D12
+     - The comparator decided at CLK falling, while the phase-1 plate edges
+       couple into VFB 1 to 3 ns later.
+     - high
+     - CMPCLK rises after an RC delay from CLK falling.
+     - `nov`: cmp_delay_ns = 8.6 / 11.1 / 6.3 ns, and 25 ns less that
+       before the next rising edge. 8 to 10 ns is met at tt only; at fast
+       the plates settle within 2 ns of the edge (t_fall_p1_ns = 1.7),
+       before 6.3 ns. Open at slow and fast.
+   * - R1
+     - EN low while regulating at 1.32 V: the clock idles in phase 2, C4's
+       plate stays high, n4 stays near 4.2 V while the load takes VOUT to
+       VDD - Vt, so MO and MR would see about 3.8 V against 3.6 V; the
+       stress bench never disabled the pump.
+     - high
+     - ENQ, a reset-dominant latch in clock_gate, is cleared by EN low and
+       set by the first gated pulse after EN returns; P4 is phase 2 and
+       ENQ, so C4's plate is held low from EN low until the first phase 1
+       after EN returns. The stress bench runs start-up, EN low for 14 us
+       (VOUT down to the clamp level) and the restart.
+     - `nov`: p4_max_while_disabled_v = 0.0002 V; `stress` at 1.32 V:
+       hv_max_v in the README's table of results.
+   * - R2
+     - From a discharged output at slow with the 40 uA load on, the core's
+       switches get about 1 V of drive and the core gives less than the
+       load below VOUT = 1.4 V (doc/failures/pump_core_slow_start.md).
+     - high
+     - Switches doubled (MS1, MS2, MS3 40 um, MO 60 um).
+     - `startup` at slow: never reaches 2.85 V in 20 us (0.88 V at
+       20 us). Open, on signoff/pending.
