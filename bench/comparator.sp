@@ -3,9 +3,9 @@
 .include ../netlist/comparator.sp
 .include ../netlist/divider.sp
 
-* ramp span and step overdrive at VOUT, ratio 5
-.param vth=3.0 span=0.08 ramp={span} va={vth-span/2} vb={vth-span/2}
-.csparam ratio=5 span=0.08
+* ramp span and step overdrive at VOUT, ratio 4.95
+.param vth=2.97 span=0.08 ramp={span} va={vth-span/2} vb={vth-span/2}
+.csparam ratio=4.95 span=0.08
 .csparam vhalf={vdd/2}
 
 * supplies, clock driver apart

@@ -54,6 +54,10 @@ let t_up = vecmax(win_up * (err_up gt 1) * time) - 100.5n
 let t_dn = vecmax(win_dn * (err_dn gt 1) * time) - 3.1005u
 let t_settle_ns = max(t_up, t_dn)*1e9
 echo "t_settle_ns = $&t_settle_ns"
+* tap error 100 ns after the upward step, in per cent of the tap step
+meas tran v_early find v(vfb) at=200.5n
+let err_early_pct = 100*abs(v_early - vout_hi/$ratio_dc)/(vstep/$ratio_dc)
+echo "err_early_pct = $&err_early_pct"
 .endc
 
 .end

@@ -19,8 +19,7 @@ cload vout 0 200p
 vsense vout sink 0
 iload sink 0 {iload}
 
-* operating point and convergence
-* 1 GOhm from every node to ground, at most 4 nA a node. The core's switch
-* gates and wells float in DC and the op fails without a shunt; with 1 TOhm
-* the tt start-up stopped at 17.1 us with 'timestep too small'.
+* operating point
+* 1 GOhm from every node to ground, at most 4 nA a node: the core's switch
+* gates and wells float in DC, and the op fails without a shunt.
 .options rshunt=1e9

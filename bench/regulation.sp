@@ -12,9 +12,9 @@ purepump regulation in skip mode
 ven enable_source 0 {vdd}
 ren enable_source en 1k
 
-* at no load one skip period after the first lasts 5 us at tt and about 9 us
-* at fast; at load the window holds ten or more
-.param tstop={iload < 1u ? 20u : 4u}
+* at no load a skip period lasts about 5 us at tt and 7 us at fast, and the
+* window is the whole periods after the first; at load it holds ten or more
+.param tstop={iload < 1u ? 16u : 4u}
 
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
 .tran 0.2n {tstop}

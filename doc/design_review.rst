@@ -38,9 +38,9 @@ costs margin on a row; *low* costs CPU time or a later step.
      - MO's gate from an inverter with input n3 and bottom rail n2.
      - `pulse`: reverse charge through MO over its forward charge,
        q_rev_mo_pct = 3.3 / 9.7 / 0.74 % (own row mo_reverse_charge, at
-       most 10 %). The planted fault mo_gate_on_n2 (MO's gate on n2, first
-       cut of the core) gave 5.6 / 4.2 / 12.5 %, so that row catches it at
-       fast only. Met.
+       most 10 %). The planted fault mo_gate_on_n2 (MO's gate on n2) gives
+       11.4 / 8.7 / 20.0 %, so that row catches it at tt and fast; at slow
+       the plain gate does no worse than the inverter. Met.
    * - D3
      - MO's pull-up sourced at VOUT fades to 0.6 to 0.7 V of drive in phase
        2 and MO stays on backwards at slow.

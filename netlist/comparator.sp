@@ -36,7 +36,7 @@ XL1 OUT reset outb VDD VSS sg13g2_nor2_1
 XL2 outb set OUT VDD VSS sg13g2_nor2_1
 
 * VREF decoupling, 18.2 pF
-* about the divider tap's 18.8 pF, so the kickback is common mode
+* about the divider tap's 19 pF, so the kickback is common mode
 XCREF1 INP VSS cap_cmim w=55u l=55u
 XCREF2 INP VSS cap_cmim w=55u l=55u
 XCREF3 INP VSS cap_cmim w=55u l=55u

@@ -1,0 +1,30 @@
+# Whole-circuit runs stopping with "timestep too small"
+
+## What failed
+
+With ngspice's default relative tolerance (reltol = 1e-3), whole-circuit
+runs stopped at random points with "Timestep too small ... timestep =
+2.5e-22: trouble with node ..." naming clk, vref, vdd or a node inside a kit
+cell. Gear and trapezoidal integration both did; so did a 1 GOhm shunt on
+every node, itl4 = 50 and gmin = 1e-11. In the 35 regulation runs at tt of
+2026-12-23 (three loads and 16 seeds at 0 and 40 uA, trapezoidal, abstol
+1e-10, vntol 1e-5), 6 stopped this way; the stress run at tt stopped at
+26.5 us.
+
+## Cause
+
+The failing points lay within a nanosecond of a clock edge or of the
+comparator's evaluation, and the time points there were 0.2 ns apart, the
+bench's largest step: in the run of seed 11 at 40 uA the comparator's
+internal nodes jumped from 1.23 V to 1.54 V and back to 0.55 V over three
+such steps as its clock rose, and no smaller step converged from there. At
+reltol = 1e-3 the step control lets the lv logic's fast edges be taken in
+steps of the bench's largest size.
+
+## Fix
+
+reltol = 1e-4 for every simulation ([spice] options of the sign-off
+configuration), with abstol = 1e-10 and vntol = 1e-5. The same 16 seeds at
+40 uA then all finished, with trapezoidal (kept) and with gear integration,
+as did the stress run at tt with either. Each run costs about twice as many
+time points.
