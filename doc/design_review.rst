@@ -6,9 +6,10 @@ D12 and their fixes are those of the project's design review of the
 architecture. A second review of the plan added the case R1. This table
 keeps, for each, the failing case, its severity, the fix that the circuit
 now carries, and the run that shows it with its figure. Figures are from the
-schematic with the wire-load estimates (no core is drawn yet), from the runs
-named in the last column, made on 2026-12-23; `signoff run
-signoff/purepump.toml` remakes every one of them.
+schematic with the wire-load estimates (no core is drawn yet), from the
+benches named in the last column, all in one run: `.ci/run` on a clean clone
+of commit dc5eeb9 on 2026-12-24 (`signoff run signoff/purepump.toml`,
+1232 s), read from each bench's printed figures.
 
 Severity: *high* stops the pump or breaks a row at some corner; *medium*
 costs margin on a row; *low* costs CPU time or a later step.
@@ -29,7 +30,7 @@ costs margin on a row; *low* costs CPU time or a later step.
      - MS3 is an sg13_hv PMOS (n2 to n3), gate from an inverter with rails
        n3 and n1 and input n2, well max(n2, n3) by a selector (pump_core).
      - `pulse`: MS3's drop at the end of its transfer vsw_ms3_v =
-       0.018 / 0.0045 / 0.045 V; charge per pulse q_out_pc = 11.6 / 6.47 /
+       0.018 / 0.0045 / 0.045 V; charge per pulse q_out_pc = 11.5 / 6.39 /
        17.1 pC. Met.
    * - D2
      - MO's gate tied to n2 sees Vsg near Vphi in phase 2 and conducts from
@@ -37,18 +38,20 @@ costs margin on a row; *low* costs CPU time or a later step.
      - high
      - MO's gate from an inverter with input n3 and bottom rail n2.
      - `pulse`: reverse charge through MO over its forward charge,
-       q_rev_mo_pct = 3.3 / 9.7 / 0.74 % (own row mo_reverse_charge, at
+       q_rev_mo_pct = 3.44 / 9.80 / 0.79 % (own row mo_reverse_charge, at
        most 10 %). The planted fault mo_gate_on_n2 (MO's gate on n2) gives
-       11.4 / 8.7 / 20.0 %, so that row catches it at tt and fast; at slow
-       the plain gate does no worse than the inverter. Met.
+       11.4 / 8.7 / 20.0 % (signoff sim of the patched copy, 2026-12-23),
+       so that row catches it at tt and fast, and the faults check of the
+       run above passes; at slow the plain gate does no worse than the
+       inverter. Met.
    * - D3
      - MO's pull-up sourced at VOUT fades to 0.6 to 0.7 V of drive in phase
        2 and MO stays on backwards at slow.
      - high
      - Bootstrap node n4 (C4 = 4.1 pF on P4), refilled to VOUT in phase 1 by
        MR, as the inverter's top rail.
-     - `pulse` as D2 (9.7 % at slow, under 10 %); `regulation` at slow and
-       40 uA: vout_mean_v = 3.014 V, ripple_mv = 51.0. Met.
+     - `pulse` as D2 (9.80 % at slow, under 10 %); `regulation` at slow
+       and 40 uA: vout_mean_v = 2.983 V, ripple_mv = 53.3. Met.
    * - D4
      - NMOS switch drive at the end of a transfer is about 1.28 V at Vsb 1.1
        to 1.8 V, not 2 Vphi.
@@ -66,32 +69,36 @@ costs margin on a row; *low* costs CPU time or a later step.
        within 0.25 ns.
      - `nov`: separations sep_21_ns = 0.21 / 0.25 / 0.08 ns and sep_12_ns =
        -0.04 / -0.02 / -0.19 ns (at most 0.5 ns); `pulse` at slow, reverse
-       charge per switch: MS1 0.34, MS2 1.22, MS3 0.91, MO 0.71 pC. Met.
+       charge per switch: MS1 0.34, MS2 1.27, MS3 0.94, MO 0.71 pC. Met.
    * - D6
      - The skip step is C(Voc - VOUT)/N with the corner's C; the fast ripple
        was underestimated.
      - medium
-     - C = 24.6 pF a stage; the threshold is 3.0 V (divider ratio 5).
-     - `regulation` at 40 uA: ripple_mv = 73.6 / 51.0 / 92.0 mV (at most
-       150). Met.
+     - C = 24.6 pF a stage; the threshold is 2.97 V (divider ratio 4.95),
+       so the mean sits near 3.0 V with the step above it.
+     - `regulation` at 40 uA: ripple_mv = 66.4 / 53.3 / 96.7 mV (at most
+       150); vout_mean_v at 0, 20, 40 uA from 2.983 to 3.018 V over the
+       corners. Met.
    * - D7
      - The regulation window did not close with a 4/0.5 um input pair and
        0.5 um rhigh.
      - high
      - Input pair 4/2 um (8 um2 a device); rhigh 1.5 um wide in five equal
-       300 kOhm units.
-     - `regulation` at tt with 16 seeds: see the table of results in the
-       README (vout_mean_mismatch). Met at 40 uA in the first mismatch run
-       (2.988 to 3.041 V).
+       300 kOhm units and a 3.8 kOhm trim unit.
+     - `regulation` at tt with 16 seeds at 0 and at 40 uA: 2.975 to
+       3.034 V, sigma 12.7 mV at each load (at most 150 mV from 3.0 V).
+       Met. The comparator's own offset under mismatch was not run apart.
    * - D8
      - Falling plates take n2 and n3 below ground at start-up and at each EN
        restart; with the clock stopped VOUT fell to 0 V.
      - high
      - Clamp diodes from VDD to n2, n3 and VOUT; two-input selectors for
        every local-maximum well.
-     - `stress`: most negative n+ node and largest p+ forward bias in the
-       first 2 us, and over the whole run with its disable and restart:
-       see the README's table of results.
+     - `stress` at 1.32 V, first 2 us of a cold start: most negative n+
+       node -0.57 / -0.59 / -0.43 V (n2, at the clamp MC2), largest p+
+       forward bias 1.10 / 1.13 / 0.99 V; over the whole run with its
+       disable and restart, 1.10 / 1.26 / 0.99 V. The clamps do not hold n2
+       above ground on the first cycles. Open.
    * - D9
      - CI time: about 56 whole-circuit transients.
      - medium
@@ -99,7 +106,8 @@ costs margin on a row; *low* costs CPU time or a later step.
        periods (4 us at load, 20 us at no load), a 2 uA divider in five
        units, an RC comparator clock delay instead of 24 delay cells, and a
        per-bench time budget in the README.
-     - One regulation run at tt and 40 uA, timed: see the README.
+     - The CI run above: 1232 s on 8 cores (limit 25 minutes); one
+       regulation run at tt and 40 uA took 60 s in it. Met.
    * - D10
      - Kind models runs no DRC, LVS or extraction.
      - medium
@@ -110,7 +118,7 @@ costs margin on a row; *low* costs CPU time or a later step.
      - medium
      - 1 pF wire-load cmim on n1, n2, n3 and 0.3 pF on n4 until the core
        is drawn.
-     - `pulse`: open-circuit level voc_v = 4.04 / 3.61 / 4.52 V against
+     - `pulse`: open-circuit level voc_v = 4.02 / 3.60 / 4.50 V against
        voc_formula_v = 4.66 / 4.19 / 5.12 V; the switches' gate and junction
        charge is a larger Cs than the wire load. Open
        (doc/failures/pump_core_charge_per_pulse.md).
@@ -119,10 +127,10 @@ costs margin on a row; *low* costs CPU time or a later step.
        couple into VFB 1 to 3 ns later.
      - high
      - CMPCLK rises after an RC delay from CLK falling.
-     - `nov`: cmp_delay_ns = 8.6 / 11.1 / 6.3 ns, and 25 ns less that
-       before the next rising edge. 8 to 10 ns is met at tt only; at fast
-       the plates settle within 2 ns of the edge (t_fall_p1_ns = 1.7),
-       before 6.3 ns. Open at slow and fast.
+     - `nov`: cmp_delay_ns = 8.57 / 11.09 / 6.36 ns, so 16.4 / 13.9 /
+       18.6 ns remain before the next rising edge (at least 10). 8 to 10 ns
+       is met at tt only; at fast P1 falls in t_fall_p1_ns = 1.68 ns, well
+       before 6.4 ns. Open at slow and fast.
    * - R1
      - EN low while regulating at 1.32 V: the clock idles in phase 2, C4's
        plate stays high, n4 stays near 4.2 V while the load takes VOUT to
@@ -134,13 +142,18 @@ costs margin on a row; *low* costs CPU time or a later step.
        ENQ, so C4's plate is held low from EN low until the first phase 1
        after EN returns. The stress bench runs start-up, EN low for 14 us
        (VOUT down to the clamp level) and the restart.
-     - `nov`: p4_max_while_disabled_v = 0.0002 V; `stress` at 1.32 V:
-       hv_max_v in the README's table of results.
+     - `nov`: p4_max_while_disabled_v = 4e-6 / 4e-5 / 5e-5 V; `stress` at
+       1.32 V through disable and restart: hv_max_v = 3.143 / 3.153 /
+       3.181 V (at most 3.6). In an earlier stress run at tt (2026-12-23,
+       stopped at 26.5 us by the solver failure of
+       doc/failures/transient_timestep_too_small.md) n4 fell from 4.20 V
+       to 2.98 V when EN fell and to 2.75 V while VOUT fell to 0.56 V.
+       Fixed.
    * - R2
      - From a discharged output at slow with the 40 uA load on, the core's
        switches get about 1 V of drive and the core gives less than the
        load below VOUT = 1.4 V (doc/failures/pump_core_slow_start.md).
      - high
      - Switches doubled (MS1, MS2, MS3 40 um, MO 60 um).
-     - `startup` at slow: never reaches 2.85 V in 20 us (0.88 V at
-       20 us). Open, on signoff/pending.
+     - `startup` at slow: never reaches 2.85 V in 20 us (0.89 V at
+       20 us); tt 5.97 us, fast 2.72 us. Open, on signoff/pending.

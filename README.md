@@ -24,37 +24,40 @@ transistors with the kit's models in ngspice.
 | nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P4 gated by ENQ |
 | clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay |
 | comparator | netlist/comparator.sp | StrongARM with a 4/2 um input pair, SR latch, 18 pF VREF decoupling |
-| divider | netlist/divider.sp | five equal 300 kOhm rhigh units (ratio 5, 2 uA), matched cmim speed-up pair |
+| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a trim unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
 | purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT |
 
 ## Results
 
-Schematic with wire-load estimates; no block is drawn yet. Each figure names
-its run; all were made on 2026-12-23 with `signoff sim signoff/purepump.toml
-BENCH` (the bench and options given), the netlists of this commit, and the
-corners of the locked limits (tt: 1.2 V 27 C; slow: ss, 1.08 V, -40 C, low
-cmim; fast: ff, 1.32 V, 125 C, high cmim). `signoff run` in CI makes them
-all again; its `spec/table.md` is the record.
+Schematic with wire-load estimates; no block is drawn yet. Every figure
+below is from one run: `.ci/run` on a clean clone of commit dc5eeb9 on
+2026-12-24 (`signoff run signoff/purepump.toml`, SIGNOFF OPEN, 1232 s on
+8 cores), read from its spec/table.md and each bench's printed figures.
+Corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+low cmim), fast (ff, 1.32 V, 125 C, high cmim).
 
-| row | limit | tt | slow | fast | run |
+| row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| function_tt: settled mean after a cold start | 2.85 to 3.15 V | 3.040 | | | `startup` |
-| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 5.96 | not reached (0.88 V at 20 us) | 2.71 | `startup` |
-| vout_mean at 0 / 20u / 40u | 2.85 to 3.15 V | 3.039 / 3.028 / 3.024 | 3.033 / 3.017 / 3.014 | 3.048 / 3.039 / 3.036 | `regulation --samples 0` |
-| ripple at 40 uA | at most 150 mV | 73.6 | 51.0 | 92.0 | `regulation --samples 0` |
-| efficiency at 40 uA | at least 40 % | 48.1 | 49.6 | 40.9 | `regulation --samples 0` |
-| idle_power | at most 40 uW | 25.4 | | | `idle_power` |
-| vout_mean_mismatch, 16 seeds, 0 and 40 uA | 2.85 to 3.15 V | MISMATCH_FIGURE | | | `regulation --corner tt` |
-| hv_stress at 1.32 V | at most 3.6 V | STRESS_TT | STRESS_SLOW | STRESS_FAST | `stress` |
-| mo_reverse_charge (own row, D2 and D3) | at most 10 % | 3.3 | 9.7 | 0.74 | `pulse` |
-| efficiency_stretch at 40 uA | at least 55 % | 48.1 | | | `regulation --samples 0` |
-| load_50u_stretch | at least 2.85 V | | 3.011 | | `regulation --samples 0` |
+| function_tt: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.015 | | | startup |
+| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 5.97 | **not reached** (0.89 V at 20 us) | 2.72 | startup |
+| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.009 / 2.998 / 2.997 | 3.003 / 2.987 / 2.983 | 3.018 / 3.011 / 3.006 | regulation |
+| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.975 to 3.034 (sigma 12.7 mV) | | | regulation |
+| ripple at 40 uA | at most 150 mV | 66.4 | 53.3 | 96.7 | regulation |
+| efficiency at 40 uA | at least 40 % | 48.4 | 50.3 | 40.9 | regulation |
+| idle_power | at most 40 uW | 24.8 | | | idle_power |
+| hv_stress at 1.32 V | at most 3.6 V | 3.143 | 3.153 | 3.181 | stress |
+| mo_reverse_charge (own row, D2 and D3) | at most 10 % | 3.44 | 9.80 | 0.79 | pulse |
+| plate_edge_separation (own row, D5) | at most 0.5 ns | 0.210 | 0.250 | 0.191 | nov |
+| efficiency_stretch at 40 uA (stretch) | at least 55 % | 48.4 | | | regulation |
+| load_50u_stretch (stretch) | at least 2.85 V | | 2.981 | | regulation |
 | model_agreement | at most 40 mV | not built | | | |
-| logic rows (bench, route, slack) | | not built | | | |
+| logic_bench, logic_route, logic slack | | not built | | | |
 
-What is not met or not built stands in `signoff/pending`, which CI prints.
-The design review findings and their figures are in doc/design_review.rst;
-each design failure met on the way has a note in doc/failures/.
+The fault mo_gate_on_n2 (tests/faults/) makes mo_reverse_charge fail, as
+the faults check of that run shows. What is not met or not built stands in
+`signoff/pending`, which CI prints. The design review findings and their
+figures are in doc/design_review.rst; each design failure met on the way
+has a note in doc/failures/.
 
 ## What the project needs
 
@@ -77,19 +80,21 @@ signoff/purepump.toml` and prints `signoff/pending`.
 
 ## Time budget
 
-One ngspice run a thread. Times of single runs on this machine (8 cores,
-several runs side by side, as `signoff run` does), 2026-12-23:
+One ngspice run a thread, eight side by side, as `signoff run` does. Times
+of single runs in the CI run named above (from each run folder's deck to its
+log):
 
 | bench | simulated | one run | runs in CI |
 |---|---|---|---|
-| regulation at load | 4 us from the skip-mode .ic | BUDGET_REG_LOAD | 7 at the corners, 16 seeds at tt |
-| regulation at no load | 20 us | BUDGET_REG_IDLE | 3 at the corners, 16 seeds at tt |
-| startup | 20 us from 0 V | BUDGET_STARTUP | 3 |
-| stress | 28 us: start-up, disable, restart | BUDGET_STRESS | 3 |
-| idle_power | 12 us | BUDGET_IDLE | 1 |
-| pulse, nov, comparator, divider | block benches | under 1 min | 3 each, pulse 3 more for the fault |
+| regulation at load | 4 us from the skip-mode .ic | 60 to 63 s | 7 at the corners, 16 seeds at tt |
+| regulation at no load | 16 us | 211 to 223 s | 3 at the corners, 16 seeds at tt |
+| startup | 20 us from 0 V | 331 to 393 s | 3 |
+| stress | 28 us: start-up, disable, restart | 449 to 488 s | 3 |
+| idle_power | 12 us | 158 s | 1 |
+| pulse, nov | block benches | 8 s | 3 each, pulse 3 more for the fault |
 
-The whole CI run took CI_TOTAL on 8 cores (limit 25 minutes).
+`make regulation` is one regulation run at load (60 s in the CI run above). The whole
+CI run took 1232 s (20.5 minutes) on 8 cores, against 25 minutes.
 
 ## Files
 

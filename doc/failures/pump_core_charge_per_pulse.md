@@ -8,3 +8,8 @@ The open-circuit level is 0.36 V below the ideal level at every corner (`voc_v` 
 
 ## Status
 Open. At 7.4 pC a pulse and 20 MHz, the core still supplies well over 40 uA at slow. The start-up and regulation benches at slow are what show whether this is enough. If the margin is short, the next steps are smaller gate drivers (less gate charge a cycle) or flying capacitors made larger within area.
+
+With the wider switches of doc/failures/pump_core_slow_start.md, the CI run
+of 2026-12-24 gives q_out_pc = 11.5 / 6.39 / 17.1 pC and voc_v = 4.02 /
+3.60 / 4.50 V at tt / slow / fast, and the whole circuit holds 2.98 V at
+slow and 50 uA (load_50u_stretch).
