@@ -5,9 +5,11 @@
 * Edge order knobs
 * Each is the gate length of one device in a driver's first stage and delays
 * one edge of its plate only. The NAND pair alone gives about no lead at tt
-* and lets the rising plates lead by 0.12 ns at fast. The rising edges are
-* held back here so that the falling plates lead by 0.05 to 0.2 ns at every
-* corner; a longer lfall13 or lfall2 gives the lead to the rising plate.
+* and lets the rising plates lead by 0.12 ns at fast. Here P2 (and P4) move
+* first at both clock edges, the order with the least reverse charge in the
+* pulse bench: P1 and P3 rise late (lrise13) and fall late (lfall13), P2
+* rises early (lrise2). nov bench: P2 leads by 0.02 to 0.19 ns at the
+* falling clock edge and 0.08 to 0.25 ns at the rising one.
 .param lrise13=0.45u lfall13=0.4u lrise2=0.13u lfall2=0.13u
 
 * Clock inversion
