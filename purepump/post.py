@@ -58,10 +58,7 @@ def startup(wave, run_dir):
 
 
 def regulation(wave, run_dir):
-    figures, begin, end = regulated_figures(wave, REGULATION_SETTLE)
-    if "i(vmo)" in wave:
-        forward, reverse = measure.charge(wave.time, wave["i(vmo)"], begin, end)
-        figures["q_rev_mo_pct"] = 100.0 * reverse / forward
+    figures, _, _ = regulated_figures(wave, REGULATION_SETTLE)
     return figures
 
 

@@ -1,6 +1,5 @@
 """Waveforms read from ngspice raw files and plain tables."""
 
-import math
 import os
 
 import numpy as np
@@ -130,6 +129,4 @@ def read_table(path):
         except ValueError:
             raise MeasurementError(f"{path}: row {number} is not numeric") from None
     values = np.array(rows)
-    if any(math.isnan(value) for value in values.flat):
-        raise MeasurementError(f"{path}: NaN in the data")
     return Waveform({name: values[:, index] for index, name in enumerate(names)}, source=path)
