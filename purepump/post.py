@@ -17,7 +17,6 @@ CLOCK_PERIOD = 50e-9
 START_LEVEL = 2.85
 SETTLE_AFTER_START = 3e-6
 REGULATION_SETTLE = 0.5e-6
-JUNCTION_WINDOW = 2e-6
 
 
 def supply(wave):
@@ -72,18 +71,20 @@ def stress_figures(wave, run_dir):
     found = netlist.devices(files, prefix="sg13_hv_")
     worst = stress.terminal_stress(wave, found)
     print(f"worst device: {worst[0][1]} v{worst[0][2]} of {len(found)} high-voltage devices")
-    start = wave.time[0]
-    nplus, pplus = stress.junction_bias(wave, found, start, start + JUNCTION_WINDOW)
-    nplus_all, pplus_all = stress.junction_bias(wave, found)
-    print(f"most negative n+ node: {nplus[1]}, largest p+ forward bias: {pplus[1]}")
-    return {
+    every = netlist.devices(files, prefix="sg13_")
+    nplus, pplus, isolated = stress.junction_bias(wave, every)
+    print(f"lowest n region in the substrate: {nplus[1]}, largest p+ forward bias: {pplus[1]}")
+    figures = {
         "hv_max_v": worst[0][0],
         "hv_devices": len(found),
+        "mos_devices": len(every),
         "nplus_min_v": nplus[0],
         "pplus_forward_max_v": pplus[0],
-        "nplus_min_all_v": nplus_all[0],
-        "pplus_forward_max_all_v": pplus_all[0],
     }
+    if isolated is not None:
+        print(f"largest isolated p-well forward bias: {isolated[1]}")
+        figures["isolated_forward_max_v"] = isolated[0]
+    return figures
 
 
 BENCHES = {

@@ -1,4 +1,4 @@
-"""Write the .save lines that the stress bench needs: every net of every sg13_hv device.
+"""Write the .save lines that the stress bench needs: every net of every kit MOS device.
 
 Usage: python3 -m purepump.savelist bench/stress.sp > bench/stress_save.inc
 """
@@ -28,9 +28,9 @@ def included_files(deck):
 
 
 def save_lines(deck):
-    found = netlist.devices(included_files(deck), prefix="sg13_hv_")
+    found = netlist.devices(included_files(deck), prefix="sg13_")
     if not found:
-        raise MeasurementError(f"{deck}: no high-voltage device")
+        raise MeasurementError(f"{deck}: no kit MOS device")
     nets = sorted({net for _, _, nets in found for net in nets if net != "0"})
     vectors = EXTRA + [f"v({net})" for net in nets if f"v({net})" not in EXTRA]
     lines = [HEADER.format(deck=deck)]

@@ -28,21 +28,37 @@ def terminal_stress(wave, found, start=None, stop=None):
 
 
 def junction_bias(wave, found, start=None, stop=None):
-    """Most negative n+ node against its body, and largest p+ forward bias against its well."""
+    """Worst junction of each kind over the window, as (volts, device) pairs.
+
+    nplus: the lowest n region in the common substrate (VSS, net 0): the drain
+    and source of an NMOS on the substrate, the n-well of a PMOS, and the deep
+    n-well of an NMOS in an isolated p-well, which is tied to its p-well.
+    pplus: the largest forward bias of a PMOS drain or source above its n-well.
+    isolated: the largest forward bias of an isolated p-well above its NMOS's
+    drain or source, a junction that conducts in the pump's direction by design
+    and injects into nothing but its own well; None with no isolated device.
+    """
     mask = _mask(wave, start, stop)
     nplus = []
     pplus = []
+    isolated = []
     for path, cell, nets in found:
+        if len(nets) != 4:
+            raise MeasurementError(f"{path}: {cell} has {len(nets)} nets, not d g s b")
         drain, _, source, body = (node_voltage(wave, net)[mask] for net in nets)
-        lowest = float(min((drain - body).min(), (source - body).min()))
-        highest = float(max((drain - body).max(), (source - body).max()))
-        if "nmos" in cell:
-            nplus.append((lowest, path))
+        if "nmos" in cell and nets[3] == "0":
+            nplus.append((float(min(drain.min(), source.min())), path))
+        elif "nmos" in cell:
+            nplus.append((float(body.min()), path))
+            isolated.append((float(max((body - drain).max(), (body - source).max())), path))
         elif "pmos" in cell:
-            pplus.append((highest, path))
+            nplus.append((float(body.min()), path))
+            pplus.append((float(max((drain - body).max(), (source - body).max())), path))
+        else:
+            raise MeasurementError(f"{path}: {cell} is neither NMOS nor PMOS")
     if not nplus or not pplus:
-        raise MeasurementError("the netlist lacks NMOS or PMOS high-voltage devices")
-    return min(nplus), max(pplus)
+        raise MeasurementError("the netlist lacks NMOS or PMOS devices")
+    return min(nplus), max(pplus), max(isolated) if isolated else None
 
 
 def _mask(wave, start, stop):

@@ -40,18 +40,45 @@ def test_worst_device_in_either_order(order, levels, worst, second):
     assert other == pytest.approx(second[1])
 
 
-def test_junction_bias_signs():
-    found = netlist.devices([NETLIST], prefix="sg13_hv_")
-    wave = wave_of({
-        "na": [0, -0.4, 1.0, 0],
-        "nb": [0, 0.2, 0, 0],
-        "nc": [0, 0, 0, 0],
-        "nwell": [1.0, 1.0, 0.5, 1.0],
-        "xdut.inner": [0, 0, 1.2, 0],
-    })
-    nplus, pplus = stress.junction_bias(wave, found)
+JUNCTIONS = os.path.join(CASES, "junction_netlist.sp")
+QUIET = {
+    "na": [0, -0.4, 1.0, 0],
+    "nb": [0, 0.2, 0, 0],
+    "nc": [0, 0, 0, 0],
+    "nwell": [1.0, 1.0, 0.5, 1.0],
+    "xdut.inner": [0, 0, 1.2, 0],
+    "niso": [0.5, 0.6, 0.5, 0.5],
+    "nd": [1.5, 0.1, 1.5, 1.5],
+}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_junction_bias_signs(order):
+    found = netlist.devices([JUNCTIONS], prefix="sg13_")[::order]
+    nplus, pplus, isolated = stress.junction_bias(wave_of(QUIET), found)
     assert nplus == (pytest.approx(-0.4), "xdut.xm1")
     assert pplus == (pytest.approx(0.7), "xdut.xm2")
+    assert isolated == (pytest.approx(0.5), "xdut.xm3")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("net, low, device", [
+    ("nwell", -0.6, "xdut.xm2"),
+    ("niso", -0.7, "xdut.xm3"),
+])
+def test_wells_are_n_regions_in_the_substrate(order, net, low, device):
+    found = netlist.devices([JUNCTIONS], prefix="sg13_")[::order]
+    levels = dict(QUIET)
+    levels[net] = [levels[net][0], low, levels[net][2], levels[net][3]]
+    nplus, _, _ = stress.junction_bias(wave_of(levels), found)
+    assert nplus == (pytest.approx(low), device)
+
+
+def test_no_isolated_well_gives_none():
+    found = netlist.devices([NETLIST], prefix="sg13_hv_")
+    wave = wave_of({key: QUIET[key] for key in ("na", "nb", "nc", "nwell", "xdut.inner")})
+    _, _, isolated = stress.junction_bias(wave, found)
+    assert isolated is None
 
 
 def test_missing_net_is_an_error():
