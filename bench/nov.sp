@@ -126,7 +126,7 @@ meas tran qidle integ i(vlogic) from=$&tidle to=$&tidle_end
 let q_logic_idle_pc = -qidle * 1e12
 echo q_logic_idle_pc = $&q_logic_idle_pc
 
-* P4 while ENQ is low, after its own fall
+* P2 and P4 while ENQ is low, after their own fall
 meas tran tenq_f when v(enq)=$&mid td=$&ten_off fall=1
 meas tran tenq_r when v(enq)=$&mid td=$&ten_back rise=1
 meas tran ten_f when v(en)=$&mid td=$&ten_off fall=1
@@ -141,6 +141,13 @@ if p4_start > p4_late
   let p4_max_while_disabled_v = p4_start
 end
 echo p4_max_while_disabled_v = $&p4_max_while_disabled_v
+meas tran p2_late max v(p2) from=$&tp4_from to=$&tenq_r
+meas tran p2_start max v(p2) from=5n to=$&tenq_first
+let p2_max_while_disabled_v = p2_late
+if p2_start > p2_late
+  let p2_max_while_disabled_v = p2_start
+end
+echo p2_max_while_disabled_v = $&p2_max_while_disabled_v
 meas tran p4_fall when v(p4)=$&mid td=$&ten_off fall=1
 let p4_off_delay_ns = (p4_fall - ten_f) * 1e9
 echo p4_off_delay_ns = $&p4_off_delay_ns

@@ -51,16 +51,24 @@ xd3c_p P3 d3b VDD VDD sg13_lv_pmos w=96u l=0.13u ng=20
 xd3c_n P3 d3b VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 
 * P2 driver
-* same as P1
-xd2a_p d2a ph2_n VDD VDD sg13_lv_pmos w=6u l={lrise2} ng=2
+* As P1, but its first stage is a NOR with ENQ's inverse, so C2's plate stays
+* low while the pump is disabled or not yet started: the first plate edges
+* after EN rises are rising ones, and n2 is never stepped below VSS.
+* 8 um in series with 24 um pulls up as the 6 um single device of P1's stage
+xenq_p enq_n ENQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xenq_n enq_n ENQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd2a_pe d2a_s enq_n VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+xd2a_p d2a ph2_n d2a_s VDD sg13_lv_pmos w=8u l={lrise2} ng=2
 xd2a_n d2a ph2_n VSS VSS sg13_lv_nmos w=2.5u l={lfall2} ng=1
+xd2a_ne d2a enq_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xd2b_p d2b d2a VDD VDD sg13_lv_pmos w=24u l=0.13u ng=5
 xd2b_n d2b d2a VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xd2c_p P2 d2b VDD VDD sg13_lv_pmos w=96u l=0.13u ng=20
 xd2c_n P2 d2b VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 
 * P4 gate
-* phase 2 from the P2 driver's first stage, held off while ENQ is low
+* phase 2 from the P2 driver's first stage, which ENQ already gates; the
+* second input keeps P4 low while d2a falls after EN
 xg4_pa g4 d2a VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xg4_pb g4 ENQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 xg4_na g4 d2a g4_s VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
