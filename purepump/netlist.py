@@ -52,8 +52,11 @@ def read_netlist(paths):
     return subcircuits, top
 
 
-def devices(paths, prefix="sg13_"):
+def devices(paths, prefix="sg13_", opaque=("sg13g2_",)):
     """Every instance of a cell whose name starts with prefix and that no file defines.
+
+    Instances of cells named with an opaque prefix (the kit's standard cells)
+    are not entered, wherever their subcircuits come from.
 
     Returns (path, cell, nets) with hierarchical net names as ngspice prints
     them: an inner net of instance xdut.xcore is xdut.xcore.n1.
@@ -67,6 +70,8 @@ def devices(paths, prefix="sg13_"):
             name = fields[0].lower()
             path = f"{scope}.{name}" if scope else name
             nets = [mapping.get(net.lower(), _inner(scope, net)) for net in nets]
+            if cell.startswith(opaque):
+                continue
             if cell in subcircuits:
                 inner = subcircuits[cell]
                 if len(inner["ports"]) != len(nets):

@@ -74,6 +74,13 @@ def test_wells_are_n_regions_in_the_substrate(order, net, low, device):
     assert nplus == (pytest.approx(low), device)
 
 
+def test_kit_cells_are_not_entered(tmp_path):
+    library = tmp_path / "cells.spice"
+    library.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\nxn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    found = netlist.devices([NETLIST, str(library)], prefix="sg13_")
+    assert [path for path, _, _ in found] == ["xdut.xm1", "xdut.xm2", "xdut.xm3"]
+
+
 def test_no_isolated_well_gives_none():
     found = netlist.devices([NETLIST], prefix="sg13_hv_")
     wave = wave_of({key: QUIET[key] for key in ("na", "nb", "nc", "nwell", "xdut.inner")})
