@@ -11,7 +11,8 @@
 * 40 um: at start-up the gate drive is only about 0.9 V at slow (20 um gave the
 * core 26 to 30 uA at VOUT 0.3 to 1.0 V, under the 40 uA load; see
 * doc/failures/pump_core_slow_start.md)
-XMS1 VDD g1 n1 VSS sg13_hv_nmos w=40u l=0.45u ng=4
+* bulk on VDD: isolated p-well, forward body bias at start-up (design review D13)
+XMS1 VDD g1 n1 VDD sg13_hv_nmos w=40u l=0.45u ng=4
 * turn-on, 4 um enough
 XMP1 g1 n1 n2 n2 sg13_hv_pmos w=4u l=0.45u ng=1
 * Pull g1 to VSS from P1, not to VDD from n1: n1 rises only 0.6-0.9 V above VDD in
@@ -23,7 +24,8 @@ XMN1 g1 P1 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
 * stage 2 switch and gate control
 * 640 ohm at 20 um: hv_nmos.csv slow,0.45,1.8,1.28 (12.8 kohm um); 40 um for the
 * slow start as MS1, at 2.2 times the reverse charge at slow
-XMS2 n1 g2 n2 VSS sg13_hv_nmos w=40u l=0.45u ng=4
+* bulk on n1: isolated p-well, as MS1
+XMS2 n1 g2 n2 n1 sg13_hv_nmos w=40u l=0.45u ng=4
 XMP2 g2 n2 n3 n3 sg13_hv_pmos w=4u l=0.45u ng=1
 * turn-off, 1.8 mA: hv_nmos.csv slow,0.45,1.2,1.60 (74 uA/um)
 XMN2 g2 n2 n1 VSS sg13_hv_nmos w=24u l=0.45u ng=4
@@ -87,12 +89,5 @@ XC3C n3 P3 cap_cmim w=74u l=74u
 * about 20 times MO's and MPO's gate and junction load on n4, so n4 sags by a
 * twentieth of its step when it turns MO off
 XC4 n4 P4 cap_cmim w=52u l=52u
-
-* wire-load estimate until drawn
-* 1.0 pF on each pump node, 0.3 pF on n4
-XCW1 n1 VSS cap_cmim w=26u l=26u
-XCW2 n2 VSS cap_cmim w=26u l=26u
-XCW3 n3 VSS cap_cmim w=26u l=26u
-XCW4 n4 VSS cap_cmim w=14u l=14u
 
 .ends pump_core
