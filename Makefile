@@ -2,18 +2,30 @@
 CONFIG := signoff/purepump.toml
 CORNER ?= tt
 ILOAD ?= 40u
+# python with KLayout's module, for the kit's PCells
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test signoff regulation startup stress pulse idle_power nov comparator divider tables savelist cases clean
+.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider tables savelist cases clean
 
-all: test signoff
+all: test layout signoff
 
 # measurement code against synthetic waveforms
 test:
 	python3 -m pytest -q tests
 
+# drawn core, then its latch-up and wide-line figures
+layout:
+	$(LAYOUT_PYTHON) layout/pump_core.py build/gds/pump_core.gds
+	$(LAYOUT_PYTHON) layout/rules.py build/gds/pump_core.gds
+
+# picture of the drawn core
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/pump_core.gds doc/pump_core_layout.png
+
 # every row, corner and fault
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/pump_core.toml
 	@echo "pending rows:" && cat signoff/pending
 
 # whole pump in skip mode: mean, ripple and efficiency
