@@ -4,7 +4,7 @@
 .include ../netlist/comparator.sp
 
 .param vout0=3.0 vstep=0.05
-.csparam vout0=3.0 vstep=0.05
+.csparam vout0=3.0 vstep=0.05 ratio_nominal=4.95
 
 * supplies
 vdd vdd 0 {vdd}
@@ -35,11 +35,15 @@ let ratio = v(vout)/v(vfb)
 let i_ua = -i(vsrc)*1e6
 echo "ratio = $&ratio"
 set ratio_dc = $&ratio
+let ratio_error_pct = 100*(ratio/ratio_nominal - 1)
+echo "ratio_error_pct = $&ratio_error_pct"
 echo "i_uA = $&i_ua"
 
 * threshold, VOUT at VFB = 0.6 V
 dc vsrc 2.90 3.05 1m
 meas dc vth_v find v(vout) when v(vfb)=0.6
+let vth_error_mv = 1000*(vth_v - 0.6*ratio_nominal)
+echo "vth_error_mv = $&vth_error_mv"
 
 * settling of both steps to 1 % of the tap step
 tran 0.1n 6.1u 0 0.2n

@@ -2,7 +2,7 @@
 
 .subckt divider VOUT VFB VSS
 
-* ratio 4.95 from five equal units and a short trim unit, so 0.6 V at the
+* ratio 4.95 from five equal units and a short fixed unit, so 0.6 V at the
 * tap is 2.97 V at VOUT: the skip-mode mean sits about half a step above the
 * threshold, and with ratio 5 it was 3.014 to 3.048 V over the corners and
 * up to 3.097 V over 16 seeds (regulation runs of 2026-12-23)
@@ -16,14 +16,15 @@ XRT2 t1 t2 VSS rhigh w=1.5u l=322u b=0
 XRT3 t2 t3 VSS rhigh w=1.5u l=322u b=0
 XRT4 t3 VFB VSS rhigh w=1.5u l=322u b=0
 
-* bottom string, 1 unit and the trim unit
+* bottom string, 1 unit and the short unit
 XRB1 VFB b1 VSS rhigh w=1.5u l=322u b=0
-* 3.8 kohm: 1.25 % of the bottom string
+* 3.8 kohm, 1.25 % of the bottom string: a fixed part of the ratio, never
+* trimmed. Its head resistance does not cancel as the equal units' does
 XRB2 b1 VSS VSS rhigh w=1.5u l=4.1u b=0
 
 * speed-up pair, Ctop/Cbot = 1/4 against Rbot/Rtop = 1/3.95, units of 3.75 pF;
 * the strings' own capacitance to substrate adds to the bottom side, so no
-* trim unit here. Divider bench: 100 ns after a 50 mV step at VOUT the tap is
+* short unit here. Divider bench: 100 ns after a 50 mV step at VOUT the tap is
 * within 2.4 to 2.6 % of its step (0.26 mV) at the three corners, and
 * reaches 1 % only after about 3 us
 * top plates on VFB, away from substrate; 18.8 pF at the tap keeps the

@@ -24,7 +24,7 @@ transistors with the kit's models in ngspice.
 | nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P4 gated by ENQ |
 | clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay |
 | comparator | netlist/comparator.sp | StrongARM with a 4/2 um input pair, SR latch, 18 pF VREF decoupling |
-| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a trim unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
+| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
 | purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT |
 
 ## Results

@@ -23,7 +23,7 @@ i_uA = 1.94 and vth_v = 3.0. The threshold now sits at 3.0 V rather than
 3.0 V less half a step, so the skip-mode mean sits about half a step above
 3.0 V; the regulation run at tt and 40 uA gave vout_mean_v = 3.02.
 
-Later the same day a 3.8 kOhm trim unit under the bottom unit set the ratio
+Later the same day a short 3.8 kOhm unit under the bottom unit set the ratio
 to 4.95 (threshold 2.97 V), since with ratio 5 the mean sat at 3.014 to
 3.048 V over the corners and up to 3.097 V over 16 seeds. The CI run of
 2026-12-24 gives 2.983 to 3.018 V over the corners and 2.975 to 3.034 V
