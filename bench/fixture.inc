@@ -1,25 +1,9 @@
 * whole-circuit fixture
 
+.include stimulus.inc
+
 * supply
 vdd vdd 0 {vdd}
 
-* 20 MHz clock with 1 ns edges through 1 kOhm
-vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-rclock clock_source clk 1k
-
-* 0.6 V reference through 10 kOhm
-vref ref_source 0 0.6
-rref ref_source vref 10k
-
 * circuit
 xdut vdd 0 clk en vref vout purepump
-
-* 200 pF output load and current sink
-cload vout 0 200p
-vsense vout sink 0
-iload sink 0 {iload}
-
-* operating point
-* 1 GOhm from every node to ground, at most 4 nA a node: the core's switch
-* gates and wells float in DC, and the op fails without a shunt.
-.options rshunt=1e9

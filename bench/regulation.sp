@@ -1,11 +1,11 @@
 purepump regulation in skip mode
-.include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp
 .include ../netlist/comparator.sp
-.include fixture.inc
+.include stimulus.inc
+.include supply_split.inc
 .include skip_state.inc
 
 * enable held high through 1 kOhm
@@ -16,7 +16,9 @@ ren enable_source en 1k
 * window is the whole periods after the first; at load it holds ten or more
 .param tstop={iload < 1u ? 16u : 4u}
 
-.save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
+.save v(vout) i(vsense) v(xdut.gclk) i(vdivider)
+.save v(vdd_drivers) i(vdd_drivers) v(vdd_core) i(vdd_core)
+.save v(vdd_clock) i(vdd_clock) v(vdd_compare) i(vdd_compare)
 .tran 0.2n {tstop}
 
 .control

@@ -33,15 +33,26 @@ def ripple(time, values, start, stop):
     return float(window_values.max() - window_values.min())
 
 
-def efficiency(time, vout, iload, vdd, idd, start, stop):
+def efficiency(time, load_power, supply_power, start, stop):
     """Load power over supply power, in percent."""
-    load = integral(time, vout * iload, start, stop)
-    supply = integral(time, vdd * idd, start, stop)
+    load = integral(time, load_power, start, stop)
+    supply = integral(time, supply_power, start, stop)
     if supply <= 0:
         raise MeasurementError(f"supply delivers no energy ({supply:g} J) in the window")
     if load < 0:
         raise MeasurementError(f"load draws negative energy ({load:g} J) in the window")
     return 100.0 * load / supply
+
+
+def power_split(time, powers, start, stop):
+    """Mean power of each named part over a window, and their sum as "total"."""
+    if not powers:
+        raise MeasurementError("no supply to split")
+    means = {name: mean(time, power, start, stop) for name, power in powers.items()}
+    if "total" in means:
+        raise MeasurementError("a part may not be named total")
+    means["total"] = sum(means.values())
+    return means
 
 
 def crossing_time(time, values, level, start=None):

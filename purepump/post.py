@@ -20,30 +20,62 @@ REGULATION_SETTLE = 0.5e-6
 JUNCTION_WINDOW = 2e-6
 
 
-def supply(wave):
-    """Supply voltage and the current it delivers."""
-    return wave["v(vdd)"], -wave["i(vdd)"]
+# supply sources of the whole-circuit benches: one for the top cell, or one a
+# block in the regulation bench (bench/supply_split.inc)
+SUPPLY = {"supply": "vdd"}
+BLOCK_SUPPLIES = {
+    "drivers": "vdd_drivers",
+    "core": "vdd_core",
+    "clock": "vdd_clock",
+    "comparator": "vdd_compare",
+}
+DIVIDER_AMMETER = "vdivider"
+
+
+def supply_sources(wave):
+    """The bench's supply sources by part: the top cell's one, or one a block."""
+    return SUPPLY if f"i({SUPPLY['supply']})" in wave else BLOCK_SUPPLIES
+
+
+def supplies(wave):
+    """Power that each supply source delivers, by part."""
+    return {part: wave[f"v({source})"] * -wave[f"i({source})"] for part, source in supply_sources(wave).items()}
 
 
 def clock_window(wave, start):
     """Every whole skip period after start, at least one."""
-    vdd = float(np.median(wave["v(vdd)"]))
+    source = next(iter(supply_sources(wave).values()))
+    vdd = float(np.median(wave[f"v({source})"]))
     return measure.skip_window(wave.time, wave["v(xdut.gclk)"], vdd / 2, CLOCK_PERIOD, start, least=1)
 
 
 def regulated_figures(wave, start):
     begin, end = clock_window(wave, start)
     vout = wave["v(vout)"]
-    vdd, idd = supply(wave)
+    parts = supplies(wave)
+    split = measure.power_split(wave.time, parts, begin, end)
+    supply_power = sum(parts.values())
     figures = {
         "vout_mean_v": measure.mean(wave.time, vout, begin, end),
         "ripple_mv": 1e3 * measure.ripple(wave.time, vout, begin, end),
-        "pin_uw": 1e6 * measure.mean(wave.time, vdd * idd, begin, end),
+        "pin_uw": 1e6 * split["total"],
         "window_us": 1e6 * (end - begin),
     }
     iload = wave["i(vsense)"]
+    load_power = vout * iload
+    load = measure.mean(wave.time, load_power, begin, end)
+    if len(parts) > 1:
+        for part in parts:
+            figures[f"p_{part}_uw"] = 1e6 * split[part]
+        divider = measure.mean(wave.time, vout * wave[f"i({DIVIDER_AMMETER})"], begin, end)
+        if divider <= 0:
+            raise MeasurementError(f"the divider takes no power from VOUT ({divider:g} W)")
+        figures["p_divider_uw"] = 1e6 * divider
+        figures["p_load_uw"] = 1e6 * load
+        # what the plates and the core's input take beyond what reaches VOUT
+        figures["p_pump_loss_uw"] = 1e6 * (split["drivers"] + split["core"] - divider - load)
     if measure.mean(wave.time, iload, begin, end) > 1e-7:
-        figures["efficiency_pct"] = measure.efficiency(wave.time, vout, iload, vdd, idd, begin, end)
+        figures["efficiency_pct"] = measure.efficiency(wave.time, load_power, supply_power, begin, end)
     return figures, begin, end
 
 

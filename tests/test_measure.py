@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from purepump import measure, post
-from purepump.waveform import MeasurementError, read_raw, read_table
+from purepump.waveform import MeasurementError, Waveform, read_raw, read_table
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -50,14 +50,15 @@ def test_startup_that_never_arrives_is_an_error():
 def test_efficiency_of_pulsed_supply():
     wave = read_table(case("pulsed_supply.txt"))
     begin, end = measure.skip_window(wave.time, wave["gclk"], 0.6, 50e-9, 0.0)
-    value = measure.efficiency(wave.time, wave["vout"], wave["iload"], wave["vdd"], wave["idd"], begin, end)
+    load = wave["vout"] * wave["iload"]
+    value = measure.efficiency(wave.time, load, wave["vdd"] * wave["idd"], begin, end)
     assert value == pytest.approx(40.0, rel=1e-6)
 
 
 def test_efficiency_rejects_a_supply_that_gives_nothing():
     wave = read_table(case("pulsed_supply.txt"))
     with pytest.raises(MeasurementError, match="supply"):
-        measure.efficiency(wave.time, wave["vout"], wave["iload"], wave["vdd"], -wave["idd"], 0.0, 9e-6)
+        measure.efficiency(wave.time, wave["vout"] * wave["iload"], -wave["vdd"] * wave["idd"], 0.0, 9e-6)
 
 
 def test_charge_splits_forward_and_reverse():
@@ -100,3 +101,50 @@ def test_skip_window_begins_at_the_first_burst_after_start():
     begin, end = measure.skip_window(wave.time, wave["gclk"], 0.6, 50e-9, 1.0e-6)
     assert begin == pytest.approx(2.01e-6, abs=3e-9)
     assert end == pytest.approx(8.01e-6, abs=3e-9)
+
+
+def test_power_split_by_part():
+    time = np.linspace(0.0, 1e-6, 1001)
+    parts = {"drivers": np.where(time < 0.25e-6, 4e-3, 0.0), "clock": np.full_like(time, 3e-6)}
+    split = measure.power_split(time, parts, 0.0, 1e-6)
+    assert split["drivers"] == pytest.approx(1e-3, rel=1e-2)
+    assert split["clock"] == pytest.approx(3e-6, rel=1e-9)
+    assert split["total"] == pytest.approx(split["drivers"] + 3e-6, rel=1e-12)
+    with pytest.raises(MeasurementError, match="no supply"):
+        measure.power_split(time, {}, 0.0, 1e-6)
+
+
+def test_split_supplies_give_each_block_its_power():
+    wave = read_raw(case("skip_split.raw"))
+    figures, _, _ = post.regulated_figures(wave, 0.0)
+    assert figures["p_drivers_uw"] == pytest.approx(180.0, rel=1e-6)
+    assert figures["p_core_uw"] == pytest.approx(120.0, rel=1e-6)
+    assert figures["p_clock_uw"] == pytest.approx(2.4, rel=1e-6)
+    assert figures["p_comparator_uw"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["pin_uw"] == pytest.approx(303.6, rel=1e-6)
+    assert figures["p_divider_uw"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["p_load_uw"] == pytest.approx(120.0, rel=1e-6)
+    assert figures["p_pump_loss_uw"] == pytest.approx(174.0, rel=1e-6)
+    assert figures["efficiency_pct"] == pytest.approx(100.0 * 120.0 / 303.6, rel=1e-6)
+
+
+def split_case(change):
+    """The split case's columns, changed, as a waveform."""
+    wave = read_raw(case("skip_split.raw"))
+    columns = {name: wave[name] for name in wave.names()}
+    columns["time"] = wave.time
+    change(columns)
+    return Waveform(columns)
+
+
+def test_split_rejects_a_divider_ammeter_of_the_wrong_sign():
+    wave = split_case(lambda columns: columns.update({"i(vdivider)": -columns["i(vdivider)"]}))
+    with pytest.raises(MeasurementError, match="divider"):
+        post.regulated_figures(wave, 0.0)
+
+
+@pytest.mark.parametrize("missing", ["i(vdd_core)", "v(vdd_compare)", "i(vdivider)"])
+def test_split_with_a_missing_source_fails(missing):
+    wave = split_case(lambda columns: columns.pop(missing))
+    with pytest.raises(MeasurementError, match="missing column"):
+        post.regulated_figures(wave, 0.0)

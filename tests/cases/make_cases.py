@@ -107,6 +107,22 @@ def main():
     write_raw("skip_binary.raw", raw, binary=True)
     write_raw("skip_ascii.raw", raw, binary=False)
 
+    # The same run with a supply a block: the 10 mA pulses split 6 to the
+    # drivers and 4 to the core, 2 uA of clock, 1 uA of comparator, and a
+    # 2 uA divider on VOUT
+    split = {
+        "time": time,
+        "v(vout)": vout,
+        "v(xdut.gclk)": gclk,
+        "i(vsense)": np.full_like(time, 40e-6),
+        "i(vdivider)": np.full_like(time, 2e-6),
+    }
+    for source, current in (("drivers", 0.6 * idd), ("core", 0.4 * idd),
+                            ("clock", np.full_like(time, 2e-6)), ("compare", np.full_like(time, 1e-6))):
+        split[f"v(vdd_{source})"] = np.full_like(time, 1.2)
+        split[f"i(vdd_{source})"] = -current
+    write_raw("skip_split.raw", split, binary=True)
+
     # Bad input
     with open(os.path.join(HERE, "empty.txt"), "w") as handle:
         handle.write(HEADER + "\ntime vout\n")
