@@ -3,8 +3,9 @@
 .subckt clock_gate CLK EN PUMP GCLK ENQ CMPCLK VDD VSS
 
 * Clock input buffer
-* buf_2: 64 ps at tt into fan-out 1 (kit_cell_delay.csv)
-xclk_buf clk_b CLK VDD VSS sg13g2_buf_2
+* buf_1: 66 ps at tt into fan-out 1 (kit_cell_delay.csv); its load is the
+* gate's clock pin and the delay RC, a few fF
+xclk_buf clk_b CLK VDD VSS sg13g2_buf_1
 
 * Pump clock gate
 * lgcp_1 latches GATE while the clock is high, so only whole pulses pass
@@ -24,16 +25,21 @@ xenq_s enq_b GCLK ENQ VDD VSS sg13g2_nor2_1
 * Comparator clock delay
 * RC delay, not a chain of delay cells: the chain of 24 dlygate4sd3_1 took
 * about 22 uW at tt and most of the circuit's simulation time.
-* inv_1 drives 80 kohm of rhigh into 150 fF of cmim: 0.69 RC = 8.3 ns,
-* plus the inverters, about 9 ns from CLK falling to CMPCLK rising at tt
-* rhigh 0.5 um wide: 1360 ohm/sq over 0.46 um effective width, 27 um long
-xdly_in dly_a clk_b VDD VSS sg13g2_inv_1
-xdly_r dly_a dly_b VSS rhigh w=0.5u l=27u b=0
-* 10 x 10 um cmim, 150 fF, top plate on the RC node
-xdly_c dly_b VSS cap_cmim w=10u l=10u
-* inv_1 squares the slow ramp; its crowbar current lasts a few ns a cycle
-xdly_sq dly_c dly_b VDD VSS sg13g2_inv_1
-* inv_2 for the comparator's clock devices, about 15 fF
-xcmp_inv CMPCLK dly_c VDD VSS sg13g2_inv_2
+* The clock buffer drives 150 kohm of rhigh into 30 fF of cmim, and a
+* starved long-channel inverter squares the slow ramp. A kit inv_1 there drew
+* 13 uW of crowbar current at fast, and 150 fF behind an own inv_1 another
+* 5 uW (doc/failures/clock_gate_delay_power.md).
+* rhigh 0.5 um wide: 1360 ohm/sq over 0.46 um effective width, 52 um long
+xdly_r clk_b dly_b VSS rhigh w=0.5u l=52u b=0
+* 4.5 x 4.5 um cmim, 30 fF, top plate on the RC node
+xdly_c dly_b VSS cap_cmim w=4.5u l=4.5u
+* 2 um channels hold the crowbar current to a few uA over the ramp
+xsq_p dly_c dly_b VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xsq_n dly_c dly_b VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+* minimum inverter, so the starved stage sees a few fF and switches in about 1 ns
+xmid_p dly_d dly_c VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmid_n dly_d dly_c VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* inv_1 for the comparator's clock devices, about 10 fF
+xcmp_inv CMPCLK dly_d VDD VSS sg13g2_inv_1
 
 .ends clock_gate

@@ -1,0 +1,34 @@
+# Comparator clock delay power
+
+## What failed
+
+With the supply split by block in the regulation bench, the clock gate drew
+23.8 uW of the 293.8 uW input at fast and 40 uA (efficiency 40.9 %, against
+the 43 % aimed at). A bench of the clock gate's parts on their own supplies,
+clock running and pump held off, gave at fast: the inv_1 that squared the
+RC ramp 13.0 uW, the inv_1 that drove the RC 5.4 uW, the inv_2 on CMPCLK
+2.9 uW, the clock buffer 1.5 uW and the gate 0.5 uW.
+
+## Cause
+
+The RC node ramps with a time constant near 12 ns, so the kit inv_1 that
+squared it conducted from VDD to ground for several nanoseconds at each
+edge. The 150 fF cmim was charged and discharged every cycle, skipped or
+not.
+
+## Attempts
+
+- A starved inverter (0.5/2 um PMOS, 0.3/2 um NMOS) in place of the inv_1
+  squarer, with 54 fF and a longer resistor: squarer 1.2 uW, but the inv_2
+  behind it then drew 7.8 uW from the starved stage's slow edges.
+- The same with a minimum inverter between the starved stage and an inv_1
+  on CMPCLK, the RC driven straight from the clock buffer: 7.2 uW for the
+  whole clock gate at fast.
+
+## Fix
+
+The second attempt, with 34 um of rhigh (100 kOhm). nov bench:
+cmp_delay_ns = 9.36 / 11.61 / 6.72 at tt / slow / fast with 36 um (old
+8.57 / 11.09 / 6.36), gclk_runts = 0, and the clock gate's charge in a
+skipped cycle q_logic_idle_pc = 0.168 / 0.118 / 0.283 pC (old 0.367 pC at
+tt). Regulation at fast and 40 uA: p_clock_uw = 7.15, efficiency 43.4 %.
