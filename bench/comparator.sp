@@ -3,10 +3,16 @@
 .include ../netlist/comparator.sp
 .include ../netlist/divider.sp
 
-* ramp span and step overdrive at VOUT, ratio 4.95
-.param vth=2.97 span=0.08 ramp={span} va={vth-span/2} vb={vth-span/2}
-.csparam ratio=4.95 span=0.08
+* ramp span at VOUT, 50 mV either side of the threshold at the tap, after
+* 6 us for the kickback's mean current to settle on the tap (240 kOhm, 19 pF)
+.param vth=2.97 span=0.5 ramp={span} va={vth-span/2} vb={vth-span/2}
+.param tset=6u tramp=15u
+.csparam ratio=4.95 tset={tset} tramp={tramp} tend={tset+2*tramp}
 .csparam vhalf={vdd/2}
+
+* one seed of 16 stopped with a too small timestep on the clock input
+* under the default trapezoidal method
+.options method=gear
 
 * supplies, clock driver apart
 vddc vddc 0 {vdd}
@@ -15,7 +21,10 @@ vss vss 0 0
 
 * 20 MHz clock, 1 ns edges, 1 kohm source, kit buffer
 vclk clksrc 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
-xrclk clksrc clkin vss rhigh w=1u l=0.6u b=0
+rclk clksrc clkin 1k
+* wire to the buffer; without it some runs stopped with a too small
+* timestep at this node
+cclk clkin 0 5f
 xbuf clk clkin vddk vss sg13g2_buf_2
 
 * VREF from 10 kohm
@@ -24,7 +33,7 @@ xrref ref inp vss rhigh w=1u l=6.64u b=0
 
 * VOUT: ramp up and down, or overdrive steps, 100 ohm source
 vbase src1 0 pwl(0 {va} 1.02u {va} 1.021u {vb} 2.02u {vb} 2.021u {va})
-vramp src src1 pwl(0 0 1u 0 9.1u {ramp} 17.2u 0)
+vramp src src1 pwl(0 0 {tset} 0 {tset+tramp} {ramp} {tset+2*tramp} 0)
 xrs src vout vss rhigh w=10u l=0.6u b=0
 xdiv vout inn vss divider
 
@@ -34,12 +43,22 @@ xdut clk inp inn out vddc vss comparator
 set num_threads=1
 save clk out inp inn vout vddc#branch
 
-* trip points, ramp 0.1 mV a cycle at the tap
-tran 0.1n 17.3u 0 0.5n
-let skip = (time lt 1.1u) + (v(out) gt vhalf)
+* trip points, ramp 0.34 mV a cycle at the tap
+tran 0.1n $&tend 0 0.5n
+let t_ramp = tset + 0.1u
+let t_down = tset + tramp + 0.1u
+meas tran out_start find v(out) at=$&t_ramp
+meas tran out_turn find v(out) at=$&t_down
+let skip = (time lt t_ramp) + (v(out) gt vhalf)
 let t_fall = vecmin(time + 1*skip)
-let skip = (time lt 9.2u) + (v(out) lt vhalf)
+let skip = (time lt t_down) + (v(out) lt vhalf)
 let t_rise = vecmin(time + 1*skip)
+* both trips must lie on their own ramp, or the figures mean nothing
+let valid = (out_start gt vhalf) * (t_fall lt t_down) * (out_turn lt vhalf) * (t_rise lt tend)
+if valid < 1
+  echo "error: no trip point on one of the ramps, offset outside 50 mV"
+  let vos_mv = 1/valid
+end
 let e_fall = 5n + floor((t_fall - 5n)/50n)*50n
 let e_rise = 5n + floor((t_rise - 5n)/50n)*50n
 let w = (time gt e_fall-3n) * (time lt e_fall)
@@ -53,10 +72,12 @@ let hyst_mv = 500*(d_up-d_dn)
 echo "vos_mv = $&vos_mv"
 echo "hyst_mv = $&hyst_mv"
 
-* supply power over 320 whole cycles
-let w = (time gt 1.005u) * (time lt 17.005u)
+* supply power over the ramps' whole cycles
+let t_from = tset + 5n
+let t_to = tend + 5n - 50n
+let w = (time gt t_from) * (time lt t_to)
 let q = integ(w*i(vddc))
-let pwr_uw = -q[length(q)-1]/16u*vhalf*2e6
+let pwr_uw = -q[length(q)-1]/(t_to - t_from)*vhalf*2e6
 echo "pwr_uw = $&pwr_uw"
 
 * 1 mV either side of the mean trip point

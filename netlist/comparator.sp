@@ -7,13 +7,16 @@
 XM0 tail CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * input pair
-* 8 um2 a device, 1.4 mV sigma each
-XM1 dp INP tail VSS sg13_lv_nmos w=4u l=2u ng=1
-XM2 dn INN tail VSS sg13_lv_nmos w=4u l=2u ng=1
+* 12 um2 a device, 1.1 mV sigma each (kit: 3.9 mV um); wide and short for a
+* high gm/ID, which divides the latch's offset as referred to the inputs.
+* 4/2 um with 1/0.5 um latch NMOS gave 3.4 mV sigma over 16 seeds
+XM1 dp INP tail VSS sg13_lv_nmos w=12u l=1u ng=2
+XM2 dn INN tail VSS sg13_lv_nmos w=12u l=1u ng=2
 
 * latch nmos
-XM3 outn outp dp VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XM4 outp outn dn VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* 1 um2, first latch pair to conduct, so the larger share of latch offset
+XM3 outn outp dp VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XM4 outp outn dn VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * latch pmos
 XM5 outn outp VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1

@@ -1,0 +1,38 @@
+# Comparator offset under mismatch
+
+## What failed
+
+The comparator bench with 16 fixed seeds at tt (`signoff sim
+signoff/purepump.toml comparator --corner tt --samples 16`) gave an
+input-referred offset sigma of 3.43 mV (samples from -8.44 to 3.81 mV) with
+a 4/2 um input pair and 1/0.5 um latch pairs. Five sigma, times the divider
+ratio of 4.95, is 85 mV at VOUT, and with the divider's 3 sigma (19 mV),
+half the fast ripple (48 mV) and the worst mean (18 mV) the window of
+design review D7 came to 170 mV against 150 mV.
+
+## Cause
+
+The input pair alone gives 1.95 mV of differential sigma (3.9 mV um over
+8 um2, times the square root of 2). The rest, about 2.8 mV, is the latch
+pairs' offset as referred to the inputs: 1 um2 NMOS and PMOS latch devices
+and a long input pair whose low gm/ID gives little gain before the latch
+trips.
+
+## Attempts
+
+Each over the same 16 seeds at tt:
+
+| input pair | latch NMOS | latch PMOS | sigma (mV) | power (uW) |
+|---|---|---|---|---|
+| 4/2 um | 1/0.5 um | 1/0.5 um | 3.43 | 2.9 |
+| 16/1 um, 2 fingers | 2/0.5 um | 2/0.5 um | 1.89 | 5.2 |
+| 12/1 um, 2 fingers | 2/0.5 um | 1/0.5 um | 2.13 | 4.1 |
+
+The second attempt cost 2.8 uW more at fast and 40 uA, which took the
+efficiency to 42.6 %, below the 43 % aimed at.
+
+## Fix
+
+The third row. In the first run of it one seed stopped with a too small
+timestep on the bench's clock input; the bench now uses the gear method,
+and all 16 seeds finish.
