@@ -21,7 +21,7 @@ regulation:
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD) --samples 0
 
 startup stress pulse idle_power nov comparator divider:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # gm/ID and driver delay tables
 tables:

@@ -22,8 +22,8 @@ transistors with the kit's models in ngspice.
 |---|---|---|
 | pump_core | netlist/pump_core.sp | NCP-2 stages 1-2, PMOS stage 3 (D1), output PMOS MO with a bootstrapped gate inverter (D2, D3), clamps (D8), well selectors, 1 pF wire loads (D11) |
 | nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P4 gated by ENQ |
-| clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay |
-| comparator | netlist/comparator.sp | StrongARM with a 4/2 um input pair, SR latch, 18 pF VREF decoupling |
+| clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay squared by a starved inverter |
+| comparator | netlist/comparator.sp | StrongARM with a 12/1 um input pair, SR latch, 18 pF VREF decoupling |
 | divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
 | purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT |
 
@@ -59,6 +59,40 @@ the faults check of that run shows. What is not met or not built stands in
 figures are in doc/design_review.rst; each design failure met on the way
 has a note in doc/failures/.
 
+## Power by block
+
+The regulation bench feeds each block from its own supply source (the top
+cell's five instances in bench/supply_split.inc, each VDD pin on its own
+source of the same voltage and the divider's top on VOUT through a 0 V
+source; tests/test_supply_split.py holds them to netlist/purepump.sp). Its
+post prints the mean power of each part over whole skip periods. Runs of
+`signoff sim signoff/purepump.toml regulation --corner C --at iload=40u
+--samples 0` after the clock gate and comparator changes of
+doc/failures/clock_gate_delay_power.md and
+doc/failures/comparator_offset_mismatch.md, in uW:
+
+| part | figure | tt | slow | fast |
+|---|---|---|---|---|
+| plate drivers (nov_gen) | p_drivers_uw | 184.8 | 188.7 | 205.5 |
+| core input (pump_core VDD) | p_core_uw | 52.0 | 46.6 | 59.0 |
+| clock gate and comparator clock | p_clock_uw | 3.4 | 2.4 | 6.0 |
+| comparator | p_comparator_uw | 4.3 | 2.8 | 7.3 |
+| divider, from VOUT | p_divider_uw | 5.9 | 4.0 | 9.9 |
+| load | p_load_uw | 119.6 | 119.3 | 120.2 |
+| supply, all parts | pin_uw | 244.4 | 240.5 | 277.8 |
+| efficiency | efficiency_pct | 48.9 % | 49.6 % | 43.3 % |
+
+At the CI run above the clock gate drew 23.8 uW at fast (efficiency
+40.9 %). The core and plates take what reaches VOUT plus p_pump_loss_uw
+(111.3 / 112.0 / 134.4 uW), most of it the skip-mode loss of a pump whose
+open-circuit level is near 4 VDD; the rest is the charge that the pump
+nodes' parasitic capacitance and the switches' gates and reverse
+conduction take each cycle, which only pump_core's sizes can cut. The same
+runs give vout_mean_v = 2.9905 / 2.9816 / 3.0051 V and ripple_mv = 69.9 /
+55.0 / 97.0 mV; at 0 and 20 uA the means lie from 2.9850 to 3.0181 V and
+the ripple from 42.8 to 96.3 mV. idle_power at tt is 20.0 uW (`signoff sim
+signoff/purepump.toml idle_power --corner tt`).
+
 ## What the project needs
 
 - `signoff`, the project's sign-off command, on PATH. Only its last line
@@ -70,7 +104,7 @@ has a note in doc/failures/.
 
 ## Commands
 
-    make regulation      # the whole pump at tt and 40 uA: prints vout_mean_v, ripple_mv, pin_uw, efficiency_pct
+    make regulation      # the whole pump at tt and 40 uA: prints vout_mean_v, ripple_mv, efficiency_pct and the power of each block
     make test            # the measurement code's tests
 
 `make regulation CORNER=slow ILOAD=0` picks another corner or load.

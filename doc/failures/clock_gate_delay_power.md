@@ -27,8 +27,12 @@ not.
 
 ## Fix
 
-The second attempt, with 34 um of rhigh (100 kOhm). nov bench:
-cmp_delay_ns = 9.36 / 11.61 / 6.72 at tt / slow / fast with 36 um (old
-8.57 / 11.09 / 6.36), gclk_runts = 0, and the clock gate's charge in a
-skipped cycle q_logic_idle_pc = 0.168 / 0.118 / 0.283 pC (old 0.367 pC at
-tt). Regulation at fast and 40 uA: p_clock_uw = 7.15, efficiency 43.4 %.
+The second attempt, then a 30 fF cmim (4.5 um square) behind 52 um of
+rhigh (150 kOhm), and a buf_1 in place of the buf_2 at the clock input.
+nov bench (`signoff sim signoff/purepump.toml nov --corner C`):
+cmp_delay_ns = 9.21 / 11.45 / 6.60 at tt / slow / fast (old 8.57 / 11.09 /
+6.36), gclk_runts = 0, and the clock gate's charge in a skipped cycle
+q_logic_idle_pc = 0.137 / 0.096 / 0.237 pC (old 0.367 pC at tt).
+Regulation at fast and 40 uA (`signoff sim signoff/purepump.toml regulation
+--corner fast --at iload=40u --samples 0`): p_clock_uw = 6.04, efficiency
+43.3 %.

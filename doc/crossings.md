@@ -1,0 +1,66 @@
+# Crossings of the specification's ranges
+
+The three corners pair slow transistors with low supply, cold and low
+cmim, and fast transistors with high supply, hot and high cmim. The
+specification's ranges also allow the crossings below, and each block's
+shortest bench was run once at each of them, outside CI, on the schematic.
+
+| crossing | process | supply | temperature | rhigh | cmim |
+|---|---|---|---|---|---|
+| slow, 1.32 V | ss | 1.32 V | -40 C | wcs | bcs |
+| fast, 1.08 V | ff | 1.08 V | 125 C | bcs | wcs |
+| slow, high cmim | ss | 1.08 V | -40 C | wcs | wcs |
+| fast, low cmim | ff | 1.32 V | 125 C | bcs | bcs |
+
+The supply crossings are the configuration's own corners with another
+supply:
+
+    signoff sim signoff/purepump.toml BENCH --corner slow --at vdd=1.32 --samples 0
+    signoff sim signoff/purepump.toml BENCH --corner fast --at vdd=1.08 --samples 0
+
+The cmim crossings need corners that the locked limits do not hold, so a
+scratch configuration, build/crossings/purepump.toml, holds the project's
+cells and block benches with two corners of its own, slow_hicap and
+fast_locap (the slow and fast corners with the cmim corner swapped):
+
+    signoff sim build/crossings/purepump.toml BENCH --corner slow_hicap --samples 0
+
+That file is written by hand under build/ and is not committed; its
+corners are the table's last two rows.
+
+## Figures
+
+Limits are those of the own rows where one exists; the other figures are
+for comparison with the corners in the README.
+
+| block (bench) | figure | tt / slow / fast | slow, 1.32 V | fast, 1.08 V | slow, high cmim | fast, low cmim |
+|---|---|---|---|---|---|---|
+| comparator (comparator) | vos_mv, offset (within 6 mV) | -1.45 / 0.07 / -4.53 | -0.43 | -4.20 | 0.00 | -4.47 |
+| | hyst_mv | -1.52 / 0.04 / -4.54 | -0.46 | -4.20 | 0.12 | -4.53 |
+| | pwr_uw | 3.74 / 2.54 / 6.31 | 3.49 | 4.47 | 2.54 | 6.30 |
+| divider (divider) | ratio_error_pct (within 0.3 %) | -0.032 / -0.027 / -0.042 | -0.027 | -0.041 | -0.027 | -0.042 |
+| | i_uA | 1.94 / 1.33 / 3.25 | 1.33 | 3.25 | 1.33 | 3.25 |
+| | err_early_pct, tap 100 ns after a 50 mV step | 2.62 / 2.69 / 2.49 | 2.69 | 2.49 | 2.40 | 2.80 |
+| nov_gen (nov) | sep_max_ns (at most 0.5) | 0.210 / 0.249 / 0.192 | 0.137 | 0.224 | 0.239 | 0.164 |
+| | t_rise_p1_ns / t_fall_p1_ns | 1.80, 1.68 / 2.29, 2.14 / 1.47, 1.68 | 1.54, 1.44 | 1.89, 2.15 | 2.79, 2.61 | 1.20, 1.38 |
+| clock_gate (nov) | cmp_delay_ns | 9.21 / 11.45 / 6.60 | 10.59 | 7.02 | 12.38 | 6.00 |
+| | gclk_pulses, gclk_runts | 4, 0 at each | 4, 0 | 4, 0 | 4, 0 | 4, 0 |
+| | p4_max_while_disabled_v | 4e-6 / 4e-5 / 5e-5 | 3e-7 | 3e-4 | 5e-4 | 2e-5 |
+| pump_core (pulse) | q_rev_mo_pct (at most 10) | 3.44 / 9.80 / 0.79 | 3.18 | 3.57 | 7.90 | 1.05 |
+| | q_out_pc | 11.5 / 6.39 / 17.1 | 14.06 | 8.37 | 8.22 | 13.94 |
+
+The corners' comparator, divider and nov figures are from the runs of
+`signoff sim signoff/purepump.toml BENCH --corner C --samples 0`; the pulse
+figures at the corners are those of the README's CI run, since neither the
+core nor the pulse bench changed.
+
+## Findings
+
+Every block works at every crossing and every own row holds there. The
+slow corner with high cmim is the slowest case for the plates (2.79 ns
+rise) and the comparator clock (12.4 ns after CLK falls, which leaves
+12.6 ns before the next rising edge, against at least 10), and its
+reverse charge through MO, 7.9 %, stays under the slow corner's 9.8 %.
+Fast transistors at 1.08 V give the smallest charge per pulse among the
+fast cases (8.37 pC), still above the slow corner's 6.39 pC. No block had
+to be mended, so no crossing was added as a row.
