@@ -81,13 +81,17 @@ costs margin on a row; *low* costs CPU time or a later step.
        corners. Met.
    * - D7
      - The regulation window did not close with a 4/0.5 um input pair and
-       0.5 um rhigh.
+       0.5 um rhigh; with a 4/2 um pair the comparator bench over 16 seeds
+       still gave 3.43 mV sigma, 170 mV of window.
      - high
-     - Input pair 4/2 um (8 um2 a device); rhigh 1.5 um wide in five equal
-       300 kOhm units and a 3.8 kOhm trim unit.
-     - `regulation` at tt with 16 seeds at 0 and at 40 uA: 2.975 to
-       3.034 V, sigma 12.7 mV at each load (at most 150 mV from 3.0 V).
-       Met. The comparator's own offset under mismatch was not run apart.
+     - Input pair 12/1 um in two fingers (12 um2 a device), latch NMOS
+       2/0.5 um; rhigh 1.5 um wide in five equal 300 kOhm units and a short
+       fixed 3.8 kOhm unit. Nothing is trimmed. Own rows hold the two
+       sigmas and the nominal offset and ratio (below).
+     - Window budget below: 59.6 + 18.8 + 48.5 + 18.4 =
+       145.3 mV of 150 with the figures, 149.8 mV with the own rows'
+       limits. `regulation` at tt with 16 seeds (before the comparator
+       change): 2.975 to 3.034 V, sigma 12.7 mV. Met.
    * - D8
      - Falling plates take n2 and n3 below ground at start-up and at each EN
        restart; with the clock stopped VOUT fell to 0 V.
@@ -126,11 +130,12 @@ costs margin on a row; *low* costs CPU time or a later step.
      - The comparator decided at CLK falling, while the phase-1 plate edges
        couple into VFB 1 to 3 ns later.
      - high
-     - CMPCLK rises after an RC delay from CLK falling.
-     - `nov`: cmp_delay_ns = 8.57 / 11.09 / 6.36 ns, so 16.4 / 13.9 /
-       18.6 ns remain before the next rising edge (at least 10). 8 to 10 ns
+     - CMPCLK rises after an RC delay from CLK falling, squared by a
+       starved inverter (doc/failures/clock_gate_delay_power.md).
+     - `nov`: cmp_delay_ns = 9.21 / 11.45 / 6.60 ns, so 15.8 / 13.6 /
+       18.4 ns remain before the next rising edge (at least 10). 8 to 10 ns
        is met at tt only; at fast P1 falls in t_fall_p1_ns = 1.68 ns, well
-       before 6.4 ns. Open at slow and fast.
+       before 6.6 ns. Open at slow and fast.
    * - R1
      - EN low while regulating at 1.32 V: the clock idles in phase 2, C4's
        plate stays high, n4 stays near 4.2 V while the load takes VOUT to
@@ -157,3 +162,75 @@ costs margin on a row; *low* costs CPU time or a later step.
      - Switches doubled (MS1, MS2, MS3 40 um, MO 60 um).
      - `startup` at slow: never reaches 2.85 V in 20 us (0.89 V at
        20 us); tt 5.97 us, fast 2.72 us. Open, on signoff/pending.
+
+Regulation window (D7)
+----------------------
+
+The skip-mode mean must stay within 3.0 V +/- 150 mV under mismatch. The
+specification budgets the window as the comparator offset times five, the
+divider mismatch and half the ripple; the budget below adds the worst
+distance of the nominal mean from 3.0 V, which carries every systematic
+offset (the comparator's, the divider's fixed ratio and the skip step).
+Each term is taken at VOUT. The comparator term is 5 sigma times the
+divider ratio 4.95, and the divider term 3 sigma of the ratio error times
+3.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - term
+     - figure
+     - own row's limit
+     - run
+   * - 5 x comparator sigma x 4.95
+     - 2.41 mV: 59.6 mV
+     - 2.55 mV: 63.1 mV
+     - `signoff sim signoff/purepump.toml comparator --corner tt --samples
+       16` (row comparator_offset_sigma)
+   * - 3 x divider sigma x 3.0 V
+     - 0.209 %: 18.8 mV
+     - 0.22 %: 19.8 mV
+     - `signoff sim signoff/purepump.toml divider --corner tt --samples 16`
+       (row divider_ratio_sigma)
+   * - ripple / 2
+     - 97.0 mV: 48.5 mV
+     - 
+     - `signoff sim signoff/purepump.toml regulation --corner fast --at
+       iload=40u --samples 0`, the worst corner (tt 69.9, slow 55.0 mV)
+   * - worst abs(mean - 3.0 V)
+     - 2.9816 V: 18.4 mV
+     - 
+     - `regulation --corner slow --at iload=40u`; the other eight runs at
+       0, 20 and 40 uA lie from 2.9850 to 3.0181 V (fast, no load)
+   * - sum
+     - 145.3 mV
+     - 149.8 mV
+     - at most 150 mV
+
+The own rows' limits are chosen so that the sum closes at 149.8 mV with
+the ripple and mean of these runs, and each design figure lies about 6 %
+inside its limit (2.41 against 2.55 mV, 0.209 against 0.22 %). The window
+is tight: a ripple or mean that grows by more than 0.2 mV calls for a
+smaller sigma, never a wider window. A 16/1 um input pair with 2/0.5 um
+latch pairs gave 1.89 mV sigma in an earlier form of the bench, but cost
+the fast corner's efficiency its margin
+(doc/failures/comparator_offset_mismatch.md). The 16 seeds give -6.28 to
+4.42 mV.
+
+The nominal rows guard the systematic part: comparator_offset (at most
+6 mV either way, no mismatch) and divider_ratio (at most 0.3 % either
+way). The comparator's nominal offset is -1.45 / 0.07 / -4.53 mV at tt / slow /
+fast (`signoff sim signoff/purepump.toml comparator --corner C --samples 0`).
+Its trip points are asymmetric: on the falling ramp, the one that starts
+each skip burst, it trips within 0.2 mV of balance at every corner, while
+on the rising ramp it trips early by 3.0 mV at tt and 9.1 mV at fast, so
+the mean of the two (the offset) carries half of that. The regulation
+means do not move with it. The divider's ratio error is -0.032 / -0.027 /
+-0.042 % at tt / slow / fast (threshold 2.969 V). The equal units' head
+resistance cancels in the ratio; that of the short fixed 3.8 kOhm unit does
+not, and it is a fixed part of the ratio, never trimmed.
+
+The planted fault comparator_pair_width (tests/faults/) makes one input
+device 8 um wide against 12 um; the comparator bench then gives 23.2 / 20.5 /
+25.7 mV at tt / slow / fast, and comparator_offset fails at every corner.

@@ -26,13 +26,20 @@ Each over the same 16 seeds at tt:
 |---|---|---|---|---|
 | 4/2 um | 1/0.5 um | 1/0.5 um | 3.43 | 2.9 |
 | 16/1 um, 2 fingers | 2/0.5 um | 2/0.5 um | 1.89 | 5.2 |
-| 12/1 um, 2 fingers | 2/0.5 um | 1/0.5 um | 2.13 | 4.1 |
+| 12/1 um, 2 fingers | 2/0.5 um | 1/0.5 um | 2.13 (2.41 with the final bench) | 4.1 |
 
 The second attempt cost 2.8 uW more at fast and 40 uA, which took the
 efficiency to 42.6 %, below the 43 % aimed at.
 
 ## Fix
 
-The third row. In the first run of it one seed stopped with a too small
-timestep on the bench's clock input; the bench now uses the gear method,
-and all 16 seeds finish.
+The third row. In its first run one seed stopped with a too small timestep
+on the bench's clock input, and the bench then showed that at fast the
+comparator was still low when its rising ramp began, since the kickback's
+mean current had not settled on the 240 kOhm tap. The bench now uses the
+gear method, a plain 1 kOhm clock source with 20 fF of wire, 6 us of
+settling and a ramp of 50 mV either side at the tap, and refuses a run
+whose trip points do not lie on their ramps. Over the same 16 seeds it
+gives 2.41 mV sigma (-6.28 to 4.42 mV), which closes the window at
+145.3 mV (doc/design_review.rst, D7). The first row of the table was run
+with the earlier bench and was not run again.
