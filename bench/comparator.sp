@@ -24,7 +24,7 @@ vclk clksrc 0 pulse(0 {vdd} 5n 1n 1n 24n 50n)
 rclk clksrc clkin 1k
 * wire to the buffer; without it some runs stopped with a too small
 * timestep at this node
-cclk clkin 0 5f
+cclk clkin 0 20f
 xbuf clk clkin vddk vss sg13g2_buf_2
 
 * VREF from 10 kohm

@@ -126,6 +126,8 @@ log):
 | stress | 28 us: start-up, disable, restart | 449 to 488 s | 3 |
 | idle_power | 12 us | 158 s | 1 |
 | pulse, nov | block benches | 8 s | 3 each, pulse 3 more for the fault |
+| comparator | 6 us of settling, 30 us of ramps, then 3 us | 91 to 118 s (signoff sim on this branch, two runs side by side) | 3 at the corners, 16 seeds at tt, 3 for the fault |
+| divider | block bench | 10 s | 3 at the corners, 16 seeds at tt |
 
 `make regulation` is one regulation run at load (60 s in the CI run above). The whole
 CI run took 1232 s (20.5 minutes) on 8 cores, against 25 minutes.
