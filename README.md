@@ -22,9 +22,9 @@ transistors with the kit's models in ngspice.
 |---|---|---|
 | pump_core | netlist/pump_core.sp | NCP-2 stages 1-2, PMOS stage 3 (D1), output PMOS MO with a bootstrapped gate inverter (D2, D3), clamps (D8), well selectors, MS1 and MS2 on isolated p-wells (D13); drawn in layout/ |
 | nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P4 gated by ENQ |
-| clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay |
-| comparator | netlist/comparator.sp | StrongARM with a 4/2 um input pair, SR latch, 18 pF VREF decoupling |
-| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a trim unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
+| clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay squared by a starved inverter |
+| comparator | netlist/comparator.sp | StrongARM with a 12/1 um input pair, SR latch, 18 pF VREF decoupling |
+| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
 | purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT |
 
 ## Results
@@ -103,6 +103,40 @@ models.
 |---|---|---|---|---|---|
 | wiring capacitance (fF) | 140.7 | 168.0 | 171.0 | 55.3 | 92.0 |
 
+## Power by block
+
+The regulation bench feeds each block from its own supply source (the top
+cell's five instances in bench/supply_split.inc, each VDD pin on its own
+source of the same voltage and the divider's top on VOUT through a 0 V
+source; tests/test_supply_split.py holds them to netlist/purepump.sp). Its
+post prints the mean power of each part over whole skip periods. Runs of
+`signoff sim signoff/purepump.toml regulation --corner C --at iload=40u
+--samples 0` after the clock gate and comparator changes of
+doc/failures/clock_gate_delay_power.md and
+doc/failures/comparator_offset_mismatch.md, in uW:
+
+| part | figure | tt | slow | fast |
+|---|---|---|---|---|
+| plate drivers (nov_gen) | p_drivers_uw | 184.8 | 188.7 | 205.5 |
+| core input (pump_core VDD) | p_core_uw | 52.0 | 46.6 | 59.0 |
+| clock gate and comparator clock | p_clock_uw | 3.4 | 2.4 | 6.0 |
+| comparator | p_comparator_uw | 4.3 | 2.8 | 7.3 |
+| divider, from VOUT | p_divider_uw | 5.9 | 4.0 | 9.9 |
+| load | p_load_uw | 119.6 | 119.3 | 120.2 |
+| supply, all parts | pin_uw | 244.4 | 240.5 | 277.8 |
+| efficiency | efficiency_pct | 48.9 % | 49.6 % | 43.3 % |
+
+At the CI run above the clock gate drew 23.8 uW at fast (efficiency
+40.9 %). The core and plates take what reaches VOUT plus p_pump_loss_uw
+(111.3 / 112.0 / 134.4 uW), most of it the skip-mode loss of a pump whose
+open-circuit level is near 4 VDD; the rest is the charge that the pump
+nodes' parasitic capacitance and the switches' gates and reverse
+conduction take each cycle, which only pump_core's sizes can cut. The same
+runs give vout_mean_v = 2.9905 / 2.9816 / 3.0051 V and ripple_mv = 69.9 /
+55.0 / 97.0 mV; at 0 and 20 uA the means lie from 2.9850 to 3.0181 V and
+the ripple from 42.8 to 96.3 mV. idle_power at tt is 20.0 uW (`signoff sim
+signoff/purepump.toml idle_power --corner tt`).
+
 ## What the project needs
 
 - `signoff`, the project's sign-off command, on PATH. Only its last line
@@ -116,7 +150,7 @@ models.
 
 ## Commands
 
-    make regulation      # the whole pump at tt and 40 uA: prints vout_mean_v, ripple_mv, pin_uw, efficiency_pct
+    make regulation      # the whole pump at tt and 40 uA: prints vout_mean_v, ripple_mv, efficiency_pct and the power of each block
     make test            # the measurement code's tests
 
 `make regulation CORNER=slow ILOAD=0` picks another corner or load.
@@ -138,6 +172,8 @@ log):
 | stress | 28 us: start-up, disable, restart | 449 to 488 s | 3 |
 | idle_power | 12 us | 158 s | 1 |
 | pulse, nov | block benches | 8 s | 3 each, pulse 3 more for the fault |
+| comparator | 6 us of settling, 30 us of ramps, then 3 us | 91 to 118 s (signoff sim on this branch, two runs side by side) | 3 at the corners, 16 seeds at tt, 3 for the fault |
+| divider | block bench | 10 s | 3 at the corners, 16 seeds at tt |
 
 `make regulation` is one regulation run at load (60 s in the CI run above). The whole
 CI run took 1232 s (20.5 minutes) on 8 cores, against 25 minutes.
