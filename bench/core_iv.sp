@@ -3,8 +3,8 @@ pump_core output current against a held output voltage
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 
-* averaging window, 20 whole clock cycles after 2 us of settling
-.param tstart=2.01u tstop=3.01u
+* averaging window, 20 whole clock cycles after 1.5 us of settling
+.param tstart=1.51u tstop=2.51u
 .csparam tstart={tstart} tstop={tstop}
 
 * supply
