@@ -28,11 +28,17 @@ def terminal_stress(wave, found, start=None, stop=None):
 
 
 def junction_bias(wave, found, start=None, stop=None):
-    """Most negative n+ node against its body, and largest p+ forward bias against its well."""
+    """Most negative n+ node against the substrate, and largest p+ forward bias against its well.
+
+    An NMOS whose body is not ground sits in an isolated p-well, whose n+
+    junctions inject into that well, not into the substrate: it is left out.
+    """
     mask = _mask(wave, start, stop)
     nplus = []
     pplus = []
     for path, cell, nets in found:
+        if "nmos" in cell and nets[3] != "0":
+            continue
         drain, _, source, body = (node_voltage(wave, net)[mask] for net in nets)
         lowest = float(min((drain - body).min(), (source - body).min()))
         highest = float(max((drain - body).max(), (source - body).max()))

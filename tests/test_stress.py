@@ -66,3 +66,18 @@ def test_no_devices_is_an_error(tmp_path):
     path.write_text("* nothing\nr1 a 0 1k\n.end\n")
     with pytest.raises(MeasurementError, match="no high-voltage device"):
         stress.terminal_stress(wave_of({"a": [0, 0, 0, 0]}), netlist.devices([str(path)], prefix="sg13_hv_"))
+
+
+def test_isolated_well_is_left_out_of_the_substrate_junction():
+    found = netlist.devices([os.path.join(CASES, "isolated_netlist.sp")], prefix="sg13_hv_")
+    assert [nets[3] for _, _, nets in found] == ["0", "na", "nwell"]
+    wave = wave_of({
+        "na": [1.0, 1.0, 1.0, 1.0],
+        "nb": [0.3, 0.3, 0.3, 0.3],
+        "nc": [0, 0, 0, 0],
+        "nd": [0.5, 0.2, 0.5, 0.5],
+        "nwell": [1.0, 1.0, 1.0, 1.0],
+    })
+    nplus, _ = stress.junction_bias(wave, found)
+    # xm2's n+ (nd) is 0.8 V below its well, but the well is isolated
+    assert nplus == (pytest.approx(0.3), "xm1")
