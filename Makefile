@@ -3,7 +3,7 @@ CONFIG := signoff/purepump.toml
 CORNER ?= tt
 ILOAD ?= 40u
 
-.PHONY: all test signoff regulation startup stress pulse idle_power nov comparator divider tables savelist cases clean
+.PHONY: all test signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases clean
 
 all: test signoff
 
@@ -20,8 +20,14 @@ signoff:
 regulation:
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD) --samples 0
 
-startup stress pulse idle_power nov comparator divider:
+startup stress pulse idle_power nov comparator divider core_iv:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# deep n-well substrate junctions of the isolated p-wells, every corner
+isolbox:
+	mkdir -p build
+	python3 scripts/isolbox_core.py netlist/pump_core.sp build/pump_core_isolbox.sp
+	for corner in tt slow fast; do signoff sim $(CONFIG) isolbox --corner $$corner --out build/isolbox/$$corner || exit 1; done
 
 # gm/ID and driver delay tables
 tables:

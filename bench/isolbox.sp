@@ -1,0 +1,76 @@
+purepump with the isolbox junctions, through start-up, disable and restart
+.include ../netlist/clock_gate.sp
+.include ../netlist/nov_gen.sp
+.include ../netlist/divider.sp
+.include ../netlist/comparator.sp
+.include ../build/pump_core_isolbox.sp
+
+.param iload=40u
+
+* top cell with the isolbox core
+* The same as purepump, with the deep n-well substrate junctions on port BN.
+.subckt purepump_isolbox VDD VSS CLK EN VREF VOUT BN
+xclock CLK EN pump gclk enq cmpclk VDD VSS clock_gate
+xphase gclk enq p1 p2 p3 p4 VDD VSS nov_gen
+xcore VDD VSS p1 p2 p3 p4 VOUT BN pump_core_isolbox
+xdivider VOUT vfb VSS divider
+xcompare cmpclk VREF vfb pump VDD VSS comparator
+.ends
+
+* supply
+vdd vdd 0 {vdd}
+
+* 20 MHz clock with 1 ns edges through 1 kOhm
+vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclock clock_source clk 1k
+
+* 0.6 V reference through 10 kOhm
+vref ref_source 0 0.6
+rref ref_source vref 10k
+
+* enable: start-up, disable at 10 us, restart at 24 us, as the stress bench
+ven enable_source 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 24u 0 24.001u {vdd})
+ren enable_source en 1k
+
+* circuit, substrate of the deep n-wells through an ammeter
+xdut vdd 0 clk en vref vout bn purepump_isolbox
+vsub bn 0 0
+
+* 200 pF output load and current sink
+cload vout 0 200p
+iload vout 0 {iload}
+
+* discharged output, supply already up
+.ic v(vout)=0
+
+* operating point
+* 1 GOhm from every node to ground: the core's switch gates and wells float in DC
+.options rshunt=1e9
+
+.control
+set num_threads=1
+save v(vout) v(vdd) v(xdut.xcore.n1) v(xdut.xcore.n2) i(vsub)
+tran 0.2n 28u
+
+* deep n-well against the substrate, most forward bias of each well
+meas tran vdd_min min v(vdd)
+meas tran n1_min min v(xdut.xcore.n1)
+meas tran n2_min min v(xdut.xcore.n2)
+let dnw_forward_vdd_v = -vdd_min
+let dnw_forward_n1_v = -n1_min
+let dnw_forward_n2_v = -n2_min
+echo dnw_forward_vdd_v = $&dnw_forward_vdd_v
+echo dnw_forward_n1_v = $&dnw_forward_n1_v
+echo dnw_forward_n2_v = $&dnw_forward_n2_v
+
+* substrate current, positive from the substrate into a deep n-well
+meas tran isub_max max i(vsub)
+meas tran isub_min min i(vsub)
+let isub_forward_max_na = -1e9 * isub_min
+let isub_reverse_max_na = 1e9 * isub_max
+echo isub_forward_max_na = $&isub_forward_max_na
+echo isub_reverse_max_na = $&isub_reverse_max_na
+meas tran vout_end_v find v(vout) at=28u
+.endc
+
+.end
