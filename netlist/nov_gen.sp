@@ -50,10 +50,18 @@ xd3b_n d3b d3a VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xd3c_p P3 d3b VDD VDD sg13_lv_pmos w=96u l=0.13u ng=20
 xd3c_n P3 d3b VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 
+* ENQ inverted for the P2 driver
+xenq_p enq_b ENQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xenq_n enq_b ENQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
 * P2 driver
-* same as P1
-xd2a_p d2a ph2_n VDD VDD sg13_lv_pmos w=6u l={lrise2} ng=2
+* As P1, with a NOR first stage that holds P2 low while ENQ is low. The idle
+* pump then rests with P2 low, so the first gated edge lifts n2 instead of
+* taking it below ground. 8 um under 24 um in series rise as the 6 um alone.
+xd2a_pe d2a_s enq_b VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+xd2a_p d2a ph2_n d2a_s VDD sg13_lv_pmos w=8u l={lrise2} ng=2
 xd2a_n d2a ph2_n VSS VSS sg13_lv_nmos w=2.5u l={lfall2} ng=1
+xd2a_ne d2a enq_b VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 xd2b_p d2b d2a VDD VDD sg13_lv_pmos w=24u l=0.13u ng=5
 xd2b_n d2b d2a VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xd2c_p P2 d2b VDD VDD sg13_lv_pmos w=96u l=0.13u ng=20
