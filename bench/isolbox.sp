@@ -49,27 +49,30 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
-save v(vout) v(vdd) v(xdut.xcore.n1) v(xdut.xcore.n2) i(vsub)
+save v(vout) v(vdd) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.p1) i(vsub)
 tran 0.2n 28u
 
 * deep n-well against the substrate, most forward bias of each well
 meas tran vdd_min min v(vdd)
 meas tran n1_min min v(xdut.xcore.n1)
 meas tran n2_min min v(xdut.xcore.n2)
+meas tran p1_min min v(xdut.p1)
 let dnw_forward_vdd_v = -vdd_min
 let dnw_forward_n1_v = -n1_min
 let dnw_forward_n2_v = -n2_min
 echo dnw_forward_vdd_v = $&dnw_forward_vdd_v
 echo dnw_forward_n1_v = $&dnw_forward_n1_v
 echo dnw_forward_n2_v = $&dnw_forward_n2_v
+let dnw_forward_p1_v = -p1_min
+echo dnw_forward_p1_v = $&dnw_forward_p1_v
 
-* substrate current, positive from the substrate into a deep n-well
+* substrate current of the deep n-wells, either way
+* Mostly displacement current of the junctions as the wells swing; whether a
+* junction conducts forward is told by the voltages above.
 meas tran isub_max max i(vsub)
 meas tran isub_min min i(vsub)
-let isub_forward_max_na = -1e9 * isub_min
-let isub_reverse_max_na = 1e9 * isub_max
-echo isub_forward_max_na = $&isub_forward_max_na
-echo isub_reverse_max_na = $&isub_reverse_max_na
+let isub_peak_ua = 1e6 * (isub_max - isub_min + abs(isub_max + isub_min)) / 2
+echo isub_peak_ua = $&isub_peak_ua
 meas tran vout_end_v find v(vout) at=28u
 .endc
 

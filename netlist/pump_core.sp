@@ -10,6 +10,7 @@
 * MS1 sits in a p-well on VDD, MS2 and MN2 in one on n1, MNO in one on n2: each
 * well is on the input-side (lower-source) node, so the body is never below
 * the source and is forward-biased toward the output while the pump starts.
+* MN3 and MN3C sit in one on the P1 plate.
 * Each well's deep n-well and n-well ring are tied to the same node, so the
 * parasitic NPN has its collector on its base and injects nothing into the
 * substrate. The isolbox is left out here because it cannot be extracted;
@@ -51,7 +52,11 @@ XMP3 g3 n2 n3 n3 sg13_hv_pmos w=16u l=0.45u ng=4
 * Pull g3 to the P1 plate, gated by P2: on only while P2 is high and P1 low.
 * Pulled to n1 instead, MS3 had only one stage step (0.93 V) of drive with the
 * output held low and was the core's bottleneck at start-up at slow.
-XMN3 g3 P2 P1 VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* MN3C, gate on VDD, takes g3's high level (n3, up to 3.7 V at fast) off
+* MN3's gate. Both sit in an isolated p-well on P1, because P2's falling edge
+* couples g3 0.4 V below ground every cycle. 8 um each, as 4 um alone.
+XMN3C g3 VDD m3 P1 sg13_hv_nmos w=8u l=0.45u ng=2
+XMN3 m3 P2 P1 P1 sg13_hv_nmos w=8u l=0.45u ng=2
 * well selector, max(n2, n3)
 XMW3A w3 n3 n2 w3 sg13_hv_pmos w=4u l=0.45u ng=1
 XMW3B w3 n2 n3 w3 sg13_hv_pmos w=4u l=0.45u ng=1
