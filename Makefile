@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider tables savelist cases clean
+.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases clean
 
 all: test layout signoff
 
@@ -32,8 +32,14 @@ signoff:
 regulation:
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD) --samples 0
 
-startup stress pulse idle_power nov comparator divider:
+startup stress pulse idle_power nov comparator divider core_iv:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# deep n-well substrate junctions of the isolated p-wells, every corner
+isolbox:
+	mkdir -p build
+	python3 scripts/isolbox_core.py netlist/pump_core.sp build/pump_core_isolbox.sp
+	for corner in tt slow fast; do signoff sim $(CONFIG) isolbox --corner $$corner --out build/isolbox/$$corner || exit 1; done
 
 # gm/ID and driver delay tables
 tables:
