@@ -7,20 +7,21 @@ import gdstk
 
 # Devices: type, w, l, ng, drain, gate, source, bulk (um; as in the netlist)
 DEVICES = {
-    "MS1": ("n", 40, 0.45, 4, "VDD", "g1", "n1", "VDD"),
+    "MS1": ("n", 8, 0.45, 2, "VDD", "g1", "n1", "VDD"),
     "MP1": ("p", 4, 0.45, 1, "g1", "n1", "n2", "n2"),
-    "MN1": ("n", 16, 0.45, 2, "g1", "P1", "VSS", "VSS"),
-    "MS2": ("n", 40, 0.45, 4, "n1", "g2", "n2", "n1"),
+    "MN1": ("n", 6, 0.45, 1, "g1", "P1", "VSS", "VSS"),
+    "MS2": ("n", 8, 0.45, 2, "n1", "g2", "n2", "n1"),
     "MP2": ("p", 4, 0.45, 1, "g2", "n2", "n3", "n3"),
-    "MN2": ("n", 24, 0.45, 4, "g2", "n2", "n1", "VSS"),
-    "MS3": ("p", 40, 0.45, 4, "n3", "g3", "n2", "w3"),
-    "MP3": ("p", 48, 0.45, 8, "g3", "n2", "n3", "n3"),
-    "MN3": ("n", 4, 0.45, 1, "g3", "n2", "n1", "VSS"),
+    "MN2": ("n", 8, 0.45, 2, "g2", "n2", "n1", "n1"),
+    "MS3": ("p", 8, 0.45, 2, "n3", "g3", "n2", "w3"),
+    "MP3": ("p", 16, 0.45, 4, "g3", "n2", "n3", "n3"),
+    "MN3C": ("n", 8, 0.45, 2, "g3", "VDD", "m3", "P1"),
+    "MN3": ("n", 8, 0.45, 2, "m3", "P2", "P1", "P1"),
     "MW3A": ("p", 4, 0.45, 1, "w3", "n3", "n2", "w3"),
     "MW3B": ("p", 4, 0.45, 1, "w3", "n2", "n3", "w3"),
-    "MO": ("p", 60, 0.45, 6, "VOUT", "go", "n3", "wo"),
+    "MO": ("p", 40, 0.45, 4, "VOUT", "go", "n3", "wo"),
     "MPO": ("p", 48, 0.45, 8, "go", "n3", "n4", "n4"),
-    "MNO": ("n", 12, 0.45, 2, "go", "n3", "n2", "VSS"),
+    "MNO": ("n", 12, 0.45, 2, "go", "n3", "n2", "n2"),
     "MWOA": ("p", 4, 0.45, 1, "wo", "VOUT", "n3", "wo"),
     "MWOB": ("p", 4, 0.45, 1, "wo", "n3", "VOUT", "wo"),
     "MR": ("p", 4, 0.45, 1, "n4", "go", "VOUT", "wr"),
@@ -34,8 +35,9 @@ DEVICES = {
     "MCO": ("n", 10, 0.45, 2, "VDD", "VDD", "VOUT", "VSS"),
 }
 
-# NMOS drawn in an isolated p-well (isolbox), well and ring on the bulk net
-ISOLATED = ["MS1", "MS2"]
+# NMOS drawn in an isolated p-well (isolbox), well and ring on the bulk net;
+# MS2 and MN2 share the n1 well, MN3C and MN3 the P1 well
+ISOLATED = ["MS1", "MS2", "MN2", "MN3C", "MN3", "MNO"]
 
 # Flying capacitors: pump node (top plate), plate node, units, unit side (um)
 CAPACITORS = [
@@ -48,16 +50,16 @@ CAPACITORS = [
 # Device groups under each capacitor column, left to right
 COLUMNS = [
     [["MS1"], ["MN1", "MD1"], ["MP1"]],
-    [["MS2"], ["MN2", "MD2", "MC2"], ["MP2"]],
-    [["MS3", "MW3A", "MW3B"], ["MP3"], ["MN3", "MC3"]],
-    [["MO", "MWOA", "MWOB"], ["MPO"], ["MNO", "MD3", "MCO"], ["MR", "MWRA", "MWRB"]],
+    [["MS2", "MN2"], ["MD2", "MC2"], ["MP2"]],
+    [["MS3", "MW3A", "MW3B"], ["MP3"], ["MN3C", "MN3"], ["MC3"]],
+    [["MO", "MWOA", "MWOB"], ["MPO"], ["MNO"], ["MD3", "MCO"], ["MR", "MWRA", "MWRB"]],
 ]
 
 # Channel tracks on Metal4, bottom to top: net, width (um)
 TRACKS = [
     ("VSS", 2.0), ("g1", 0.6), ("g2", 0.6), ("g3", 0.6), ("go", 0.6),
-    ("w3", 0.6), ("wo", 0.6), ("wr", 0.6), ("VDD", 2.0), ("VOUT", 2.0),
-    ("n1", 2.0), ("n2", 2.0), ("n3", 2.0), ("n4", 2.0), ("P1", 2.0),
+    ("w3", 0.6), ("wo", 0.6), ("wr", 0.6), ("m3", 0.6), ("VDD", 2.0), ("VOUT", 2.0),
+    ("n1", 2.0), ("n2", 2.0), ("n3", 2.0), ("n4", 2.0), ("P1", 2.0), ("P2", 2.0),
 ]
 
 PORTS = ["VDD", "VSS", "P1", "P2", "P3", "P4", "VOUT"]
@@ -317,6 +319,8 @@ def main(out_path):
             right, top = draw_group(drawing, pya, names, x, 0.0)
             x = right + 2.0
             device_top = max(device_top, top)
+        if column < len(COLUMNS) - 1 and x > (column + 1) * COLUMN_PITCH:
+            raise ValueError(f"column {column} runs to {x:.2f}, past the next column")
 
     # Channel: one Metal4 track a net
     track_y = {}
