@@ -70,9 +70,11 @@ of three 74 um cap_cmim units in one orientation, the columns side by side,
 with the stage's switches below it. The top plates reach their pump node on
 TopMetal2, the plates are labelled on Metal5 at the top of each column, and
 every net has one Metal4 track in the channel between the devices and the
-capacitors. MS1 and MS2 sit in isolboxes whose p-well and n-well ring are on
-their input-side node (VDD and n1). Every well has a tie ring and a VSS
-substrate ring around it.
+capacitors. The isolated NMOS sit in isolboxes whose p-well, deep n-well and
+n-well ring are on the device's bulk node: MS1 on VDD, MS2 and MN2 in one on
+n1, MNO on n2, and the cascoded g3 pull-down MN3C and MN3 in one on P1
+(design review D13). Every well has a tie ring and a VSS substrate ring
+around it.
 
 ![pump_core layout](doc/pump_core_layout.png)
 
@@ -84,24 +86,26 @@ row, mo_reverse_charge on the pulse bench.
 
 | check | figure | run |
 |---|---|---|
-| DRC, kit deck (main and extra rules) | no marker | `signoff run signoff/pump_core.toml --only drc,lvs,pex` |
-| LVS | match | same run |
-| wiring capacitance | 1065 fF in all | same run (pump_core.wiring_fF) |
-| LU.b farthest N+ from a tie | 6.30 um (at most 20) | `make layout` |
+| DRC, kit deck (main and extra rules) | no marker | `signoff run signoff/pump_core.toml --only lock,drc,lvs,pex` |
+| LVS | 36 devices and 7 ports match | same run |
+| area | 112 952 um2 | same run (pump_core.area_um2) |
+| wiring capacitance | 1078 fF in all | same run (pump_core.wiring_fF) |
+| LU.b farthest N+ from a tie | 6.01 um (at most 20) | `make layout` |
 | Metal1 beside a wide line | 1.91 um (at least 0.22) | `make layout` |
 | Metal4 beside a wide line | 0.80 um (at least 0.24) | `make layout` |
 | Metal5 beside a wide line | 2.80 um (at least 0.6 past 10 um) | `make layout` |
 | TopMetal2 beside a wide line | 63.0 um (at least 5) | `make layout` |
 
 Metal2 and Metal3 carry no line wider than 0.39 um. The extracted wiring
-capacitance of each pump node, summed from build/extracted/pump_core.spice,
-is far below the 1 pF a node that the schematic carried before the core was
-drawn (design review D11). Junction and gate capacitance is in the device
+capacitance of each pump node, summed over every capacitor on the node in
+build/extracted/pump_core.spice (`signoff extract signoff/pump_core.toml
+pump_core`), is far below the 1 pF a node that the schematic carried before
+the core was drawn (design review D11). Junction and gate capacitance is in the device
 models.
 
 | node | n1 | n2 | n3 | n4 | VOUT |
 |---|---|---|---|---|---|
-| wiring capacitance (fF) | 140.7 | 168.0 | 171.0 | 55.3 | 92.0 |
+| wiring capacitance (fF) | 110.2 | 154.8 | 161.7 | 56.4 | 87.5 |
 
 ## Power by block
 
