@@ -16,7 +16,9 @@ ren enable_source en 1k
 
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
 * one whole skip period after the first, about 5 us at tt
-.tran 0.2n 12u
+* 18 us: with the drawn core a no-load skip period lasts about 11 us at tt,
+* and the window needs one whole period after the first pulse
+.tran 0.2n 18u
 
 .control
 set num_threads=1

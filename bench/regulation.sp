@@ -19,6 +19,9 @@ ren enable_source en 1k
 .save v(vout) i(vsense) v(xdut.gclk) i(vdivider)
 .save v(vdd_drivers) i(vdd_drivers) v(vdd_core) i(vdd_core)
 .save v(vdd_clock) i(vdd_clock) v(vdd_compare) i(vdd_compare)
+* Gear integration: one mismatch sample stopped with "timestep too small"
+* at the VREF node under the default trapezoidal rule
+.options method=gear
 .tran 0.2n {tstop}
 
 .control
