@@ -95,6 +95,10 @@ vhold_3p0 hold_3p0 0 3.0
 * 1 GOhm from every node to ground: the core's switch gates and wells float in DC
 .options rshunt=1e9
 
+* Gear integration: with eight cores in one matrix the trapezoidal run at fast
+* stopped at 1.7 us with a timestep too small at a clock buffer's input.
+.options method=gear
+
 .control
 set num_threads=1
 save i(vout_0p3) i(vout_0p6) i(vout_1p0) i(vout_1p5) i(vout_2p0) i(vout_2p5) i(vout_2p85) i(vout_3p0)

@@ -28,3 +28,9 @@ configuration), with abstol = 1e-10 and vntol = 1e-5. The same 16 seeds at
 40 uA then all finished, with trapezoidal (kept) and with gear integration,
 as did the stress run at tt with either. Each run costs about twice as many
 time points.
+
+The core_iv bench, eight cores with their plate drivers in one matrix,
+stopped the same way at fast (1.7 us, at a clock buffer's input) with
+trapezoidal integration. It uses gear integration: the same deck with gear,
+and with trapezoidal at a 0.1 ns largest step, gave least currents of 294.3
+and 294.4 uA.
