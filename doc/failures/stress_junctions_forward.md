@@ -47,17 +47,17 @@ There are three mechanisms.
 The short runs below are the stress deck cut to its first 4 us with EN held
 high (start-up and the first skip bursts), run directly in ngspice with the
 slow corner's models at vdd = 1.32 V. On the first cut they give 1.400 V, as
-the whole run does. The kept attempts were run through signoff as well.
+the whole run does. Attempts 4 and 7 were run through signoff as well.
 
-| attempt | change | largest forward bias at slow | kept |
+| attempt | change | largest forward bias at slow | outcome |
 |---|---|---|---|
 | 1 | MP1, MP2, MP3 on w3; MPO on a new selector max(n3, n4); 1 pF cmim from w3, wo, wr and the new well to VSS; a clamp diode from VDD to each well | 1.091 V at the first edge, n3 over the new well (short run) | no |
 | 2 | as 1 without the capacitors and clamps; gate-driven well switches added to every selector (gates g1, g3, go, g2) | 0.824 V (short run), but the g1-gated switch on w3 saw 3.647 V gate to source (limit 3.6) | no |
 | 3 | as 2 without the g1-gated switch and without the go-gated switches on the new well and wr; wo's go-gated switch 12 um | 0.890 V, MP1 (short run); 0.887 V from a start at VOUT = 0.55 V | no |
-| 4 | as 3 with MP1 on its own selector w1 = max(n2, g1), and MPO and MR sharing wr = max(n3, n4, VOUT) | 0.925 V (short run); 0.933 V over the whole run (signoff) | yes, then 7 |
+| 4 | as 3 with MP1 on its own selector w1 = max(n2, g1), and MPO and MR sharing wr = max(n3, n4, VOUT) | 0.925 V (short run); 0.933 V over the whole run (signoff) | led to 7 |
 | 5 | as 4 with 0.25 pF on wr | 1.074 V at the first edge (short run) | no |
 | 6 | wells held at their peak by 0.25 pF on w3, wo and wr, no gate-driven switches | 1.180 V at the first edge (short run), w3 starting at 0 V in the operating point | no |
-| 7 | as 4 with a second turn-on device for g1, MP1B, gated by P1 | 0.939 V over the whole run (signoff) | yes |
+| 7 | as 4 with a second turn-on device for g1, MP1B, gated by P1 | 0.939 V over the whole run (signoff) | best, not carried over (see Status) |
 
 Attempt 4 cost the pulse bench charge. On a well at n2, MP1's drain junction
 had pulled g1 down with n2 when P2 falls, a few hundred picoseconds before P1
@@ -74,7 +74,7 @@ every well must rise by 1.1 to 1.2 V within the 1 ns plate edge at the first
 pulse. A 4 um selector carries 0.1 to 0.2 mA there, so a well above about
 0.1 pF is lifted by its junction.
 
-## Figures of the kept attempts
+## Figures of attempts 4 and 7
 Stress bench at vdd = 1.32 V (`signoff sim signoff/purepump.toml stress
 --corner CORNER --at vdd=1.32`):
 
@@ -113,14 +113,24 @@ window (0 to 10 us, n3 over wo at 1.861 us), 0.771 V while EN is low (10 to
 on the first plate edge at 24.011 us).
 
 ## Status
-Open. The gate-control devices no longer forward-bias their drains (MP3 1.400,
+Open. The attempts 1 to 7 ran on the core as it stood before the start-up
+change of doc/failures/pump_core_slow_start.md (MS1 and MS2 alone in
+isolated p-wells, 40 um switches), and attempt 7 was not carried into the
+core that replaced it: that core changed MS3's gate drive and every switch
+size, and the eight added selector devices would have had to be designed,
+drawn and run again around it. The core as it stands keeps the first cut's
+selectors, with C2's plate held low until the first gated pulse (nov_gen),
+and its figures on the drawn core are those of the README's CI run.
+
+On the earlier core, attempt 7 stopped the gate-control devices from
+forward-biasing their drains (MP3 1.400,
 MPO 1.260, MP1 1.165, MP2 1.065 V before), and the reverse charge through MO
-now meets its own 10 % row at slow. Three kinds of attempt (wells that follow
+met its own 10 % row at slow. Three kinds of attempt (wells that follow
 their nodes, well capacitance, gate-driven switches) leave the selector wells
 0.9 V under their inputs at slow, at the first plate edge after a start or a
-restart and while EN is low. The kept change also slows the start-up at slow
-from 6.07 to 11.37 us (within the 20 us row), which is not yet explained,
-and leaves 11 mV of margin on the substrate row at fast. The
+restart and while EN is low. That change also slowed the start-up at slow
+from 6.07 to 11.37 us (within the 20 us row), which was not explained,
+and left 11 mV of margin on the substrate row at fast. The
 next candidates are a start-up sequence that lets the first edges after EN
 rise be small (plates ramped over several cycles) and a DC path for each
 well while EN is low.
