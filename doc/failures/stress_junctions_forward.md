@@ -51,12 +51,12 @@ the whole run does. Attempts 4 and 7 were run through signoff as well.
 
 | attempt | change | largest forward bias at slow | outcome |
 |---|---|---|---|
-| 1 | MP1, MP2, MP3 on w3; MPO on a new selector max(n3, n4); 1 pF cmim from w3, wo, wr and the new well to VSS; a clamp diode from VDD to each well | 1.091 V at the first edge, n3 over the new well (short run) | no |
-| 2 | as 1 without the capacitors and clamps; gate-driven well switches added to every selector (gates g1, g3, go, g2) | 0.824 V (short run), but the g1-gated switch on w3 saw 3.647 V gate to source (limit 3.6) | no |
-| 3 | as 2 without the g1-gated switch and without the go-gated switches on the new well and wr; wo's go-gated switch 12 um | 0.890 V, MP1 (short run); 0.887 V from a start at VOUT = 0.55 V | no |
+| 1 | MP1, MP2, MP3 on w3; MPO on a new selector max(n3, n4); 1 pF cmim from w3, wo, wr and the new well to VSS; a clamp diode from VDD to each well | 1.091 V at the first edge, n3 over the new well (short run) | dropped |
+| 2 | as 1 without the capacitors and clamps; gate-driven well switches added to every selector (gates g1, g3, go, g2) | 0.824 V (short run), but the g1-gated switch on w3 saw 3.647 V gate to source (limit 3.6) | dropped |
+| 3 | as 2 without the g1-gated switch and without the go-gated switches on the new well and wr; wo's go-gated switch 12 um | 0.890 V, MP1 (short run); 0.887 V from a start at VOUT = 0.55 V | dropped |
 | 4 | as 3 with MP1 on its own selector w1 = max(n2, g1), and MPO and MR sharing wr = max(n3, n4, VOUT) | 0.925 V (short run); 0.933 V over the whole run (signoff) | led to 7 |
-| 5 | as 4 with 0.25 pF on wr | 1.074 V at the first edge (short run) | no |
-| 6 | wells held at their peak by 0.25 pF on w3, wo and wr, no gate-driven switches | 1.180 V at the first edge (short run), w3 starting at 0 V in the operating point | no |
+| 5 | as 4 with 0.25 pF on wr | 1.074 V at the first edge (short run) | dropped |
+| 6 | wells held at their peak by 0.25 pF on w3, wo and wr, no gate-driven switches | 1.180 V at the first edge (short run), w3 starting at 0 V in the operating point | dropped |
 | 7 | as 4 with a second turn-on device for g1, MP1B, gated by P1 | 0.939 V over the whole run (signoff) | best, not carried over (see Status) |
 
 Attempt 4 cost the pulse bench charge. On a well at n2, MP1's drain junction
