@@ -20,8 +20,8 @@ transistors with the kit's models in ngspice.
 
 | block | file | what it is |
 |---|---|---|
-| pump_core | netlist/pump_core.sp | NCP-2 stages 1-2, PMOS stage 3 (D1), output PMOS MO with a bootstrapped gate inverter (D2, D3), clamps (D8), well selectors, MS1 and MS2 on isolated p-wells (D13); drawn in layout/ |
-| nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P4 gated by ENQ |
+| pump_core | netlist/pump_core.sp | NCP-2 stages 1-2, PMOS stage 3 with its gate pulled to the P1 plate (D1, D13), output PMOS MO with a bootstrapped gate inverter (D2, D3), clamps (D8), well selectors, switches on isolated p-wells tied to their input-side nodes (D13); drawn in layout/ |
+| nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P2 and P4 held low while ENQ is low |
 | clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay squared by a starved inverter |
 | comparator | netlist/comparator.sp | StrongARM with a 12/1 um input pair, SR latch, 18 pF VREF decoupling |
 | divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
@@ -29,36 +29,21 @@ transistors with the kit's models in ngspice.
 
 ## Results
 
-Schematic with wire-load estimates, before the core was drawn and before MS1
-and MS2 moved onto isolated p-wells. Every figure
-below is from one run: `.ci/run` on a clean clone of commit dc5eeb9 on
-2026-12-24 (`signoff run signoff/purepump.toml`, SIGNOFF OPEN, 1232 s on
-8 cores), read from its spec/table.md and each bench's printed figures.
-Corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-low cmim), fast (ff, 1.32 V, 125 C, high cmim).
+The whole circuit with the pump core extracted from its layout
+(capacitance only) and every other block as its schematic. Every figure
+below is from one run: `.ci/run` on a clean clone of commit ⟨COMMIT⟩ on
+2026-12-24 (`signoff run` of signoff/purepump.toml and
+signoff/pump_core.toml, ⟨VERDICT⟩, ⟨CISEC⟩ s on 8 cores), read from its
+spec/table.md and each bench's printed figures. Corners of the locked
+limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, low cmim), fast (ff,
+1.32 V, 125 C, high cmim).
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| function_tt: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.015 | | | startup |
-| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 5.97 | **not reached** (0.89 V at 20 us) | 2.72 | startup |
-| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.009 / 2.998 / 2.997 | 3.003 / 2.987 / 2.983 | 3.018 / 3.011 / 3.006 | regulation |
-| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.975 to 3.034 (sigma 12.7 mV) | | | regulation |
-| ripple at 40 uA | at most 150 mV | 66.4 | 53.3 | 96.7 | regulation |
-| efficiency at 40 uA | at least 40 % | 48.4 | 50.3 | 40.9 | regulation |
-| idle_power | at most 40 uW | 24.8 | | | idle_power |
-| hv_stress at 1.32 V | at most 3.6 V | 3.143 | 3.153 | 3.181 | stress |
-| mo_reverse_charge (own row, D2 and D3) | at most 10 % | 3.44 | 9.80 | 0.79 | pulse |
-| plate_edge_separation (own row, D5) | at most 0.5 ns | 0.210 | 0.250 | 0.191 | nov |
-| efficiency_stretch at 40 uA (stretch) | at least 55 % | 48.4 | | | regulation |
-| load_50u_stretch (stretch) | at least 2.85 V | | 2.981 | | regulation |
-| model_agreement | at most 40 mV | not built | | | |
-| logic_bench, logic_route, logic slack | | not built | | | |
+⟨TABLE⟩
 
-The fault mo_gate_on_n2 (tests/faults/) makes mo_reverse_charge fail, as
-the faults check of that run shows. What is not met or not built stands in
-`signoff/pending`, which CI prints. The design review findings and their
-figures are in doc/design_review.rst; each design failure met on the way
-has a note in doc/failures/.
+What is not met or not built stands in `signoff/pending`, which CI prints.
+The design review findings and their figures are in doc/design_review.rst,
+the crossings of the ranges in doc/crossings.md, and each design failure met
+on the way has a note in doc/failures/.
 
 ## Layout
 
@@ -113,33 +98,29 @@ The regulation bench feeds each block from its own supply source (the top
 cell's five instances in bench/supply_split.inc, each VDD pin on its own
 source of the same voltage and the divider's top on VOUT through a 0 V
 source; tests/test_supply_split.py holds them to netlist/purepump.sp). Its
-post prints the mean power of each part over whole skip periods. Runs of
-`signoff sim signoff/purepump.toml regulation --corner C --at iload=40u
---samples 0` after the clock gate and comparator changes of
-doc/failures/clock_gate_delay_power.md and
-doc/failures/comparator_offset_mismatch.md, in uW:
+post prints the mean power of each part over whole skip periods. Figures at
+40 uA from the CI run named under Results, in uW:
 
 | part | figure | tt | slow | fast |
 |---|---|---|---|---|
-| plate drivers (nov_gen) | p_drivers_uw | 184.8 | 188.7 | 205.5 |
-| core input (pump_core VDD) | p_core_uw | 52.0 | 46.6 | 59.0 |
-| clock gate and comparator clock | p_clock_uw | 3.4 | 2.4 | 6.0 |
-| comparator | p_comparator_uw | 4.3 | 2.8 | 7.3 |
+| plate drivers (nov_gen) | p_drivers_uw | 167.6 | 156.8 | 200.5 |
+| core input (pump_core VDD) | p_core_uw | 48.9 | 44.0 | 60.5 |
+| clock gate and comparator clock | p_clock_uw | 3.3 | 2.3 | 6.0 |
+| comparator | p_comparator_uw | 4.2 | 2.8 | 7.2 |
 | divider, from VOUT | p_divider_uw | 5.9 | 4.0 | 9.9 |
-| load | p_load_uw | 119.6 | 119.3 | 120.2 |
-| supply, all parts | pin_uw | 244.4 | 240.5 | 277.8 |
-| efficiency | efficiency_pct | 48.9 % | 49.6 % | 43.3 % |
+| load | p_load_uw | 119.8 | 119.4 | 120.1 |
+| supply, all parts | pin_uw | 224.1 | 205.9 | 274.2 |
+| efficiency | efficiency_pct | 53.5 % | 58.0 % | 43.8 % |
 
-At the CI run above the clock gate drew 23.8 uW at fast (efficiency
-40.9 %). The core and plates take what reaches VOUT plus p_pump_loss_uw
-(111.3 / 112.0 / 134.4 uW), most of it the skip-mode loss of a pump whose
+The core and plates take what reaches VOUT plus p_pump_loss_uw (90.8 /
+77.5 / 130.9 uW), most of it the skip-mode loss of a pump whose
 open-circuit level is near 4 VDD; the rest is the charge that the pump
 nodes' parasitic capacitance and the switches' gates and reverse
-conduction take each cycle, which only pump_core's sizes can cut. The same
-runs give vout_mean_v = 2.9905 / 2.9816 / 3.0051 V and ripple_mv = 69.9 /
-55.0 / 97.0 mV; at 0 and 20 uA the means lie from 2.9850 to 3.0181 V and
-the ripple from 42.8 to 96.3 mV. idle_power at tt is 20.0 uW (`signoff sim
-signoff/purepump.toml idle_power --corner tt`).
+conduction take each cycle. At fast the CI run of commit dc5eeb9 gave
+40.9 % on the schematic; the clock gate's cut from 23.8 to 6.0 uW
+(doc/failures/clock_gate_delay_power.md) raised it to 43.3 % in a single
+`signoff sim` run on the schematic, and the new core and its drawn wiring
+give the rest.
 
 ## What the project needs
 
@@ -155,12 +136,18 @@ signoff/purepump.toml idle_power --corner tt`).
 ## Commands
 
     make regulation      # the whole pump at tt and 40 uA: prints vout_mean_v, ripple_mv, efficiency_pct and the power of each block
-    make test            # the measurement code's tests
+    make core_iv         # the core alone under its drivers, output held from 0.3 to 3.0 V: output current at each level
+    make layout          # draws the core into build/gds/pump_core.gds and prints LU.b and the wide-line spaces
+    make test            # the measurement and layout-rule code's tests
 
 `make regulation CORNER=slow ILOAD=0` picks another corner or load.
-`make signoff` runs every row, corner, sample and fault, as CI does;
-`.ci/run` installs what it uses, then runs `make test` and `signoff run
-signoff/purepump.toml` and prints `signoff/pending`.
+`make layout-png` redraws doc/pump_core_layout.png, and `make isolbox` runs
+the whole circuit with the kit's isolbox at each isolated p-well at every
+corner (outside CI, design review D14). `make signoff` runs every row,
+corner, sample and fault of both configurations, as CI does; `.ci/run`
+installs what it uses, then runs `make test`, `make layout`, `signoff run
+signoff/purepump.toml` and `signoff run signoff/pump_core.toml`, and prints
+`signoff/pending`.
 
 ## Time budget
 

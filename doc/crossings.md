@@ -46,21 +46,24 @@ for comparison with the corners in the README.
 | clock_gate (nov) | cmp_delay_ns | 9.21 / 11.45 / 6.60 | 10.59 | 7.02 | 12.38 | 6.00 |
 | | gclk_pulses, gclk_runts | 4, 0 at each | 4, 0 | 4, 0 | 4, 0 | 4, 0 |
 | | p4_max_while_disabled_v | 4e-6 / 4e-5 / 5e-5 | 3e-7 | 3e-4 | 5e-4 | 2e-5 |
-| pump_core (pulse) | q_rev_mo_pct (at most 10) | 3.44 / 9.80 / 0.79 | 3.18 | 3.57 | 7.90 | 1.05 |
-| | q_out_pc | 11.5 / 6.39 / 17.1 | 14.06 | 8.37 | 8.22 | 13.94 |
+| pump_core (pulse), extracted | q_rev_mo_pct (at most 10) | 1.05 / 2.44 / 0.43 | 0.62 | 1.67 | 2.01 | 0.51 |
+| | q_out_pc | 12.67 / 8.06 / 17.33 | 14.78 | 9.77 | 9.91 | 14.53 |
 
 The corners' comparator, divider and nov figures are from the runs of
 `signoff sim signoff/purepump.toml BENCH --corner C --samples 0`; the pulse
-figures at the corners are those of the README's CI run, since neither the
-core nor the pulse bench changed.
+figures are those of the drawn core, extracted: at the corners from the
+README's CI run, at the crossings from single runs of the same commands
+(with the scratch configuration given pump_core's layout key for the cmim
+crossings), all four after the core was drawn.
 
 ## Findings
 
 Every block works at every crossing and every own row holds there. The
 slow corner with high cmim is the slowest case for the plates (2.79 ns
 rise) and the comparator clock (12.4 ns after CLK falls, which leaves
-12.6 ns before the next rising edge, against at least 10), and its
-reverse charge through MO, 7.9 %, stays under the slow corner's 9.8 %.
-Fast transistors at 1.08 V give the smallest charge per pulse among the
-fast cases (8.37 pC), still above the slow corner's 6.39 pC. No block had
+12.6 ns before the next rising edge, against at least 10). On the drawn
+core the largest reverse charge through MO at a crossing is 2.01 % (slow,
+high cmim), under the slow corner's 2.44 %, and fast transistors at 1.08 V
+give the smallest charge per pulse among the fast cases (9.77 pC), still
+above the slow corner's 8.06 pC. No block had
 to be mended, so no crossing was added as a row.
