@@ -1,15 +1,17 @@
 purepump design review
 ======================
 
-The plan was reviewed by reading before any design work; the findings D1 to
-D12 and their fixes are those of the project's design review of the
-architecture. A second review of the plan added the case R1. This table
-keeps, for each, the failing case, its severity, the fix that the circuit
-now carries, and the run that shows it with its figure. Figures are from the
-schematic with the wire-load estimates (no core is drawn yet), from the
-benches named in the last column, all in one run: `.ci/run` on a clean clone
-of commit dc5eeb9 on 2026-12-24 (`signoff run signoff/purepump.toml`,
-1232 s), read from each bench's printed figures.
+The plan was reviewed by reading before any design work. The findings D1 to
+D12 come from the review of the architecture, D13 to D17 from the review of
+the corner, layout, model and logic plans, and R1 and R2 from cases met
+while building. This table keeps, for each, the failing case, its severity,
+the fix that the circuit now carries, and the run that shows it with its
+figure. Every figure is from one run unless the row names another:
+`.ci/run` on a clean clone of commit f119c69 on 2026-12-24 (`signoff run`
+of signoff/purepump.toml and signoff/pump_core.toml, 2917 s on 8 cores),
+read from each bench's printed figures. In that run the pump core is the
+netlist extracted from its layout (capacitance only); the other blocks are
+schematics.
 
 Severity: *high* stops the pump or breaks a row at some corner; *medium*
 costs margin on a row; *low* costs CPU time or a later step.
@@ -27,57 +29,54 @@ costs margin on a row; *low* costs CPU time or a later step.
      - NCP-2's last switch has no next stage to drive its gate; at slow MS3
        stays off and stage 3 is lost.
      - high
-     - MS3 is an sg13_hv PMOS (n2 to n3), gate from an inverter with rails
-       n3 and n1 and input n2, well max(n2, n3) by a selector (pump_core).
+     - MS3 is an sg13_hv PMOS (n2 to n3), its gate pulled up to n3 by MP3
+       and, while P2 is high, down to the P1 plate by MN3 behind the
+       cascode MN3C (D13); well max(n2, n3) by a selector.
      - `pulse`: MS3's drop at the end of its transfer vsw_ms3_v =
-       0.018 / 0.0045 / 0.045 V; charge per pulse q_out_pc = 11.5 / 6.39 /
-       17.1 pC. Met.
+       0.163 / 0.109 / 0.238 V; charge per pulse into 3.0 V q_out_pc = 12.67 / 8.06 / 17.33 pC. Met.
    * - D2
      - MO's gate tied to n2 sees Vsg near Vphi in phase 2 and conducts from
        VOUT back into n3.
      - high
      - MO's gate from an inverter with input n3 and bottom rail n2.
      - `pulse`: reverse charge through MO over its forward charge,
-       q_rev_mo_pct = 3.44 / 9.80 / 0.79 % (own row mo_reverse_charge, at
-       most 10 %). The planted fault mo_gate_on_n2 (MO's gate on n2) gives
-       11.4 / 8.7 / 20.0 % (signoff sim of the patched copy, 2026-12-23),
-       so that row catches it at tt and fast, and the faults check of the
-       run above passes; at slow the plain gate does no worse than the
-       inverter. Met.
+       q_rev_mo_pct = 1.05 / 2.44 / 0.43 % (own row mo_reverse_charge, at most 10 %,
+       in both configurations). Met. The planted fault mo_gate_on_n2 that
+       guarded this row patched the core's schematic, which no simulation
+       reaches once the core is drawn, so it was removed (D16).
    * - D3
      - MO's pull-up sourced at VOUT fades to 0.6 to 0.7 V of drive in phase
        2 and MO stays on backwards at slow.
      - high
      - Bootstrap node n4 (C4 = 4.1 pF on P4), refilled to VOUT in phase 1 by
        MR, as the inverter's top rail.
-     - `pulse` as D2 (9.80 % at slow, under 10 %); `regulation` at slow
-       and 40 uA: vout_mean_v = 2.983 V, ripple_mv = 53.3. Met.
+     - `pulse` as D2; `regulation` at slow and 40 uA: vout_mean_v =
+       2.985 V, ripple_mv = 60.7. Met.
    * - D4
      - NMOS switch drive at the end of a transfer is about 1.28 V at Vsb 1.1
        to 1.8 V, not 2 Vphi.
      - high
-     - MS1 and MS2 sized at that point from scripts/tables/hv_nmos.csv
-       (slow, Vsb 1.2 and 1.8 V, Vgs 1.28 V: 8.3 and 12.8 kOhm um), then
-       doubled to 40 um for the start-up case below.
-     - `pulse` at slow: vsw_ms1_v = 0.0006 V, vsw_ms2_v = 0.0005 V (under
-       0.15 V, so no isolated NMOS was needed in regulation). The slow
-       start-up is not met: see R2. Open for start-up.
+     - MS1 and MS2 in isolated p-wells on their input-side nodes (D13), so
+       no body effect is left at the end of a transfer; 8 um each.
+     - `pulse`: vsw_ms1_v = 0.046 / 0.017 / 0.102 V, vsw_ms2_v = 0.031 / 0.007 / 0.087 V (under 0.15 V).
+       Met.
    * - D5
      - The separation between opposite plate edges is a back-flow window.
      - high
      - nov_gen moves P2 (and P4) first at both clock edges; P1 and P3 follow
        within 0.25 ns.
-     - `nov`: separations sep_21_ns = 0.21 / 0.25 / 0.08 ns and sep_12_ns =
-       -0.04 / -0.02 / -0.19 ns (at most 0.5 ns); `pulse` at slow, reverse
-       charge per switch: MS1 0.34, MS2 1.27, MS3 0.94, MO 0.71 pC. Met.
+     - `nov`: sep_max_ns = 0.206 / 0.244 / 0.188 ns (own row plate_edge_separation, at most
+       0.5 ns). Met. The reverse charge per switch is printed only by the
+       schematic deck pulse_devices (no row, not run in CI; figures of earlier
+       attempts are in doc/failures/pump_core_slow_start.md).
    * - D6
      - The skip step is C(Voc - VOUT)/N with the corner's C; the fast ripple
        was underestimated.
      - medium
      - C = 24.6 pF a stage; the threshold is 2.97 V (divider ratio 4.95),
        so the mean sits near 3.0 V with the step above it.
-     - `regulation` at 40 uA: ripple_mv = 66.4 / 53.3 / 96.7 mV (at most
-       150); vout_mean_v at 0, 20, 40 uA from 2.983 to 3.018 V over the
+     - `regulation` at 40 uA: ripple_mv = 81.1 / 60.7 / 94.1 mV (at most 150);
+       vout_mean_v at 0, 20 and 40 uA from 2.985 to 3.027 V over the
        corners. Met.
    * - D7
      - The regulation window did not close with a 4/0.5 um input pair and
@@ -88,92 +87,157 @@ costs margin on a row; *low* costs CPU time or a later step.
        2/0.5 um; rhigh 1.5 um wide in five equal 300 kOhm units and a short
        fixed 3.8 kOhm unit. Nothing is trimmed. Own rows hold the two
        sigmas and the nominal offset and ratio (below).
-     - Window budget below: 59.6 + 18.8 + 48.5 + 18.4 =
-       145.3 mV of 150 with the figures, 149.8 mV with the own rows'
-       limits. `regulation` at tt with 16 seeds (before the comparator
-       change): 2.975 to 3.034 V, sigma 12.7 mV. Met.
+     - Window budget below: 59.6 + 18.8 + 49.4 + 27.5 = 155.3 mV at the
+       worst corner and load (tt, no load), over 150 mV. After that run
+       the comparator sigma row was tightened from 2.55 to 2.15 mV, the
+       limit that closes the budget, and it stands unmet on
+       signoff/pending. `regulation` at tt with 16 seeds at
+       0 and 40 uA: 2.984 to 3.035 V, all 32 runs (row vout_mean_mismatch
+       met). Open.
    * - D8
      - Falling plates take n2 and n3 below ground at start-up and at each EN
-       restart; with the clock stopped VOUT fell to 0 V.
+       restart, and PMOS drains rise above their wells while the stage
+       nodes are not yet in order.
      - high
      - Clamp diodes from VDD to n2, n3 and VOUT; two-input selectors for
-       every local-maximum well.
-     - `stress` at 1.32 V, first 2 us of a cold start: most negative n+
-       node -0.57 / -0.59 / -0.43 V (n2, at the clamp MC2), largest p+
-       forward bias 1.10 / 1.13 / 0.99 V; over the whole run with its
-       disable and restart, 1.10 / 1.26 / 0.99 V. The clamps do not hold n2
-       above ground on the first cycles. Open.
+       every local-maximum well; C2's plate, like C4's, held low by ENQ
+       until the first gated pulse, so the first plate edges after EN rises
+       lift the pump nodes.
+     - `stress` at 1.32 V through start-up, disable and restart: lowest n
+       region in the substrate nplus_min_v = -0.194 / -0.168 / -0.235 V (own row
+       substrate_junction, at least -0.5 V), met; largest PMOS forward bias
+       pplus_forward_max_v = 1.005 / 1.039 / 0.919 V (own row nwell_junction, at most
+       0.5 V), unmet, on signoff/pending after three kinds of attempt
+       (doc/failures/stress_junctions_forward.md). The isolated p-wells'
+       forward bias in the pump's direction, isolated_forward_max_v =
+       1.70 / 1.73 / 1.63 V, is printed apart; it is larger than a
+       junction holds in steady conduction and was not examined further.
+       Open.
    * - D9
      - CI time: about 56 whole-circuit transients.
      - medium
      - Regulation from a full .ic of the skip-mode state with whole skip
-       periods (4 us at load, 20 us at no load), a 2 uA divider in five
-       units, an RC comparator clock delay instead of 24 delay cells, and a
-       per-bench time budget in the README.
-     - The CI run above: 1232 s on 8 cores (limit 25 minutes); one
-       regulation run at tt and 40 uA took 60 s in it. Met.
+       periods, a 2 uA divider in five units, an RC comparator clock delay,
+       and a per-bench time budget in the README.
+     - The CI run above: 2917 s on 8 cores against the 30 minutes aimed
+       at. Not met: the 16 no-load mismatch runs, three core_iv runs of about 14 minutes and the stress runs set it.
    * - D10
      - Kind models runs no DRC, LVS or extraction.
      - medium
-     - Not built: the core is not drawn yet.
-     - Pending (pump_core_layout).
+     - The core is drawn by layout/pump_core.py and has its own
+       configuration of kind analog, signoff/pump_core.toml; its layout key
+       in signoff/purepump.toml puts the extracted core into every row.
+     - The CI run above: pump_core drc (no marker), lvs (match) and pex
+       pass; mo_reverse_charge on the extracted core as in D2. Met.
    * - D11
      - cap_cmim has no plate parasitic, so a schematic run has Cs = 0.
      - medium
-     - 1 pF wire-load cmim on n1, n2, n3 and 0.3 pF on n4 until the core
-       is drawn.
-     - `pulse`: open-circuit level voc_v = 4.02 / 3.60 / 4.50 V against
-       voc_formula_v = 4.66 / 4.19 / 5.12 V; the switches' gate and junction
-       charge is a larger Cs than the wire load. Open
-       (doc/failures/pump_core_charge_per_pulse.md).
+     - The schematic's 1 pF wire loads left the netlist when the core was
+       drawn; the extracted wiring is the Cs now.
+     - Extracted wiring capacitance 110 / 155 / 162 / 56 / 88 fF on n1 /
+       n2 / n3 / n4 / VOUT (README, Layout); `pulse`: open-circuit level
+       voc_v = 4.51 / 4.03 / 5.00 V against voc_formula_v = 4.66 / 4.19 / 5.12 V. The switches'
+       gate and junction charge is the larger part of Cs. Met.
    * - D12
      - The comparator decided at CLK falling, while the phase-1 plate edges
        couple into VFB 1 to 3 ns later.
      - high
      - CMPCLK rises after an RC delay from CLK falling, squared by a
        starved inverter (doc/failures/clock_gate_delay_power.md).
-     - `nov`: cmp_delay_ns = 9.21 / 11.45 / 6.60 ns, so 15.8 / 13.6 /
-       18.4 ns remain before the next rising edge (at least 10). 8 to 10 ns
-       is met at tt only; at fast P1 falls in t_fall_p1_ns = 1.68 ns, well
-       before 6.6 ns. Open at slow and fast.
+     - `nov`: cmp_delay_ns = 9.21 / 11.45 / 6.60 ns, so at least 13 ns remain before the
+       next rising edge (at least 10). 8 to 10 ns is met at tt only; at
+       fast P1 falls within 1.7 ns, well before the decision. Open at slow
+       and fast.
+   * - D13
+     - From a discharged output at slow with 40 uA of load, every NCP-2
+       gate drive collapses to about one stage step against a
+       body-affected threshold; the first cut reached 0.89 V in 20 us.
+     - high
+     - MS1 in an isolated p-well on VDD, MS2 and MN2 in one on n1, MNO in
+       one on n2, each deep n-well on its p-well's node; MS3's gate pulled
+       to the P1 plate (n2 of drive instead of one step); switches 8 um, MO
+       40 um (doc/failures/pump_core_slow_start.md).
+     - `core_iv`: least output current from 0.3 to 2.85 V iout_min_ua =
+       231.3 / 140.4 / 312.9 uA (own row core_current, at least 69 uA); `startup`:
+       t_start_us = 2.77 / 4.31 / 2.07 us, vout_settled_v = 3.016 / 3.017 / 3.015 V (rows
+       startup_time, function_tt, function); mo_reverse_charge as D2. Met.
+   * - D14
+     - Magic cannot extract the kit's isolbox, so its junctions are in no
+       simulated netlist.
+     - medium
+     - The schematic leaves the isolbox out and Magic matches it; each
+       isolated p-well's deep n-well and n-well ring sit on the p-well's
+       own node, so that junction has no bias and the parasitic NPN's
+       collector is its base. What is left is the deep n-well to the
+       substrate, forward only if its node falls below VSS.
+     - `make isolbox` (outside CI: the kit's isolbox added at each well of
+       the schematic, cold start, EN low, restart; single `signoff sim`
+       runs before the core was drawn): least deep n-well node 0.42 /
+       0.28 / 0.48 V (n1 well), 0.44 / 0.38 / 0.57 V (n2 well), 1.20 /
+       1.08 / 1.32 V (VDD well), -0.010 / -0.018 / -0.009 V (P1 well, the
+       plate's ringing, too small to conduct). In the CI run above the
+       stress bench holds the same nodes to substrate_junction (D8). Met.
+   * - D15
+     - Benches that probe devices are void on the extracted core, whose
+       devices are renumbered.
+     - high
+     - `pulse` takes MO's reverse charge from the output port's current
+       split by sign (MR's refill falls inside the forward part) and the
+       switch drops from node voltages; the device deck stays as
+       pulse_devices for the schematic. The stress bench reads its devices
+       from the netlist that ran.
+     - On the schematic, port against device (single `signoff sim` runs):
+       1.26 / 3.38 / 0.53 % against 1.15 / 3.39 / 0.22 %, so the port
+       figure errs high. The CI run above: stress found hv_devices =
+       49 in the extracted netlist (fingers drawn as separate
+       devices). Met.
+   * - D16
+     - A patch to netlist/pump_core.sp reaches no simulation once the core
+       is drawn, so a core fault would go blind.
+     - medium
+     - Circuit fault comparator_pair_width in the comparator (one input
+       device 8 um against 12 um), which stays schematic; layout fault
+       c4_on_n3 in layout/pump_core.py (C4 drawn on n3), built by `make
+       layout`.
+     - The CI run above: faults check of each configuration passes
+       (comparator_offset fails under the first, lvs under the second).
+       Met.
+   * - D17
+     - The synthesised logic joins every whole-circuit deck, and kit cells
+       are slow in ngspice.
+     - medium
+     - Not built yet: the logic comes with the model and the flow.
+     - Open.
    * - R1
      - EN low while regulating at 1.32 V: the clock idles in phase 2, C4's
        plate stays high, n4 stays near 4.2 V while the load takes VOUT to
-       VDD - Vt, so MO and MR would see about 3.8 V against 3.6 V; the
-       stress bench never disabled the pump.
+       VDD - Vt, so MO and MR would see about 3.8 V against 3.6 V.
      - high
      - ENQ, a reset-dominant latch in clock_gate, is cleared by EN low and
-       set by the first gated pulse after EN returns; P4 is phase 2 and
-       ENQ, so C4's plate is held low from EN low until the first phase 1
-       after EN returns. The stress bench runs start-up, EN low for 14 us
-       (VOUT down to the clamp level) and the restart.
-     - `nov`: p4_max_while_disabled_v = 4e-6 / 4e-5 / 5e-5 V; `stress` at
-       1.32 V through disable and restart: hv_max_v = 3.143 / 3.153 /
-       3.181 V (at most 3.6). In an earlier stress run at tt (2026-12-23,
-       stopped at 26.5 us by the solver failure of
-       doc/failures/transient_timestep_too_small.md) n4 fell from 4.20 V
-       to 2.98 V when EN fell and to 2.75 V while VOUT fell to 0.56 V.
-       Fixed.
+       set by the first gated pulse after EN returns; P4 (and P2, D8) are
+       held low while ENQ is low. The stress bench runs start-up, EN low
+       for 14 us and the restart.
+     - `stress` at 1.32 V through disable and restart: hv_max_v =
+       3.173 / 3.189 / 3.154 V (at most 3.6). Fixed.
    * - R2
-     - From a discharged output at slow with the 40 uA load on, the core's
-       switches get about 1 V of drive and the core gives less than the
-       load below VOUT = 1.4 V (doc/failures/pump_core_slow_start.md).
+     - From a discharged output at slow with the 40 uA load on, the first
+       cut's core gave less than the load below VOUT = 1.4 V.
      - high
-     - Switches doubled (MS1, MS2, MS3 40 um, MO 60 um).
-     - `startup` at slow: never reaches 2.85 V in 20 us (0.89 V at
-       20 us); tt 5.97 us, fast 2.72 us. Open, on signoff/pending.
+     - Closed by D13.
+     - As D13. Fixed.
 
 Regulation window (D7)
 ----------------------
 
 The skip-mode mean must stay within 3.0 V +/- 150 mV under mismatch. The
 specification budgets the window as the comparator offset times five, the
-divider mismatch and half the ripple; the budget below adds the worst
-distance of the nominal mean from 3.0 V, which carries every systematic
-offset (the comparator's, the divider's fixed ratio and the skip step).
-Each term is taken at VOUT. The comparator term is 5 sigma times the
-divider ratio 4.95, and the divider term 3 sigma of the ratio error times
-3.0 V.
+divider mismatch and half the ripple; the budget below adds the distance
+of the nominal mean from 3.0 V, which carries every systematic offset (the
+comparator's, the divider's fixed ratio and the skip step). Each term is
+taken at VOUT. The comparator term is 5 sigma times the divider ratio 4.95,
+and the divider term 3 sigma of the ratio error times 3.0 V. Ripple and
+mean are taken together at each corner and load of the regulation runs,
+and the worst pair counts. All figures are from the CI run named above.
 
 .. list-table::
    :header-rows: 1
@@ -185,52 +249,50 @@ divider ratio 4.95, and the divider term 3 sigma of the ratio error times
      - run
    * - 5 x comparator sigma x 4.95
      - 2.41 mV: 59.6 mV
-     - 2.55 mV: 63.1 mV
-     - `signoff sim signoff/purepump.toml comparator --corner tt --samples
-       16` (row comparator_offset_sigma)
+     - 2.15 mV: 53.2 mV
+     - `comparator` at tt, 16 seeds (row comparator_offset_sigma, unmet)
    * - 3 x divider sigma x 3.0 V
      - 0.209 %: 18.8 mV
      - 0.22 %: 19.8 mV
-     - `signoff sim signoff/purepump.toml divider --corner tt --samples 16`
-       (row divider_ratio_sigma)
-   * - ripple / 2
-     - 97.0 mV: 48.5 mV
-     - 
-     - `signoff sim signoff/purepump.toml regulation --corner fast --at
-       iload=40u --samples 0`, the worst corner (tt 69.9, slow 55.0 mV)
-   * - worst abs(mean - 3.0 V)
-     - 2.9816 V: 18.4 mV
-     - 
-     - `regulation --corner slow --at iload=40u`; the other eight runs at
-       0, 20 and 40 uA lie from 2.9850 to 3.0181 V (fast, no load)
+     - `divider` at tt, 16 seeds (row divider_ratio_sigma)
+   * - ripple / 2 + abs(mean - 3.0 V), worst corner and load
+     - 98.8 mV and 3.027 V: 49.4 + 27.5 = 76.9 mV
+     -
+     - `regulation` at tt and no load; next are slow at no load (40.0 +
+       21.8 mV) and fast at no load (42.0 + 15.1 mV); at 40 uA the worst is
+       fast (47.1 + 3.4 mV)
    * - sum
-     - 145.3 mV
-     - 149.8 mV
+     - 155.3 mV
+     - 149.9 mV
      - at most 150 mV
 
-The own rows' limits are chosen so that the sum closes at 149.8 mV with
-the ripple and mean of these runs, and each design figure lies about 6 %
-inside its limit (2.41 against 2.55 mV, 0.209 against 0.22 %). The window
-is tight: a ripple or mean that grows by more than 0.2 mV calls for a
-smaller sigma, never a wider window. A 16/1 um input pair with 2/0.5 um
-latch pairs gave 1.89 mV sigma in an earlier form of the bench, but cost
-the fast corner's efficiency its margin
-(doc/failures/comparator_offset_mismatch.md). The 16 seeds give -6.28 to
-4.42 mV.
+The drawn core moved the budget's worst case from fast at 40 uA to tt at no
+load: its smaller node capacitance raised the open-circuit level, so the
+no-load skip step and the no-load mean grew (ripple 98.8 mV and mean
+3.027 V at tt, against 81.1 mV and 2.995 V at 40 uA). With today's comparator the sum
+is 155.3 mV, so after that run the comparator's sigma limit was set from
+2.55 to 2.15 mV, which
+closes the budget at 149.9 mV with the divider's limit, and the row stands
+unmet on signoff/pending. The 16/1 um input pair with 2/0.5 um latch pairs
+gave 1.89 mV in an earlier form of the bench at a cost of 0.5 points of
+efficiency at fast (doc/failures/comparator_offset_mismatch.md); fast now
+has 3.8 points of margin, so that pair is the next step. A threshold a few
+millivolts lower would also centre the means (2.985 to 3.027 V over the
+corners and loads). The 16 comparator seeds give -6.28 to 4.42 mV.
 
 The nominal rows guard the systematic part: comparator_offset (at most
 6 mV either way, no mismatch) and divider_ratio (at most 0.3 % either
-way). The comparator's nominal offset is -1.45 / 0.07 / -4.53 mV at tt / slow /
-fast (`signoff sim signoff/purepump.toml comparator --corner C --samples 0`).
-Its trip points are asymmetric: on the falling ramp, the one that starts
-each skip burst, it trips within 0.2 mV of balance at every corner, while
-on the rising ramp it trips early by 3.0 mV at tt and 9.1 mV at fast, so
-the mean of the two (the offset) carries half of that. The regulation
-means do not move with it. The divider's ratio error is -0.032 / -0.027 /
--0.042 % at tt / slow / fast (threshold 2.969 V). The equal units' head
-resistance cancels in the ratio; that of the short fixed 3.8 kOhm unit does
-not, and it is a fixed part of the ratio, never trimmed.
+way). The comparator's nominal offset is -1.45 / 0.07 / -4.53 mV at tt /
+slow / fast. Its trip points are asymmetric: on the falling ramp, the one
+that starts each skip burst, it trips within 0.2 mV of balance at every
+corner, while on the rising ramp it trips early by 3.0 mV at tt and 9.1 mV
+at fast, so the mean of the two (the offset) carries half of that. The
+divider's ratio error is -0.032 / -0.027 / -0.042 % at tt / slow / fast
+(threshold 2.969 V). The equal units' head resistance cancels in the
+ratio; that of the short fixed 3.8 kOhm unit does not, and it is a fixed
+part of the ratio, never trimmed.
 
 The planted fault comparator_pair_width (tests/faults/) makes one input
 device 8 um wide against 12 um; the comparator bench then gives 23.2 / 20.5 /
-25.7 mV at tt / slow / fast, and comparator_offset fails at every corner.
+25.7 mV at tt / slow / fast (single runs on a patched copy), and
+comparator_offset fails at every corner.

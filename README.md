@@ -31,17 +31,41 @@ transistors with the kit's models in ngspice.
 
 The whole circuit with the pump core extracted from its layout
 (capacitance only) and every other block as its schematic. Every figure
-below is from one run: `.ci/run` on a clean clone of commit ⟨COMMIT⟩ on
+below is from one run: `.ci/run` on a clean clone of commit f119c69 on
 2026-12-24 (`signoff run` of signoff/purepump.toml and
-signoff/pump_core.toml, ⟨VERDICT⟩, ⟨CISEC⟩ s on 8 cores), read from its
+signoff/pump_core.toml, SIGNOFF OPEN for purepump with only pending rows open and its faults check passed, SIGNOFF PASS for pump_core, 2917 s on 8 cores), read from its
 spec/table.md and each bench's printed figures. Corners of the locked
 limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, low cmim), fast (ff,
 1.32 V, 125 C, high cmim).
 
-⟨TABLE⟩
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.016 | 3.017 | 3.015 | startup |
+| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 2.77 | 4.31 | 2.07 | startup |
+| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.027 / 3.007 / 2.995 | 3.022 / 2.990 / 2.985 | 3.015 / 3.007 / 3.003 | regulation |
+| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.984 to 3.035 (all 32 runs) | | | regulation |
+| ripple at 40 uA | at most 150 mV | 81.1 | 60.7 | 94.1 | regulation |
+| efficiency at 40 uA | at least 40 % | 53.5 | 58.0 | 43.8 | regulation |
+| idle_power | at most 40 uW | 14.96 | | | idle_power |
+| hv_stress at 1.32 V | at most 3.6 V | 3.173 | 3.189 | 3.154 | stress |
+| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.194 | -0.168 | -0.235 | stress |
+| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.005** | **1.039** | **0.919** | stress |
+| core_current (own row, D13) | at least 69 uA | 231.3 | 140.4 | 312.9 | core_iv |
+| mo_reverse_charge (own row, D2, D3; both configurations) | at most 10 % | 1.05 | 2.44 | 0.43 | pulse |
+| plate_edge_separation (own row, D5) | at most 0.5 ns | 0.206 | 0.244 | 0.188 | nov |
+| comparator_offset (own row, D7) | within 6 mV | -1.45 | 0.07 | -4.53 | comparator |
+| comparator_offset_sigma, 16 seeds (own row, D7) | at most 2.15 mV (2.55 in the run) | **2.41** | | | comparator |
+| divider_ratio (own row, D7) | within 0.3 % | -0.032 | -0.027 | -0.042 | divider |
+| divider_ratio_sigma, 16 seeds (own row, D7) | at most 0.22 % | 0.209 | | | divider |
+| efficiency_stretch at 40 uA (stretch) | at least 55 % | 53.5 | | | regulation |
+| load_50u_stretch (stretch) | at least 2.85 V | | 2.983 | | regulation |
+| pump_core drc, lvs, pex, faults | no marker, match | pass (SIGNOFF PASS) | | | signoff/pump_core.toml |
+| model_agreement, logic_bench, logic_reset, logic_route, logic slack | | not built | | | |
 
-What is not met or not built stands in `signoff/pending`, which CI prints.
-The design review findings and their figures are in doc/design_review.rst,
+Figures in bold are unmet. The comparator's sigma limit was tightened from
+2.55 to 2.15 mV after that run, to close the regulation window budget on
+the drawn core (design review D7), so the row now stands unmet. What is not
+met or not built stands in `signoff/pending`, which CI prints. The design review findings and their figures are in doc/design_review.rst,
 the crossings of the ranges in doc/crossings.md, and each design failure met
 on the way has a note in doc/failures/.
 
@@ -152,22 +176,26 @@ signoff/purepump.toml` and `signoff run signoff/pump_core.toml`, and prints
 ## Time budget
 
 One ngspice run a thread, eight side by side, as `signoff run` does. Times
-of single runs in the CI run named above (from each run folder's deck to its
-log):
+of single runs in the CI run named under Results (from each run folder's
+deck to its log), with the extracted core:
 
 | bench | simulated | one run | runs in CI |
 |---|---|---|---|
-| regulation at load | 4 us from the skip-mode .ic | 60 to 63 s | 7 at the corners, 16 seeds at tt |
-| regulation at no load | 16 us | 211 to 223 s | 3 at the corners, 16 seeds at tt |
-| startup | 20 us from 0 V | 331 to 393 s | 3 |
-| stress | 28 us: start-up, disable, restart | 449 to 488 s | 3 |
-| idle_power | 12 us | 158 s | 1 |
-| pulse, nov | block benches | 8 s | 3 each, pulse 3 more for the fault |
-| comparator | 6 us of settling, 30 us of ramps, then 3 us | 91 to 118 s (signoff sim on this branch, two runs side by side) | 3 at the corners, 16 seeds at tt, 3 for the fault |
-| divider | block bench | 10 s | 3 at the corners, 16 seeds at tt |
+| regulation at load | 4 us from the skip-mode .ic | 93 to 114 s | 7 at the corners, 16 seeds at tt |
+| regulation at no load | 16 us | 346 to 420 s | 3 at the corners, 16 seeds at tt |
+| startup | 20 us from 0 V | 460 to 499 s | 3 |
+| stress | 28 us: start-up, disable, restart | 599 to 640 s | 3 |
+| idle_power | 18 us | 343 s | 1 |
+| core_iv | 2.5 us, eight cores under their drivers | 839 to 879 s | 3 |
+| comparator | 6 us of settling, 30 us of ramps, then 3 us | 86 to 96 s | 3 at the corners, 16 seeds at tt, 3 for the fault |
+| divider | block bench | 9 to 13 s | 3 at the corners, 16 seeds at tt |
+| pulse, nov | block benches | 8 to 17 s | 3 each, pulse 3 more in pump_core's configuration |
 
-`make regulation` is one regulation run at load (60 s in the CI run above). The whole
-CI run took 1232 s (20.5 minutes) on 8 cores, against 25 minutes.
+`make regulation` is one regulation run at load. The whole CI run took 2917 s (48.6
+minutes) on 8 cores, over the 30 minutes aimed at. The 16 no-load
+mismatch runs, the three core_iv runs (about 14 minutes each, started last)
+and the stress runs set it; shorter no-load windows from a better .ic and
+a cheaper core_iv are the next steps.
 
 ## Files
 
