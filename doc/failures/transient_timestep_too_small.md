@@ -34,3 +34,13 @@ stopped the same way at fast (1.7 us, at a clock buffer's input) with
 trapezoidal integration. It uses gear integration: the same deck with gear,
 and with trapezoidal at a 0.1 ns largest step, gave least currents of 294.3
 and 294.4 uA.
+
+## Regulation under mismatch on the drawn core
+
+In the CI run of commit 3546def's parent on the drawn core (2026-12-24), one
+of the 32 mismatch runs of the regulation bench (tt, 40 uA, sample 9)
+stopped at 1.89 us with "timestep too small" at the VREF node under the
+trapezoidal rule, and the start-up and core_iv runs passed their 10-minute
+limits. The regulation deck now sets Gear integration, the long benches
+have 20 to 30 minutes, and the CI run of commit f119c69 finished all 32
+mismatch runs and every corner.
