@@ -37,7 +37,7 @@ and 294.4 uA.
 
 ## Regulation under mismatch on the drawn core
 
-In the CI run of commit 3546def's parent on the drawn core (2026-12-24), one
+In a CI run on the drawn core before commit d092e9c (2026-12-24), one
 of the 32 mismatch runs of the regulation bench (tt, 40 uA, sample 9)
 stopped at 1.89 us with "timestep too small" at the VREF node under the
 trapezoidal rule, and the start-up and core_iv runs passed their 10-minute
