@@ -16,3 +16,7 @@ D13 foresaw (13.5 % there, with the wire loads still in).
 None yet in the core. The drawn core keeps every size in the table at the top
 of layout/pump_core.py, so a resized switch needs only that table and the
 netlist changed; the row stands in signoff/pending until it is met.
+
+## Status
+
+Fixed by the core of doc/failures/pump_core_slow_start.md (8 um switches, MS3's gate on the P1 plate, MO 40 um): mo_reverse_charge on the drawn core is 1.05 / 2.44 / 0.43 % at tt / slow / fast in the CI run of commit f119c69.
