@@ -3,10 +3,10 @@
 .include ../netlist/comparator.sp
 .include ../netlist/divider.sp
 
-* ramp span at VOUT, 50 mV either side of the threshold at the tap, after
+* ramp span at VOUT, 25 mV either side of the threshold at the tap, after
 * 6 us for the kickback's mean current to settle on the tap (240 kOhm, 19 pF)
-.param vth=2.97 span=0.5 ramp={span} va={vth-span/2} vb={vth-span/2}
-.param tset=6u tramp=15u
+.param vth=2.97 span=0.25 ramp={span} va={vth-span/2} vb={vth-span/2}
+.param tset=6u tramp=7.5u
 .csparam ratio=4.95 tset={tset} tramp={tramp} tend={tset+2*tramp}
 .csparam vhalf={vdd/2}
 
@@ -56,7 +56,7 @@ let t_rise = vecmin(time + 1*skip)
 * both trips must lie on their own ramp, or the figures mean nothing
 let valid = (out_start gt vhalf) * (t_fall lt t_down) * (out_turn lt vhalf) * (t_rise lt tend)
 if valid < 1
-  echo "error: no trip point on one of the ramps, offset outside 50 mV"
+  echo "error: no trip point on one of the ramps, offset outside 25 mV"
   let vos_mv = 1/valid
 end
 let e_fall = 5n + floor((t_fall - 5n)/50n)*50n

@@ -15,10 +15,9 @@ ven enable_source 0 {vdd}
 ren enable_source en 1k
 
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
-* one whole skip period after the first, about 5 us at tt
-* 18 us: with the drawn core a no-load skip period lasts about 11 us at tt,
-* and the window needs one whole period after the first pulse
-.tran 0.2n 18u
+* the first whole skip period from the skip-state .ic, about 5.6 us long
+* at tt, after 2.5 us of idling
+.tran 0.2n 12u
 
 .control
 set num_threads=1

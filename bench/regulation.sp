@@ -12,11 +12,12 @@ purepump regulation in skip mode
 ven enable_source 0 {vdd}
 ren enable_source en 1k
 
-* at no load a skip period lasts about 5 us at tt and 7 us at fast, and the
-* window is the whole periods after the first; at load it holds ten or more
-.param tstop={iload < 1u ? 16u : 4u}
+* at no load the window is the first whole skip period, 4.9 to 5.6 us long
+* after 1.5 to 3.6 us of idling from the skip-state .ic; at load it holds
+* ten or more after 0.5 us
+.param tstop={iload < 1u ? 12u : 4u}
 
-.save v(vout) i(vsense) v(xdut.gclk) i(vdivider)
+.save v(vout) i(vsense) v(xdut.gclk) i(vdivider) v(xdut.vfb) v(vref) v(xdut.pump)
 .save v(vdd_drivers) i(vdd_drivers) v(vdd_core) i(vdd_core)
 .save v(vdd_clock) i(vdd_clock) v(vdd_compare) i(vdd_compare)
 * Gear integration: one mismatch sample stopped with "timestep too small"

@@ -7,7 +7,7 @@ purepump start-up from a discharged output at 40 uA
 .include ../netlist/comparator.sp
 .include fixture.inc
 
-.param iload=40u
+.param iload=40u clock_delay=10n
 
 * enable held high through 1 kOhm
 ven enable_source 0 {vdd}

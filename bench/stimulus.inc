@@ -1,7 +1,7 @@
 * whole-circuit stimulus and load
 
 * 20 MHz clock with 1 ns edges through 1 kOhm
-vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 1n 1n 24n 50n)
 rclock clock_source clk 1k
 
 * 0.6 V reference through 10 kOhm

@@ -8,17 +8,20 @@ purepump device stress through start-up, disable and restart
 .include fixture.inc
 .include stress_save.inc
 
-.param iload=40u
+.param iload=40u clock_delay=10n
 
-* enable: start-up, disable at 10 us, held low while the 40 uA load takes the
-* output down to the clamp level (about 13 us), restart at 24 us
-ven enable_source 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 24u 0 24.001u {vdd})
+* enable: start-up, disable at 6 us, held low while the 40 uA load takes the
+* output down to about 1.5 V, restart at 14 us
+* The largest stresses of a 28 us run (restart from 0.5 V) came in the first
+* 4.2 us and the first plate edges after the restart; the output's fall
+* with EN low set none of them.
+ven enable_source 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 14u 0 14.001u {vdd})
 ren enable_source en 1k
 
 * discharged output, supply already up
 .ic v(vout)=0
 
-.tran 0.2n 28u
+.tran 0.2n 18u
 
 .control
 set num_threads=1

@@ -7,11 +7,11 @@
 XM0 tail CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * input pair
-* 12 um2 a device, 1.1 mV sigma each (kit: 3.9 mV um); wide and short for a
+* 20 um2 a device, 0.87 mV sigma each (kit: 3.9 mV um); wide and short for a
 * high gm/ID, which divides the latch's offset as referred to the inputs.
-* 4/2 um with 1/0.5 um latch NMOS gave 3.4 mV sigma over 16 seeds
-XM1 dp INP tail VSS sg13_lv_nmos w=12u l=1u ng=2
-XM2 dn INN tail VSS sg13_lv_nmos w=12u l=1u ng=2
+* Over 16 seeds: 12 um gave 2.41 mV, 16 um 2.16 mV, 20 um 1.98 mV
+XM1 dp INP tail VSS sg13_lv_nmos w=20u l=1u ng=2
+XM2 dn INN tail VSS sg13_lv_nmos w=20u l=1u ng=2
 
 * latch nmos
 * 1 um2, first latch pair to conduct, so the larger share of latch offset

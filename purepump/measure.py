@@ -91,9 +91,12 @@ def skip_window(time, clock, level, period, start, least=2):
     When the clock never idles, the window is whole clock periods instead.
     """
     every = rising_edges(time, clock, level)
+    if every.size == 0:
+        raise MeasurementError("no clock edge")
     # an edge begins a burst when the edge before it, even one before start,
-    # lies more than 1.5 periods back; the very first edge has none to judge
-    begins = np.concatenate(([False], np.diff(every) > 1.5 * period))
+    # or else the record's first point, lies more than 1.5 periods back
+    gaps_before = np.diff(np.concatenate(([time[0]], every)))
+    begins = gaps_before > 1.5 * period
     after = every >= start
     edges = every[after]
     if edges.size < 2:

@@ -17,6 +17,7 @@ CLOCK_PERIOD = 50e-9
 START_LEVEL = 2.85
 SETTLE_AFTER_START = 3e-6
 REGULATION_SETTLE = 0.5e-6
+NO_LOAD = 1e-7
 
 
 # supply sources of the whole-circuit benches: one for the top cell, or one a
@@ -73,7 +74,7 @@ def regulated_figures(wave, start):
         figures["p_load_uw"] = 1e6 * load
         # what the plates and the core's input take beyond what reaches VOUT
         figures["p_pump_loss_uw"] = 1e6 * (split["drivers"] + split["core"] - divider - load)
-    if measure.mean(wave.time, iload, begin, end) > 1e-7:
+    if measure.mean(wave.time, iload, begin, end) > NO_LOAD:
         figures["efficiency_pct"] = measure.efficiency(wave.time, load_power, supply_power, begin, end)
     return figures, begin, end
 
@@ -88,13 +89,21 @@ def startup(wave, run_dir):
     }
 
 
+def regulation_start(wave):
+    """Start of the window: at load, after the skip-state .ic settles; at no
+    load, the record's start, whose .ic is the state just before a burst."""
+    if float(np.mean(wave["i(vsense)"])) > NO_LOAD:
+        return REGULATION_SETTLE
+    return float(wave.time[0])
+
+
 def regulation(wave, run_dir):
-    figures, _, _ = regulated_figures(wave, REGULATION_SETTLE)
+    figures, _, _ = regulated_figures(wave, regulation_start(wave))
     return figures
 
 
 def idle_power(wave, run_dir):
-    figures, _, _ = regulated_figures(wave, REGULATION_SETTLE)
+    figures, _, _ = regulated_figures(wave, regulation_start(wave))
     return {"pin_uw": figures["pin_uw"], "vout_mean_v": figures["vout_mean_v"]}
 
 

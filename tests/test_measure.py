@@ -103,6 +103,48 @@ def test_skip_window_begins_at_the_first_burst_after_start():
     assert end == pytest.approx(8.01e-6, abs=3e-9)
 
 
+def bursts(first, period, count, pulses=3, stop=None):
+    """A gated clock: bursts of 50 ns pulses every period from first."""
+    time = np.arange(0.0, stop or first + count * period, 1e-9)
+    clock = np.zeros_like(time)
+    for index in range(count):
+        for pulse in range(pulses):
+            edge = first + index * period + pulse * 50e-9
+            clock[(time >= edge) & (time < edge + 25e-9)] = 1.2
+    return time, clock
+
+
+def test_first_edge_after_an_idle_start_begins_a_burst():
+    # the record starts idle for 110 ns: its first burst counts, and one
+    # whole period of 9 us lies from it to the second
+    time, clock = bursts(110e-9, 9e-6, 2, stop=12e-6)
+    begin, end = measure.skip_window(time, clock, 0.6, 50e-9, 0.0, least=1)
+    assert begin == pytest.approx(110e-9, abs=2e-9)
+    assert end == pytest.approx(9.11e-6, abs=2e-9)
+
+
+def test_first_edge_soon_after_the_start_begins_nothing():
+    # 40 ns from the record's start is no idle gap: the first burst is not
+    # judged, so the same record holds no whole skip period
+    time, clock = bursts(40e-9, 9e-6, 2, stop=12e-6)
+    with pytest.raises(MeasurementError, match="bursts"):
+        measure.skip_window(time, clock, 0.6, 50e-9, 0.0, least=1)
+
+
+def test_skip_window_without_a_clock_edge_is_an_error():
+    time = np.arange(0.0, 1e-6, 1e-9)
+    with pytest.raises(MeasurementError, match="no clock edge"):
+        measure.skip_window(time, np.zeros_like(time), 0.6, 50e-9, 0.0)
+
+
+def test_window_starts_at_the_record_at_no_load_only():
+    time, clock = bursts(110e-9, 9e-6, 2, stop=12e-6)
+    idle = Waveform({"time": time, "i(vsense)": np.zeros_like(time)})
+    loaded = Waveform({"time": time, "i(vsense)": np.full_like(time, 40e-6)})
+    assert post.regulation_start(idle) == 0.0
+    assert post.regulation_start(loaded) == pytest.approx(0.5e-6)
+
+
 def test_power_split_by_part():
     time = np.linspace(0.0, 1e-6, 1001)
     parts = {"drivers": np.where(time < 0.25e-6, 4e-3, 0.0), "clock": np.full_like(time, 3e-6)}

@@ -27,19 +27,35 @@ Each over the same 16 seeds at tt:
 | 4/2 um | 1/0.5 um | 1/0.5 um | 3.43 | 2.9 |
 | 16/1 um, 2 fingers | 2/0.5 um | 2/0.5 um | 1.89 | 5.2 |
 | 12/1 um, 2 fingers | 2/0.5 um | 1/0.5 um | 2.13 (2.41 with the final bench) | 4.1 |
+| 16/1 um, 2 fingers | 2/0.5 um | 1/0.5 um | 2.16 | 4.6 |
+| 16/1 um, 2 fingers | 2/0.5 um | 2/0.5 um | 2.14 | 4.8 |
+| 20/1 um, 2 fingers | 2/0.5 um | 1/0.5 um | 1.98 (2.02 with the shorter ramps) | 5.5 |
 
 The second attempt cost 2.8 uW more at fast and 40 uA, which took the
 efficiency to 42.6 %, below the 43 % aimed at.
 
 ## Fix
 
-The third row. In its first run one seed stopped with a too small timestep
-on the bench's clock input, and the bench then showed that at fast the
-comparator was still low when its rising ramp began, since the kickback's
-mean current had not settled on the 240 kOhm tap. The bench now uses the
-gear method, a plain 1 kOhm clock source with 20 fF of wire, 6 us of
-settling and a ramp of 50 mV either side at the tap, and refuses a run
-whose trip points do not lie on their ramps. Over the same 16 seeds it
-gives 2.41 mV sigma (-6.28 to 4.42 mV), which closes the window at
+The third row, until the core was drawn (below). In its first run one seed
+stopped with a too small timestep on the bench's clock input, and the bench
+then showed that at fast the comparator was still low when its rising ramp
+began, since the kickback's mean current had not settled on the 240 kOhm
+tap. The bench now uses the gear method, a plain 1 kOhm clock source with 20
+fF of wire, 6 us of settling and a ramp of 50 mV either side at the tap, and
+refuses a run whose trip points do not lie on their ramps. Over the same 16
+seeds it gives 2.41 mV sigma (-6.28 to 4.42 mV), which closes the window at
 145.3 mV (doc/design_review.rst, D7). The first row of the table was run
 with the earlier bench and was not run again.
+
+## The drawn core
+
+With the core drawn, the window of D7 came to 155.3 mV with the 12/1 um
+pair's 2.41 mV, and the own row comparator_offset_sigma was tightened to
+2.15 mV. The last three rows of the table above were run for it
+(2026-12-24, 16 seeds at tt, ramps of 50 mV either side; power at tt).
+The pair's share falls as the square root of its area and the latch's
+stays at about 1.1 mV, so the wider latch PMOS gained almost nothing. The
+20/1 um pair is kept. The comparator bench's ramps now span 25 mV either
+side at the same slope, which gives 2.02 mV over the same seeds (1.78 mV
+at slow, 2.20 mV at fast) and -0.49 / -0.04 / -1.94 mV of systematic
+offset at tt / slow / fast.

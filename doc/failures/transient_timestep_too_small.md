@@ -44,3 +44,15 @@ trapezoidal rule, and the start-up and core_iv runs passed their 10-minute
 limits. The regulation deck now sets Gear integration, the long benches
 have 20 to 30 minutes, and the CI run of commit f119c69 finished all 32
 mismatch runs and every corner.
+
+## A larger largest step
+
+To cut CI time, the regulation bench was run with a largest step of
+0.5 ns and 1 ns in place of 0.2 ns (tt, 40 uA and no load, 2026-12-24).
+At 0.5 ns the figures agreed within 0.1 mV and the runs took 15 % less
+time; at 1 ns and 2 ns they stopped with "timestep too small" at VREF. A
+40 us no-load run at fast with 0.5 ns then stopped the same way at
+17.6 us, at a rising edge of the comparator clock, which comes from the
+RC delay and its inverters rather than from a source with breakpoints, so
+the solver reaches it with whole large steps. Every whole-circuit bench
+keeps the 0.2 ns largest step.

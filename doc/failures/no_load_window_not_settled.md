@@ -1,0 +1,41 @@
+# No-load regulation figures taken before the skip periods settled
+
+## What failed
+
+At no load the regulation bench ran 16 us from its skip-state .ic and
+measured the whole skip periods after the first. In the CI run of commit
+f119c69 that gave 3.027 V mean and 98.8 mV of ripple at tt, over a 9.05 us
+period. A 40 us no-load run of the same bench at each corner (2026-12-24)
+showed the skip periods still changing for three or four periods, and
+settling at 3.0115 V, 57.3 mV and 5.6 us at tt (3.0077 V, 36.6 mV, 4.85 us
+at slow; 3.017 V, 81.5 mV, 4.9 us at fast). The figures in CI were those of
+a transient, and the 16 us runs were the largest share of CI time.
+
+## Cause
+
+Each skip burst at no load is one clock pulse, and the charge that pulse
+delivers depends on the state the idle gap leaves in the core (n2 and n3,
+the bootstrap node n4 and the floating wells) and on the divider's tap,
+which settles over microseconds. The .ic set only VOUT, the tap and the
+four pump nodes, at levels guessed from the stage equations, and it left
+three latches to the operating point: ENQ came up low at tt and slow (so P2
+and P4 started low), and the comparator, whose clock is high before the
+first clock edge, came up balanced and resolved to pump at once.
+
+## Fix
+
+The skip-state .ic is now a snapshot of the settled no-load orbit at each
+corner, taken from those 40 us runs at the phase of the clock at which the
+bench starts, with the three latches set: bench/skip_state.inc. The first
+burst after it comes once the output has fallen to the comparator's
+threshold, after an idle gap, so the window is the first whole skip period
+and the run is 12 us long. From that .ic the first period gives 3.0114 V,
+57.3 mV and 5.6 us at tt, 3.0075 V, 36.6 mV and 4.9 us at slow, and
+3.0173 V and 81.6 mV at fast, the settled figures within 0.3 mV.
+
+Two snapshots missed. With only ENQ, the pump nodes and the wells set, the
+comparator's balanced latch fired at the first clock edge and the first
+period gave 3.023 V and 81 mV at tt. With the latch set but VREF and the
+tap read at the other phase of the comparator clock at fast, the tap
+started 2 mV off its mean, which it keeps for microseconds, and the first
+burst came 12 mV low.
