@@ -102,7 +102,14 @@ let t_out1 = vecmin(time + 1*((time lt 1.03u) + (v(out) gt 0.2*vhalf)))
 let t_clk2 = vecmin(time + 1*((time lt 2.03u) + (v(clk) lt vhalf)))
 let t_out2 = vecmin(time + 1*((time lt 2.03u) + (v(out) lt 1.8*vhalf)))
 let t_decide_ns = 1e9*max(t_out1-t_clk1, t_out2-t_clk2)
-echo "t_decide_ns = $&t_decide_ns"
+* Three microseconds from the operating point leave the kickback's mean
+* shift of the tap unsettled, so at 1 mV the comparator may not decide
+* within a step; the figure is then left out rather than printed as 1 s.
+if t_decide_ns < 1000
+  echo "t_decide_ns = $&t_decide_ns"
+else
+  echo "note: no decision within a step at 1 mV of overdrive; t_decide_ns not measured"
+end
 .endc
 
 .end

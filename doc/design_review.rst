@@ -7,8 +7,8 @@ the corner, layout, model and logic plans, and R1 and R2 from cases met
 while building. This table keeps, for each, the failing case, its severity,
 the fix that the circuit now carries, and the run that shows it with its
 figure. Every figure is from one run unless the row names another:
-`.ci/run` on a clean clone of commit f119c69 on 2026-12-24 (`signoff run`
-of signoff/purepump.toml and signoff/pump_core.toml, 2917 s on 8 cores),
+`.ci/run` on a clean clone of commit e9e5917 on 2026-12-24 (`signoff run`
+of signoff/purepump.toml and signoff/pump_core.toml, 1904 s on 8 cores),
 read from each bench's printed figures. In that run the pump core is the
 netlist extracted from its layout (capacitance only); the other blocks are
 schematics.
@@ -83,17 +83,14 @@ costs margin on a row; *low* costs CPU time or a later step.
        0.5 um rhigh; with a 4/2 um pair the comparator bench over 16 seeds
        still gave 3.43 mV sigma, 170 mV of window.
      - high
-     - Input pair 12/1 um in two fingers (12 um2 a device), latch NMOS
+     - Input pair 20/1 um in two fingers (20 um2 a device), latch NMOS
        2/0.5 um; rhigh 1.5 um wide in five equal 300 kOhm units and a short
        fixed 3.8 kOhm unit. Nothing is trimmed. Own rows hold the two
        sigmas and the nominal offset and ratio (below).
-     - Window budget below: 59.6 + 18.8 + 49.4 + 27.5 = 155.3 mV at the
-       worst corner and load (tt, no load), over 150 mV. After that run
-       the comparator sigma row was tightened from 2.55 to 2.15 mV, the
-       limit that closes the budget, and it stands unmet on
-       signoff/pending. `regulation` at tt with 16 seeds at
-       0 and 40 uA: 2.984 to 3.035 V, all 32 runs (row vout_mean_mismatch
-       met). Open.
+     - Window budget below: 50.0 + 18.8 + 58.1 = 126.9 mV at the worst
+       corner and load (fast, no load), within 150 mV; with the own rows'
+       limits 131.1 mV. `regulation` at tt with 16 seeds at 0 and 40 uA:
+       2.997 to 3.019 V, all 32 runs (row vout_mean_mismatch met). Met.
    * - D8
      - Falling plates take n2 and n3 below ground at start-up and at each EN
        restart, and PMOS drains rise above their wells while the stage
@@ -104,13 +101,13 @@ costs margin on a row; *low* costs CPU time or a later step.
        until the first gated pulse, so the first plate edges after EN rises
        lift the pump nodes.
      - `stress` at 1.32 V through start-up, disable and restart: lowest n
-       region in the substrate nplus_min_v = -0.194 / -0.168 / -0.235 V (own row
+       region in the substrate nplus_min_v = -0.195 / -0.168 / -0.235 V (own row
        substrate_junction, at least -0.5 V), met; largest PMOS forward bias
-       pplus_forward_max_v = 1.005 / 1.039 / 0.919 V (own row nwell_junction, at most
+       pplus_forward_max_v = 1.005 / 1.051 / 0.916 V (own row nwell_junction, at most
        0.5 V), unmet, on signoff/pending after three kinds of attempt
        (doc/failures/stress_junctions_forward.md). The isolated p-wells'
        forward bias in the pump's direction, isolated_forward_max_v =
-       1.70 / 1.73 / 1.63 V, is printed apart; it is larger than a
+       1.69 / 1.71 / 1.63 V, is printed apart; it is larger than a
        junction holds in steady conduction and was not examined further.
        Open.
    * - D9
@@ -118,9 +115,17 @@ costs margin on a row; *low* costs CPU time or a later step.
      - medium
      - Regulation from a full .ic of the skip-mode state with whole skip
        periods, a 2 uA divider in five units, an RC comparator clock delay,
-       and a per-bench time budget in the README.
-     - The CI run above: 2917 s on 8 cores against the 30 minutes aimed
-       at. Not met: the 16 no-load mismatch runs, three core_iv runs of about 14 minutes and the stress runs set it.
+       and a per-bench time budget in the README. The no-load .ic is a
+       snapshot of the settled skip orbit at each corner, so the first
+       whole period is the window (12 us a run in place of 16 us, and the
+       figures of the settled orbit, doc/failures/no_load_window_not_settled.md);
+       core_iv averages 10 cycles after 0.5 us, stress disables at 6 us
+       and restarts at 14 us, and the comparator's ramps span 25 mV either
+       side.
+     - The CI run above: 1904 s on 8 cores (12 407 s of runs), against
+       2917 s for the CI run of commit f119c69, and just over the 30
+       minutes aimed at; core_iv's runs came last and ran alone for six
+       minutes, and its row now comes first among the own rows.
    * - D10
      - Kind models runs no DRC, LVS or extraction.
      - medium
@@ -158,8 +163,8 @@ costs margin on a row; *low* costs CPU time or a later step.
        to the P1 plate (n2 of drive instead of one step); switches 8 um, MO
        40 um (doc/failures/pump_core_slow_start.md).
      - `core_iv`: least output current from 0.3 to 2.85 V iout_min_ua =
-       231.3 / 140.4 / 312.9 uA (own row core_current, at least 69 uA); `startup`:
-       t_start_us = 2.77 / 4.31 / 2.07 us, vout_settled_v = 3.016 / 3.017 / 3.015 V (rows
+       230.7 / 140.2 / 312.7 uA (own row core_current, at least 69 uA); `startup`:
+       t_start_us = 2.77 / 4.31 / 2.07 us, vout_settled_v = 3.017 / 3.018 / 3.015 V (rows
        startup_time, function_tt, function); mo_reverse_charge as D2. Met.
    * - D14
      - Magic cannot extract the kit's isolbox, so its junctions are in no
@@ -196,7 +201,7 @@ costs margin on a row; *low* costs CPU time or a later step.
        is drawn, so a core fault would go blind.
      - medium
      - Circuit fault comparator_pair_width in the comparator (one input
-       device 8 um against 12 um), which stays schematic; layout fault
+       device 16 um against 20 um), which stays schematic; layout fault
        c4_on_n3 in layout/pump_core.py (C4 drawn on n3), built by `make
        layout`.
      - The CI run above: faults check of each configuration passes
@@ -216,9 +221,9 @@ costs margin on a row; *low* costs CPU time or a later step.
      - ENQ, a reset-dominant latch in clock_gate, is cleared by EN low and
        set by the first gated pulse after EN returns; P4 (and P2, D8) are
        held low while ENQ is low. The stress bench runs start-up, EN low
-       for 14 us and the restart.
+       for 8 us and the restart.
      - `stress` at 1.32 V through disable and restart: hv_max_v =
-       3.173 / 3.189 / 3.154 V (at most 3.6). Fixed.
+       3.173 / 3.188 / 3.156 V (at most 3.6). Fixed.
    * - R2
      - From a discharged output at slow with the 40 uA load on, the first
        cut's core gave less than the load below VOUT = 1.4 V.
@@ -248,51 +253,47 @@ and the worst pair counts. All figures are from the CI run named above.
      - own row's limit
      - run
    * - 5 x comparator sigma x 4.95
-     - 2.41 mV: 59.6 mV
+     - 2.02 mV: 50.0 mV
      - 2.15 mV: 53.2 mV
-     - `comparator` at tt, 16 seeds (row comparator_offset_sigma, unmet)
+     - `comparator` at tt, 16 seeds (row comparator_offset_sigma)
    * - 3 x divider sigma x 3.0 V
      - 0.209 %: 18.8 mV
      - 0.22 %: 19.8 mV
      - `divider` at tt, 16 seeds (row divider_ratio_sigma)
    * - ripple / 2 + abs(mean - 3.0 V), worst corner and load
-     - 98.8 mV and 3.027 V: 49.4 + 27.5 = 76.9 mV
+     - 81.6 mV and 3.017 V: 40.8 + 17.3 = 58.1 mV
      -
-     - `regulation` at tt and no load; next are slow at no load (40.0 +
-       21.8 mV) and fast at no load (42.0 + 15.1 mV); at 40 uA the worst is
-       fast (47.1 + 3.4 mV)
+     - `regulation` at fast and no load; next are fast at 20 uA (44.0 +
+       14.0 mV) and at 40 uA (46.5 + 11.4 mV); at tt the worst is 40 uA
+       (34.1 + 6.9 mV)
    * - sum
-     - 155.3 mV
-     - 149.9 mV
+     - 126.9 mV
+     - 131.1 mV
      - at most 150 mV
 
-The drawn core moved the budget's worst case from fast at 40 uA to tt at no
-load: its smaller node capacitance raised the open-circuit level, so the
-no-load skip step and the no-load mean grew (ripple 98.8 mV and mean
-3.027 V at tt, against 81.1 mV and 2.995 V at 40 uA). With today's comparator the sum
-is 155.3 mV, so after that run the comparator's sigma limit was set from
-2.55 to 2.15 mV, which
-closes the budget at 149.9 mV with the divider's limit, and the row stands
-unmet on signoff/pending. The 16/1 um input pair with 2/0.5 um latch pairs
-gave 1.89 mV in an earlier form of the bench at a cost of 0.5 points of
-efficiency at fast (doc/failures/comparator_offset_mismatch.md); fast now
-has 3.8 points of margin, so that pair is the next step. A threshold a few
-millivolts lower would also centre the means (2.985 to 3.027 V over the
-corners and loads). The 16 comparator seeds give -6.28 to 4.42 mV.
+In the CI run of commit f119c69 the budget's worst case was tt at no load,
+155.3 mV with a 12/1 um input pair (2.41 mV), and the comparator's sigma
+limit was set from 2.55 to 2.15 mV to close it. Two changes since close it
+with margin. The input pair is 20/1 um (2.02 mV over the same seeds;
+16/1 um gave 2.16 mV, doc/failures/comparator_offset_mismatch.md), at
+1.8 uW at tt and less than half a point of efficiency. And the no-load
+figures of that run were those of a transient (ripple 98.8 mV and mean
+3.027 V at tt): from a snapshot of the settled skip orbit the tt no-load
+period gives 57.3 mV and 3.011 V, which 40 us runs confirm
+(doc/failures/no_load_window_not_settled.md). The 16 comparator seeds give
+-4.78 to 4.34 mV.
 
 The nominal rows guard the systematic part: comparator_offset (at most
 6 mV either way, no mismatch) and divider_ratio (at most 0.3 % either
-way). The comparator's nominal offset is -1.45 / 0.07 / -4.53 mV at tt /
-slow / fast. Its trip points are asymmetric: on the falling ramp, the one
-that starts each skip burst, it trips within 0.2 mV of balance at every
-corner, while on the rising ramp it trips early by 3.0 mV at tt and 9.1 mV
-at fast, so the mean of the two (the offset) carries half of that. The
+way). The comparator's nominal offset is -0.49 / -0.04 / -1.94 mV at tt /
+slow / fast, and its rising and falling trip points lie hyst_mv =
+-0.47 / 0.17 / -2.07 mV apart. The
 divider's ratio error is -0.032 / -0.027 / -0.042 % at tt / slow / fast
 (threshold 2.969 V). The equal units' head resistance cancels in the
 ratio; that of the short fixed 3.8 kOhm unit does not, and it is a fixed
 part of the ratio, never trimmed.
 
 The planted fault comparator_pair_width (tests/faults/) makes one input
-device 8 um wide against 12 um; the comparator bench then gives 23.2 / 20.5 /
-25.7 mV at tt / slow / fast (single runs on a patched copy), and
+device 16 um wide against 20 um; the comparator bench then gives 10.05 /
+9.38 / 10.74 mV at tt / slow / fast (single runs on a patched copy), and
 comparator_offset fails at every corner.

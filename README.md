@@ -23,7 +23,7 @@ transistors with the kit's models in ngspice.
 | pump_core | netlist/pump_core.sp | NCP-2 stages 1-2, PMOS stage 3 with its gate pulled to the P1 plate (D1, D13), output PMOS MO with a bootstrapped gate inverter (D2, D3), clamps (D8), well selectors, switches on isolated p-wells tied to their input-side nodes (D13); drawn in layout/ |
 | nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P2 and P4 held low while ENQ is low |
 | clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay squared by a starved inverter |
-| comparator | netlist/comparator.sp | StrongARM with a 12/1 um input pair, SR latch, 18 pF VREF decoupling |
+| comparator | netlist/comparator.sp | StrongARM with a 20/1 um input pair, SR latch, 18 pF VREF decoupling |
 | divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
 | purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT |
 
@@ -31,43 +31,46 @@ transistors with the kit's models in ngspice.
 
 The whole circuit with the pump core extracted from its layout
 (capacitance only) and every other block as its schematic. Every figure
-below is from one run: `.ci/run` on a clean clone of commit f119c69 on
+below is from one run: `.ci/run` on a clean clone of commit e9e5917 on
 2026-12-24 (`signoff run` of signoff/purepump.toml and
-signoff/pump_core.toml, SIGNOFF OPEN for purepump with only pending rows open and its faults check passed, SIGNOFF PASS for pump_core, 2917 s on 8 cores), read from its
-spec/table.md and each bench's printed figures. Corners of the locked
-limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, low cmim), fast (ff,
-1.32 V, 125 C, high cmim).
+signoff/pump_core.toml, SIGNOFF OPEN for purepump with only pending rows
+open and its faults check passed, SIGNOFF PASS for pump_core, 1904 s on 8
+cores), read from its spec/table.md and each bench's printed figures.
+Corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+low cmim), fast (ff, 1.32 V, 125 C, high cmim).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.016 | 3.017 | 3.015 | startup |
+| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.017 | 3.018 | 3.015 | startup |
 | startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 2.77 | 4.31 | 2.07 | startup |
-| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.027 / 3.007 / 2.995 | 3.022 / 2.990 / 2.985 | 3.015 / 3.007 / 3.003 | regulation |
-| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.984 to 3.035 (all 32 runs) | | | regulation |
-| ripple at 40 uA | at most 150 mV | 81.1 | 60.7 | 94.1 | regulation |
-| efficiency at 40 uA | at least 40 % | 53.5 | 58.0 | 43.8 | regulation |
-| idle_power | at most 40 uW | 14.96 | | | idle_power |
-| hv_stress at 1.32 V | at most 3.6 V | 3.173 | 3.189 | 3.154 | stress |
-| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.194 | -0.168 | -0.235 | stress |
-| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.005** | **1.039** | **0.919** | stress |
-| core_current (own row, D13) | at least 69 uA | 231.3 | 140.4 | 312.9 | core_iv |
+| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.011 / 3.009 / 3.007 | 3.008 / 3.007 / 3.004 | 3.017 / 3.014 / 3.011 | regulation |
+| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 3.000 to 3.019 at 0 uA, 2.997 to 3.014 at 40 uA | | | regulation |
+| ripple at 40 uA | at most 150 mV | 68.3 | 48.7 | 93.0 | regulation |
+| efficiency at 40 uA | at least 40 % | 51.5 | 56.0 | 44.8 | regulation |
+| idle_power | at most 40 uW | 21.9 | | | idle_power |
+| hv_stress at 1.32 V | at most 3.6 V | 3.173 | 3.188 | 3.156 | stress |
+| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.195 | -0.168 | -0.235 | stress |
+| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.005** | **1.051** | **0.916** | stress |
+| core_current (own row, D13) | at least 69 uA | 230.7 | 140.2 | 312.7 | core_iv |
 | mo_reverse_charge (own row, D2, D3; both configurations) | at most 10 % | 1.05 | 2.44 | 0.43 | pulse |
 | plate_edge_separation (own row, D5) | at most 0.5 ns | 0.206 | 0.244 | 0.188 | nov |
-| comparator_offset (own row, D7) | within 6 mV | -1.45 | 0.07 | -4.53 | comparator |
-| comparator_offset_sigma, 16 seeds (own row, D7) | at most 2.15 mV (2.55 in the run) | **2.41** | | | comparator |
+| comparator_offset (own row, D7) | within 6 mV | -0.49 | -0.04 | -1.94 | comparator |
+| comparator_offset_sigma, 16 seeds (own row, D7) | at most 2.15 mV | 2.02 | | | comparator |
 | divider_ratio (own row, D7) | within 0.3 % | -0.032 | -0.027 | -0.042 | divider |
 | divider_ratio_sigma, 16 seeds (own row, D7) | at most 0.22 % | 0.209 | | | divider |
-| efficiency_stretch at 40 uA (stretch) | at least 55 % | 53.5 | | | regulation |
-| load_50u_stretch (stretch) | at least 2.85 V | | 2.983 | | regulation |
+| efficiency_stretch at 40 uA (stretch) | at least 55 % | **51.5** | | | regulation |
+| load_50u_stretch (stretch) | at least 2.85 V | | 3.001 | | regulation |
 | pump_core drc, lvs, pex, faults | no marker, match | pass (SIGNOFF PASS) | | | signoff/pump_core.toml |
 | model_agreement, logic_bench, logic_reset, logic_route, logic slack | | not built | | | |
 
-Figures in bold are unmet. The comparator's sigma limit was tightened from
-2.55 to 2.15 mV after that run, to close the regulation window budget on
-the drawn core (design review D7), so the row now stands unmet. What is not
-met or not built stands in `signoff/pending`, which CI prints. The design review findings and their figures are in doc/design_review.rst,
-the crossings of the ranges in doc/crossings.md, and each design failure met
-on the way has a note in doc/failures/.
+Figures in bold are unmet. At no load each run starts from a snapshot of
+the settled skip-mode state and measures its first whole skip period
+(doc/failures/no_load_window_not_settled.md); the figures of earlier runs
+at no load were those of a transient. What is not met or not built stands
+in `signoff/pending`, which CI prints. The design review findings and
+their figures are in doc/design_review.rst, the crossings of the ranges in
+doc/crossings.md, and each design failure met on the way has a note in
+doc/failures/.
 
 ## Layout
 
@@ -127,24 +130,28 @@ post prints the mean power of each part over whole skip periods. Figures at
 
 | part | figure | tt | slow | fast |
 |---|---|---|---|---|
-| plate drivers (nov_gen) | p_drivers_uw | 167.6 | 156.8 | 200.5 |
-| core input (pump_core VDD) | p_core_uw | 48.9 | 44.0 | 60.5 |
+| plate drivers (nov_gen) | p_drivers_uw | 172.1 | 161.8 | 194.7 |
+| core input (pump_core VDD) | p_core_uw | 52.0 | 46.2 | 58.4 |
 | clock gate and comparator clock | p_clock_uw | 3.3 | 2.3 | 6.0 |
-| comparator | p_comparator_uw | 4.2 | 2.8 | 7.2 |
-| divider, from VOUT | p_divider_uw | 5.9 | 4.0 | 9.9 |
-| load | p_load_uw | 119.8 | 119.4 | 120.1 |
-| supply, all parts | pin_uw | 224.1 | 205.9 | 274.2 |
-| efficiency | efficiency_pct | 53.5 % | 58.0 % | 43.8 % |
+| comparator | p_comparator_uw | 6.0 | 4.1 | 9.7 |
+| divider, from VOUT | p_divider_uw | 5.9 | 4.1 | 9.9 |
+| load | p_load_uw | 120.3 | 120.1 | 120.5 |
+| supply, all parts | pin_uw | 233.3 | 214.4 | 268.8 |
+| efficiency | efficiency_pct | 51.5 % | 56.0 % | 44.8 % |
 
-The core and plates take what reaches VOUT plus p_pump_loss_uw (90.8 /
-77.5 / 130.9 uW), most of it the skip-mode loss of a pump whose
+The core and plates take what reaches VOUT plus p_pump_loss_uw (97.8 /
+83.8 / 122.8 uW), most of it the skip-mode loss of a pump whose
 open-circuit level is near 4 VDD; the rest is the charge that the pump
 nodes' parasitic capacitance and the switches' gates and reverse
 conduction take each cycle. At fast the CI run of commit dc5eeb9 gave
 40.9 % on the schematic; the clock gate's cut from 23.8 to 6.0 uW
 (doc/failures/clock_gate_delay_power.md) raised it to 43.3 % in a single
 `signoff sim` run on the schematic, and the new core and its drawn wiring
-give the rest.
+give the rest. The comparator's 20/1 um input pair (design review D7) costs
+1.8 uW at tt against the 12/1 um pair of the CI run of commit f119c69,
+where tt gave 53.5 %; long runs at 40 uA (16 us, 2026-12-24) give
+51.8 / 56.2 / 44.5 % over fifteen microseconds, so the 4 us window is
+within half a point of the settled figure.
 
 ## What the project needs
 
@@ -181,21 +188,22 @@ deck to its log), with the extracted core:
 
 | bench | simulated | one run | runs in CI |
 |---|---|---|---|
-| regulation at load | 4 us from the skip-mode .ic | 93 to 114 s | 7 at the corners, 16 seeds at tt |
-| regulation at no load | 16 us | 346 to 420 s | 3 at the corners, 16 seeds at tt |
-| startup | 20 us from 0 V | 460 to 499 s | 3 |
-| stress | 28 us: start-up, disable, restart | 599 to 640 s | 3 |
-| idle_power | 18 us | 343 s | 1 |
-| core_iv | 2.5 us, eight cores under their drivers | 839 to 879 s | 3 |
-| comparator | 6 us of settling, 30 us of ramps, then 3 us | 86 to 96 s | 3 at the corners, 16 seeds at tt, 3 for the fault |
-| divider | block bench | 9 to 13 s | 3 at the corners, 16 seeds at tt |
-| pulse, nov | block benches | 8 to 17 s | 3 each, pulse 3 more in pump_core's configuration |
+| regulation at load | 4 us from the skip-mode .ic | 81 to 111 s | 7 at the corners, 16 seeds at tt |
+| regulation at no load | 12 us from the settled no-load .ic | 222 to 268 s | 3 at the corners, 16 seeds at tt |
+| startup | 20 us from 0 V | 392 to 429 s | 3 |
+| stress | 18 us: start-up, disable, restart | 408 to 438 s | 3 |
+| idle_power | 12 us from the settled no-load .ic | 224 s | 1 |
+| core_iv | 1 us, eight cores under their drivers | 395 to 415 s | 3 |
+| comparator | 6 us of settling, 15 us of ramps, then 3 us | 51 to 65 s | 3 at the corners, 16 seeds at tt, 3 for the fault |
+| divider | block bench | 10 to 12 s | 3 at the corners, 16 seeds at tt |
+| pulse, nov | block benches | 8 to 18 s | 3 each, pulse 3 more in pump_core's configuration |
 
-`make regulation` is one regulation run at load. The whole CI run took 2917 s (48.6
-minutes) on 8 cores, over the 30 minutes aimed at. The 16 no-load
-mismatch runs, the three core_iv runs (about 14 minutes each, started last)
-and the stress runs set it; shorter no-load windows from a better .ic and
-a cheaper core_iv are the next steps.
+`make regulation` is one regulation run at load. The runs of that CI run
+add up to 12 407 s of one core. The whole run took 1904 s (31.7 minutes)
+on 8 cores, against the 30 minutes aimed at: the three core_iv runs
+started last and ran alone on three cores for their last six minutes. The
+core_current row now comes first among the own rows, so that they start
+beside the stress runs.
 
 ## Files
 

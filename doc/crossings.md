@@ -35,9 +35,9 @@ for comparison with the corners in the README.
 
 | block (bench) | figure | tt / slow / fast | slow, 1.32 V | fast, 1.08 V | slow, high cmim | fast, low cmim |
 |---|---|---|---|---|---|---|
-| comparator (comparator) | vos_mv, offset (within 6 mV) | -1.45 / 0.07 / -4.53 | -0.43 | -4.20 | 0.00 | -4.47 |
-| | hyst_mv | -1.52 / 0.04 / -4.54 | -0.46 | -4.20 | 0.12 | -4.53 |
-| | pwr_uw | 3.74 / 2.54 / 6.31 | 3.49 | 4.47 | 2.54 | 6.30 |
+| comparator (comparator) | vos_mv, offset (within 6 mV) | -0.49 / -0.04 / -1.94 | -0.05 | -1.44 | 0.06 | -1.99 |
+| | hyst_mv | -0.47 / 0.17 / -2.07 | -0.17 | -1.56 | 0.08 | -1.92 |
+| | pwr_uw | 5.64 / 3.87 / 9.19 | 5.20 | 6.70 | 3.88 | 9.18 |
 | divider (divider) | ratio_error_pct (within 0.3 %) | -0.032 / -0.027 / -0.042 | -0.027 | -0.041 | -0.027 | -0.042 |
 | | i_uA | 1.94 / 1.33 / 3.25 | 1.33 | 3.25 | 1.33 | 3.25 |
 | | err_early_pct, tap 100 ns after a 50 mV step | 2.62 / 2.69 / 2.49 | 2.69 | 2.49 | 2.40 | 2.80 |
@@ -49,7 +49,10 @@ for comparison with the corners in the README.
 | pump_core (pulse), extracted | q_rev_mo_pct (at most 10) | 1.05 / 2.44 / 0.43 | 0.62 | 1.67 | 2.01 | 0.51 |
 | | q_out_pc | 12.67 / 8.06 / 17.33 | 14.78 | 9.77 | 9.91 | 14.53 |
 
-The corners' comparator, divider and nov figures are from the runs of
+The comparator figures are those of its 20/1 um input pair: at the corners
+from the README's CI run, at the crossings from single runs of the
+commands above on that commit's comparator and bench (2026-12-24). The
+corners' divider and nov figures are from the runs of
 `signoff sim signoff/purepump.toml BENCH --corner C --samples 0`; the pulse
 figures are those of the drawn core, extracted: at the corners from the
 README's CI run, at the crossings from single runs of the same commands
