@@ -4,8 +4,8 @@ pump_core output current against a held output voltage
 .include ../netlist/pump_core.sp
 
 * averaging window, 10 whole clock cycles after 0.5 us of settling
-* Every output current is within 0.3 % of its mean over 1.51 to 2.51 us
-* here, at slow and at fast.
+* Every output current is within 0.3 % of its mean over 1.51 to 2.51 us in
+* a 2.51 us run of this bench at slow and at fast.
 .param tstart=0.51u tstop=1.01u
 .csparam tstart={tstart} tstop={tstop}
 

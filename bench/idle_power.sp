@@ -17,7 +17,7 @@ ren enable_source en 1k
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
 * the first whole skip period from the skip-state .ic, about 5.6 us long
 * at tt, after 2.5 us of idling
-.tran 0.2n 12u
+.tran 0.2n 11u
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ ren enable_source en 1k
 * at no load the window is the first whole skip period, 4.9 to 5.6 us long
 * after 1.5 to 3.6 us of idling from the skip-state .ic; at load it holds
 * ten or more after 0.5 us
-.param tstop={iload < 1u ? 12u : 4u}
+.param tstop={iload < 1u ? 11u : 4u}
 
 .save v(vout) i(vsense) v(xdut.gclk) i(vdivider) v(xdut.vfb) v(vref) v(xdut.pump)
 .save v(vdd_drivers) i(vdd_drivers) v(vdd_core) i(vdd_core)

@@ -1,15 +1,16 @@
 * skip-mode idle state at no load
 * Every node that holds charge, read from 40 us no-load runs at each corner
-* (slow, tt, fast, picked by VDD) once the skip periods had settled: the
-* first clock cycle in which the output lies within 25 mV of the level at
+* (slow, tt, fast, picked by VDD) once the skip periods had settled: in the
+* clock cycle in which the output falls through 25 mV above the level at
 * which the next burst starts, 3.6 / 2.5 / 1.5 us before that burst, 2 ns
 * before the comparator clock falls, as it stands before the first clock
-* edge here. The comparator's kickback moves VREF and the divider's tap by
-* a few millivolts within a cycle, and the tap settles over microseconds,
-* so the divider's string nodes and VREF are set at that phase too. P2 and
-* P4 idle high, with ENQ set. The comparator's latch is set to a decision
-* against pumping: the operating point otherwise leaves it balanced, and
-* it resolves either way.
+* edge here. Runs at load use the same state and skip their first 0.5 us.
+* The comparator's kickback moves VREF and the divider's tap by a few
+* millivolts within a cycle, and the tap settles over microseconds, so the
+* divider's string nodes and VREF are set at that phase too. P2 and P4 idle
+* high, with ENQ set. The comparator's latch is set to a decision against
+* pumping: the operating point otherwise leaves it balanced, and it resolves
+* either way.
 .ic v(xdut.enq)={vdd} v(xdut.xcore.n1)={vdd}
 .ic v(xdut.pump)=0 v(xdut.xcompare.outb)={vdd}
 .ic v(xdut.xcompare.outp)=0 v(xdut.xcompare.outn)={vdd}

@@ -117,7 +117,7 @@ costs margin on a row; *low* costs CPU time or a later step.
        periods, a 2 uA divider in five units, an RC comparator clock delay,
        and a per-bench time budget in the README. The no-load .ic is a
        snapshot of the settled skip orbit at each corner, so the first
-       whole period is the window (12 us a run in place of 16 us, and the
+       whole period is the window (11 us a run in place of 16 us, and the
        figures of the settled orbit, doc/failures/no_load_window_not_settled.md);
        core_iv averages 10 cycles after 0.5 us, stress disables at 6 us
        and restarts at 14 us, and the comparator's ramps span 25 mV either

@@ -91,7 +91,8 @@ def startup(wave, run_dir):
 
 def regulation_start(wave):
     """Start of the window: at load, after the skip-state .ic settles; at no
-    load, the record's start, whose .ic is the state just before a burst."""
+    load, the record's start, whose .ic is a state of the settled skip orbit
+    taken in the idle gap before a burst."""
     if float(np.mean(wave["i(vsense)"])) > NO_LOAD:
         return REGULATION_SETTLE
     return float(wave.time[0])

@@ -25,17 +25,26 @@ first clock edge, came up balanced and resolved to pump at once.
 ## Fix
 
 The skip-state .ic is now a snapshot of the settled no-load orbit at each
-corner, taken from those 40 us runs at the phase of the clock at which the
-bench starts, with the three latches set: bench/skip_state.inc. The first
-burst after it comes once the output has fallen to the comparator's
-threshold, after an idle gap, so the window is the first whole skip period
-and the run is 12 us long. From that .ic the first period gives 3.0114 V,
-57.3 mV and 5.6 us at tt, 3.0075 V, 36.6 mV and 4.9 us at slow, and
-3.0173 V and 81.6 mV at fast, the settled figures within 0.3 mV.
+corner, taken from those 40 us runs where the output falls through 25 mV
+above the level at which the next burst starts, at the phase of the clock
+at which the bench starts, with the three latches set:
+bench/skip_state.inc. The first burst after it comes once the output has
+fallen to the comparator's threshold, after an idle gap, so the window is
+the first whole skip period and the run is 11 us long. From that .ic the
+first period gives 3.0112 V, 57.3 mV and 5.6 us at tt, 3.0075 V, 36.6 mV
+and 4.9 us at slow, and 3.0173 V and 81.6 mV at fast, the settled figures
+within 0.3 mV. In the CI run of commit e9e5917 (12 us runs) the second
+burst of the 16 seeds at tt came by 9.46 us at the latest.
 
-Two snapshots missed. With only ENQ, the pump nodes and the wells set, the
-comparator's balanced latch fired at the first clock edge and the first
+Three snapshots missed. With only ENQ, the pump nodes and the wells set,
+the comparator's balanced latch fired at the first clock edge and the first
 period gave 3.023 V and 81 mV at tt. With the latch set but VREF and the
 tap read at the other phase of the comparator clock at fast, the tap
 started 2 mV off its mean, which it keeps for microseconds, and the first
-burst came 12 mV low.
+burst came 12 mV low. A snapshot 15 mV above the burst level saved another
+microsecond, but one seed at tt (sample 4), whose threshold sits higher,
+then pumped at the first clock edge from below its own threshold and gave
+66.6 mV of ripple against 60.0 mV after a natural idle gap. At 20 mV every
+seed idled first and the figures agreed within 1 mV, but one seed (sample
+3) stopped at 5.4 us with "timestep too small" at the comparator's supply,
+so the 25 mV snapshot, whose runs had finished in two CI runs, is kept.
