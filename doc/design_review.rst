@@ -125,7 +125,8 @@ costs margin on a row; *low* costs CPU time or a later step.
      - The CI run above: 1904 s on 8 cores (12 407 s of runs), against
        2917 s for the CI run of commit f119c69, and just over the 30
        minutes aimed at; core_iv's runs came last and ran alone for six
-       minutes, and its row now comes first among the own rows.
+       minutes. With core_current first among the own rows and 11 us
+       no-load runs, the CI run of commit c234441 took 1644 s. Met.
    * - D10
      - Kind models runs no DRC, LVS or extraction.
      - medium

@@ -189,21 +189,21 @@ deck to its log), with the extracted core:
 | bench | simulated | one run | runs in CI |
 |---|---|---|---|
 | regulation at load | 4 us from the skip-mode .ic | 81 to 111 s | 7 at the corners, 16 seeds at tt |
-| regulation at no load | 12 us from the settled no-load .ic | 222 to 268 s | 3 at the corners, 16 seeds at tt |
+| regulation at no load | 12 us from the settled no-load .ic (11 us since) | 222 to 268 s | 3 at the corners, 16 seeds at tt |
 | startup | 20 us from 0 V | 392 to 429 s | 3 |
 | stress | 18 us: start-up, disable, restart | 408 to 438 s | 3 |
-| idle_power | 12 us from the settled no-load .ic | 224 s | 1 |
+| idle_power | 12 us from the settled no-load .ic (11 us since) | 224 s | 1 |
 | core_iv | 1 us, eight cores under their drivers | 395 to 415 s | 3 |
 | comparator | 6 us of settling, 15 us of ramps, then 3 us | 51 to 65 s | 3 at the corners, 16 seeds at tt, 3 for the fault |
 | divider | block bench | 10 to 12 s | 3 at the corners, 16 seeds at tt |
 | pulse, nov | block benches | 8 to 18 s | 3 each, pulse 3 more in pump_core's configuration |
 
 `make regulation` is one regulation run at load. The runs of that CI run
-add up to 12 407 s of one core. The whole run took 1904 s (31.7 minutes)
-on 8 cores, against the 30 minutes aimed at: the three core_iv runs
-started last and ran alone on three cores for their last six minutes. The
-core_current row now comes first among the own rows, so that they start
-beside the stress runs.
+add up to 12 407 s of one core, and the whole run took 1904 s on 8 cores;
+its three core_iv runs started last and ran alone for six minutes. After
+it, no-load runs end at 11 us and core_current comes first among the own
+rows: `.ci/run` on a clean clone of commit c234441 (same figures) took
+1644 s (27.4 minutes) on 8 cores, within the 30 minutes aimed at.
 
 ## Files
 
