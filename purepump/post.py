@@ -93,7 +93,7 @@ def regulation_start(wave):
     """Start of the window: at load, after the skip-state .ic settles; at no
     load, the record's start, whose .ic is a state of the settled skip orbit
     taken in the idle gap before a burst."""
-    if float(np.mean(wave["i(vsense)"])) > NO_LOAD:
+    if measure.mean(wave.time, wave["i(vsense)"], wave.time[0], wave.time[-1]) > NO_LOAD:
         return REGULATION_SETTLE
     return float(wave.time[0])
 
