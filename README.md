@@ -202,8 +202,11 @@ deck to its log), with the extracted core:
 add up to 12 407 s of one core, and the whole run took 1904 s on 8 cores;
 its three core_iv runs started last and ran alone for six minutes. After
 it, no-load runs end at 11 us and core_current comes first among the own
-rows: `.ci/run` on a clean clone of commit c234441 (same figures) took
+rows: `.ci/run` on a clean clone of commit c234441 took
 1644 s (27.4 minutes) on 8 cores, within the 30 minutes aimed at.
+Its figures are those above, except fast at no load, where 11 us holds
+one skip period in place of two: 3.0171 V and 81.4 mV against 3.0173 V and
+81.6 mV.
 
 ## Files
 
