@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases clean
+.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist cases clean
 
 all: test layout signoff
 
@@ -32,7 +32,7 @@ signoff:
 regulation:
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD) --samples 0
 
-startup stress pulse idle_power nov comparator divider core_iv:
+startup stress pulse idle_power nov comparator divider core_iv noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # deep n-well substrate junctions of the isolated p-wells, every corner
