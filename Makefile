@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases clean
+.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases logic clean
 
 all: test layout signoff
 
@@ -40,6 +40,10 @@ isolbox:
 	mkdir -p build
 	python3 scripts/isolbox_core.py netlist/pump_core.sp build/pump_core_isolbox.sp
 	for corner in tt slow fast; do signoff sim $(CONFIG) isolbox --corner $$corner --out build/isolbox/$$corner || exit 1; done
+
+# skip-control logic through the stock OpenROAD flow
+logic:
+	flow/run.sh
 
 # gm/ID and driver delay tables
 tables:
