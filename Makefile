@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases logic clean
+.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases logic logic_bench clean
 
 all: test layout signoff
 
@@ -44,6 +44,10 @@ isolbox:
 # skip-control logic through the stock OpenROAD flow
 logic:
 	flow/run.sh
+
+# self-checking testbench of the skip-control logic around the model
+logic_bench:
+	python3 tb/logic_bench.py
 
 # gm/ID and driver delay tables
 tables:
