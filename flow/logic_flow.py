@@ -26,9 +26,7 @@ def check_inputs():
             fail(f"{name} changed since the flow ran; run make logic again")
 
 
-def route_violations():
-    report = WORK / "route_drc.rpt"
-    log = WORK / "route.log"
+def route_violations(report=WORK / "route_drc.rpt", log=WORK / "route.log"):
     for path in (report, log):
         if not path.is_file():
             fail(f"{path} is missing")
@@ -51,15 +49,18 @@ def slack(corner):
     (out_dir / f"timing_{corner}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         fail(f"OpenSTA stopped at {corner} (exit {run.returncode})")
-    text = run.stdout
+    return timing_figures(run.stdout, corner)
 
+
+def timing_figures(text, corner):
     # Every driver annotated, every endpoint constrained
     for pattern in (r"Found (\d+) unannotated drivers", r"Found (\d+) partially unannotated drivers"):
         found = re.search(pattern, text)
         if not found or int(found.group(1)) != 0:
             fail(f"parasitics incomplete at {corner}")
-    if re.search(r"^Warning: There (is|are) \d+ unconstrained endpoint", text, re.M):
-        fail(f"unconstrained endpoints at {corner}")
+    found = re.search(r"^Warning: There (?:is|are) \d+ (.*)$", text, re.M)
+    if found:
+        fail(f"{found.group(1)} at {corner}")
     if re.search(r"^Error", text, re.M):
         fail(f"OpenSTA reported an error at {corner}")
 
