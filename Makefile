@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases logic logic_bench clean
+.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases logic logic_bench logic_gates clean
 
 all: test layout signoff
 
@@ -48,6 +48,10 @@ logic:
 # self-checking testbench of the skip-control logic around the model
 logic_bench:
 	python3 tb/logic_bench.py
+
+# the same testbench on the flow's routed netlist, cells without delay
+logic_gates:
+	python3 tb/logic_bench.py build/flow/skip_ctrl.v
 
 # gm/ID and driver delay tables
 tables:

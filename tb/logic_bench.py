@@ -6,8 +6,7 @@ import sys
 from pathlib import Path
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SOURCES = ["tb/skip_ctrl_tb.sv", "model/purepump.sv", "rtl/skip_ctrl.sv",
-           str(CELLS / "sg13g2_udp.v"), str(CELLS / "sg13g2_stdcell.v")]
+KIT = [str(CELLS / "sg13g2_udp.v"), str(CELLS / "sg13g2_stdcell.v")]
 FIGURES = ("failures", "reset_unknowns")
 
 
@@ -17,13 +16,18 @@ def fail(message):
 
 
 def main():
+    # The RTL, or the flow's netlist of the same module given as the argument
+    logic = sys.argv[1] if len(sys.argv) > 1 else "rtl/skip_ctrl.sv"
+    if not Path(logic).is_file():
+        fail(f"{logic} is missing")
+    sources = ["tb/skip_ctrl_tb.sv", "model/purepump.sv", logic, *KIT]
     out = Path(os.environ.get("SIGNOFF_DIR", "build/tb"))
     out.mkdir(parents=True, exist_ok=True)
     image = out / "skip_ctrl_tb.vvp"
 
     # Compile; the kit's cells give harmless "sorry: ifnone" notes
-    print("logic_bench: compiling", file=sys.stderr)
-    build = subprocess.run(["iverilog", "-g2012", "-s", "skip_ctrl_tb", "-o", str(image), *SOURCES],
+    print(f"logic_bench: compiling with {logic}", file=sys.stderr)
+    build = subprocess.run(["iverilog", "-g2012", "-s", "skip_ctrl_tb", "-o", str(image), *sources],
                            capture_output=True, text=True)
     notes = [line for line in build.stderr.splitlines() if "sorry: ifnone" not in line]
     (out / "compile.log").write_text(build.stdout + build.stderr)
