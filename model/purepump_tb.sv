@@ -92,6 +92,7 @@ module purepump_tb;
         $display("vout_mean_v = %.6f", mean);
         $display("ripple_mv = %.3f", 1e3 * (v_max - v_min));
         $display("efficiency_pct = %.3f", efficiency);
+        $display("pin_uw = %.3f", 1e6 * vin * (q_last - q_first) / ((t_last - t_first) * 1e-9));
         $display("skip_periods = %0d", bursts - 1);
         $display("window_us = %.3f", (t_last - t_first) * 1e-3);
         $finish;
