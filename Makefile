@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases clean
+.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv isolbox tables savelist cases clean model model-params model-sweeps
 
 all: test layout signoff
 
@@ -40,6 +40,21 @@ isolbox:
 	mkdir -p build
 	python3 scripts/isolbox_core.py netlist/pump_core.sp build/pump_core_isolbox.sp
 	for corner in tt slow fast; do signoff sim $(CONFIG) isolbox --corner $$corner --out build/isolbox/$$corner || exit 1; done
+
+# model against the transistors at 40 uA, one corner
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+
+# model parameters at every corner, from the model bench
+model-params:
+	for corner in tt slow fast; do signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; done
+
+# load sweep, load steps, cold start and EN toggles on the model at every
+# corner, with the parameters of model-params; CSVs into doc/model/
+model-sweeps:
+	python3 -m purepump.model_sweeps build/model/tt/spec/model/tt/model_params.svh tt 1.2 doc/model
+	python3 -m purepump.model_sweeps build/model/slow/spec/model/slow/model_params.svh slow 1.08 doc/model
+	python3 -m purepump.model_sweeps build/model/fast/spec/model/fast/model_params.svh fast 1.32 doc/model
 
 # gm/ID and driver delay tables
 tables:

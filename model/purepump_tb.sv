@@ -9,7 +9,7 @@ module purepump_tb;
     real  t_stop = 40.0;  // us
     real  t_settle = 10.0;  // us
     logic clk = 1'b0;
-    logic en = 1'b0;
+    logic en;
     real  vout;
     logic pump, gclk, enq, ready;
     real  q_supply;
@@ -47,7 +47,8 @@ module purepump_tb;
         t_prev = 0.0;
         v_max_run = -1e9;
         v_min_run = 1e9;
-        #1 en = 1'b1;
+        #0.5 en = 1'b0;
+        #0.5 en = 1'b1;
     end
 
     // Integrate the output

@@ -7,7 +7,7 @@ module purepump_trace_tb;
     real  vin = 1.2;
     real  iload = 0.0;
     logic clk = 1'b0;
-    logic en = 1'b0;
+    logic en;
     real  vout;
     logic pump, gclk, enq, ready;
     real  q_supply;
@@ -52,19 +52,22 @@ module purepump_trace_tb;
         $fdisplay(trace, "time_us,vout_v,iload_ua,en,ready");
         // 0 -> 40 uA at 20 us, back to 0 at 60 us
         if (profile == "step") begin
-            #1 en = 1'b1;
+            #0.5 en = 1'b0;
+            #0.5 en = 1'b1;
             #(20e3 - 1) iload = 40e-6;
             #40e3 iload = 0.0;
         end
         // cold start at 40 uA
         else if (profile == "startup") begin
             iload = 40e-6;
-            #1 en = 1'b1;
+            #0.5 en = 1'b0;
+            #0.5 en = 1'b1;
         end
         // EN low for 10 us at 20 us and for 2 us at 50 us, at 40 uA
         else if (profile == "enable") begin
             iload = 40e-6;
-            #1 en = 1'b1;
+            #0.5 en = 1'b0;
+            #0.5 en = 1'b1;
             #(20e3 - 1) en = 1'b0;
             #10e3 en = 1'b1;
             #20e3 en = 1'b0;
@@ -73,8 +76,14 @@ module purepump_trace_tb;
         else $fatal(1, "unknown profile %s", profile);
     end
 
-    // Trace every 25 ns
-    always #25 $fdisplay(trace, "%.3f,%.5f,%.2f,%0d,%0d", $realtime * 1e-3, vout, iload * 1e6, en, ready);
+    // Trace once a cycle, 1 ns before the clock rises
+    initial begin
+        #9;
+        forever begin
+            $fdisplay(trace, "%.3f,%.5f,%.2f,%0d,%0d", $realtime * 1e-3, vout, iload * 1e6, en, ready);
+            #50;
+        end
+    end
 
     initial begin
         #1;

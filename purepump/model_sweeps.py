@@ -66,7 +66,7 @@ def step_figures(trace):
         "vout_min_after_step_v": float(vout[(time > 20.0) & (time < 30.0)].min()),
         "vout_at_40ua_v": before_down,
         "vout_max_after_release_v": float(vout[(time > 60.0) & (time < 70.0)].max()),
-        "vout_after_release_v": measure.mean(time, vout, 90.0, 100.0),
+        "vout_after_release_v": measure.mean(time, vout, 90.0, time[-1]),
     }
 
 
