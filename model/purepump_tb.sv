@@ -9,7 +9,7 @@ module purepump_tb;
     real  t_stop = 40.0;  // us
     real  t_settle = 10.0;  // us
     logic clk = 1'b0;
-    logic en = 1'b0;
+    logic en;
     real  vout;
     logic pump, gclk, enq, ready;
     real  q_supply;
@@ -47,7 +47,8 @@ module purepump_tb;
         t_prev = 0.0;
         v_max_run = -1e9;
         v_min_run = 1e9;
-        #1 en = 1'b1;
+        #0.5 en = 1'b0;
+        #0.5 en = 1'b1;
     end
 
     // Integrate the output
@@ -92,6 +93,7 @@ module purepump_tb;
         $display("vout_mean_v = %.6f", mean);
         $display("ripple_mv = %.3f", 1e3 * (v_max - v_min));
         $display("efficiency_pct = %.3f", efficiency);
+        $display("pin_uw = %.3f", 1e6 * vin * (q_last - q_first) / ((t_last - t_first) * 1e-9));
         $display("skip_periods = %0d", bursts - 1);
         $display("window_us = %.3f", (t_last - t_first) * 1e-3);
         $finish;
