@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Datasheet curves"""
+
+import argparse
+import csv
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from purepump.waveform import MeasurementError, read_raw  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+LOADS_UA = {"0": 0.0, "20u": 20.0, "40u": 40.0, "50u": 50.0}
+
+
+def transistor_points(values_csv):
+    """Mean output and efficiency against load from a sign-off run's values."""
+    points = {corner: {"vout": [], "efficiency": []} for corner in CORNERS}
+    with open(values_csv) as handle:
+        for row in csv.DictReader(handle):
+            fields = row["where"].split()
+            if len(fields) != 2 or fields[0] not in CORNERS or not fields[1].startswith("iload="):
+                continue
+            load = LOADS_UA[fields[1].split("=")[1]]
+            value = float(row["value"])
+            if row["row"] in ("vout_mean", "load_50u_stretch"):
+                points[fields[0]]["vout"].append((load, value))
+            elif row["row"] == "efficiency":
+                points[fields[0]]["efficiency"].append((load, value))
+    if not any(points[corner]["vout"] for corner in CORNERS):
+        raise MeasurementError(f"{values_csv}: no vout_mean rows")
+    return points
+
+
+def model_tables(folder, kind):
+    """The model's tables of one kind at each corner, by column."""
+    tables = {}
+    for corner in CORNERS:
+        path = os.path.join(folder, f"{kind}_{corner}.csv")
+        with open(path) as handle:
+            rows = list(csv.DictReader(handle))
+        if not rows:
+            raise MeasurementError(f"{path}: no rows")
+        tables[corner] = {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+    return tables
+
+
+def plot_load(points, model, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        if model:
+            curve = model[corner]
+            top.plot(curve["iload_ua"], curve["vout_mean_v"], color=colour, label=f"{corner} model")
+            bottom.plot(curve["iload_ua"], curve["efficiency_pct"], color=colour)
+        if points[corner]["vout"]:
+            load, vout = zip(*sorted(points[corner]["vout"]))
+            top.plot(load, vout, "o", color=colour, label=f"{corner} transistors")
+        if points[corner]["efficiency"]:
+            load, efficiency = zip(*sorted(points[corner]["efficiency"]))
+            bottom.plot(load, efficiency, "o", color=colour)
+    top.axhspan(2.85, 3.15, color="0.92", zorder=0)
+    top.set_ylabel("mean VOUT (V)")
+    top.legend(fontsize=7, ncol=2)
+    bottom.axhline(40, color="0.5", linestyle="--", linewidth=0.8)
+    bottom.set_ylabel("efficiency (%)")
+    bottom.set_xlabel("load current (uA)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_startup(run, model, out, span=8.0):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    for corner in CORNERS:
+        wave = read_raw(os.path.join(run, "spec", "startup", corner, "startup.raw"))
+        keep = wave.time <= span * 1e-6
+        axis.plot(wave.time[keep] * 1e6, wave["v(vout)"][keep], color=COLOURS[corner], label=f"{corner} transistors")
+        if model:
+            curve = model[corner]
+            keep = curve["time_us"] <= span
+            axis.plot(curve["time_us"][keep], curve["vout_v"][keep], color=COLOURS[corner], linestyle=":",
+                      label=f"{corner} model")
+    axis.axhline(2.85, color="0.5", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title("cold start-up at 40 uA, 200 pF", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_ripple(run, out, span=1.5e-6):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    for corner in CORNERS:
+        wave = read_raw(os.path.join(run, "spec", "regulation", f"{corner}_iload_40u", "regulation.raw"))
+        keep = wave.time >= wave.time[-1] - span
+        time = wave.time[keep] - wave.time[keep][0]
+        axis.plot(time * 1e9, wave["v(vout)"][keep], color=COLOURS[corner], label=corner)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title("skip-mode output at 40 uA, 200 pF", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="a sign-off run's folder, build/signoff/purepump")
+    parser.add_argument("--model", help="the folder of the model's sweep tables, doc/model")
+    parser.add_argument("--out", default="doc/datasheet")
+    args = parser.parse_args(argv)
+    os.makedirs(args.out, exist_ok=True)
+
+    # Read the transistor figures
+    print(f"reading {args.run}")
+    points = transistor_points(os.path.join(args.run, "spec", "values.csv"))
+    load_model = model_tables(args.model, "load") if args.model else None
+    startup_model = model_tables(args.model, "startup") if args.model else None
+
+    # Draw each curve
+    for name, draw in (
+        ("load.png", lambda out: plot_load(points, load_model, out)),
+        ("startup.png", lambda out: plot_startup(args.run, startup_model, out)),
+        ("ripple.png", lambda out: plot_ripple(args.run, out)),
+    ):
+        out = os.path.join(args.out, name)
+        draw(out)
+        print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
