@@ -1,5 +1,6 @@
 pump_core output current against a held output voltage
 .include ../netlist/clock_gate.sp
+.include ../build/logic/skip_ctrl.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 
@@ -12,83 +13,71 @@ pump_core output current against a held output voltage
 * supply
 vdd vdd 0 {vdd}
 
-* 20 MHz clock with 1 ns edges, through 1 kOhm into each copy
+* 20 MHz clock with 1 ns edges, through 1 kOhm into the clock gate
 vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 
 * enable and pump request held high
-ven en_source 0 {vdd}
+* EN is low for the first 2 ns, before the first clock edge, to clear the
+* skip-control registers.
+ven en_source 0 pwl(0 0 2n 0 2.1n {vdd})
 vpump pump_source 0 {vdd}
 
-* one clock gate, plate driver and core for each output level
+* one clock gate for every copy
+* The skip-control logic is about 180 transistors, as many as a copy's
+* plate driver and core, so the copies share one. Each copy gets
+* the clock gate's GCLK through its own buf_2, the same cell that drives
+* nov_gen in clock_gate.
+rclock clock_source clk 1k
+ren en_source en 1k
+rpump pump_source pump 10k
+xgate clk en pump gclk enq cmpclk ready vdd 0 clock_gate
+
+* plate driver and core for each output level
 * Each output is held by a source through a 0 V ammeter.
-rclock_0p3 clock_source clk_0p3 1k
-ren_0p3 en_source en_0p3 1k
-rpump_0p3 pump_source pump_0p3 10k
-xgate_0p3 clk_0p3 en_0p3 pump_0p3 gclk_0p3 enq_0p3 cmpclk_0p3 vdd 0 clock_gate
-xphase_0p3 gclk_0p3 enq_0p3 p1_0p3 p2_0p3 p3_0p3 p4_0p3 vdd 0 nov_gen
+xfanout_0p3 gclk_0p3 gclk vdd 0 sg13g2_buf_2
+xphase_0p3 gclk_0p3 enq p1_0p3 p2_0p3 p3_0p3 p4_0p3 vdd 0 nov_gen
 xcore_0p3 vdd 0 p1_0p3 p2_0p3 p3_0p3 p4_0p3 out_0p3 pump_core
 vout_0p3 out_0p3 hold_0p3 0
 vhold_0p3 hold_0p3 0 0.3
 
-rclock_0p6 clock_source clk_0p6 1k
-ren_0p6 en_source en_0p6 1k
-rpump_0p6 pump_source pump_0p6 10k
-xgate_0p6 clk_0p6 en_0p6 pump_0p6 gclk_0p6 enq_0p6 cmpclk_0p6 vdd 0 clock_gate
-xphase_0p6 gclk_0p6 enq_0p6 p1_0p6 p2_0p6 p3_0p6 p4_0p6 vdd 0 nov_gen
+xfanout_0p6 gclk_0p6 gclk vdd 0 sg13g2_buf_2
+xphase_0p6 gclk_0p6 enq p1_0p6 p2_0p6 p3_0p6 p4_0p6 vdd 0 nov_gen
 xcore_0p6 vdd 0 p1_0p6 p2_0p6 p3_0p6 p4_0p6 out_0p6 pump_core
 vout_0p6 out_0p6 hold_0p6 0
 vhold_0p6 hold_0p6 0 0.6
 
-rclock_1p0 clock_source clk_1p0 1k
-ren_1p0 en_source en_1p0 1k
-rpump_1p0 pump_source pump_1p0 10k
-xgate_1p0 clk_1p0 en_1p0 pump_1p0 gclk_1p0 enq_1p0 cmpclk_1p0 vdd 0 clock_gate
-xphase_1p0 gclk_1p0 enq_1p0 p1_1p0 p2_1p0 p3_1p0 p4_1p0 vdd 0 nov_gen
+xfanout_1p0 gclk_1p0 gclk vdd 0 sg13g2_buf_2
+xphase_1p0 gclk_1p0 enq p1_1p0 p2_1p0 p3_1p0 p4_1p0 vdd 0 nov_gen
 xcore_1p0 vdd 0 p1_1p0 p2_1p0 p3_1p0 p4_1p0 out_1p0 pump_core
 vout_1p0 out_1p0 hold_1p0 0
 vhold_1p0 hold_1p0 0 1.0
 
-rclock_1p5 clock_source clk_1p5 1k
-ren_1p5 en_source en_1p5 1k
-rpump_1p5 pump_source pump_1p5 10k
-xgate_1p5 clk_1p5 en_1p5 pump_1p5 gclk_1p5 enq_1p5 cmpclk_1p5 vdd 0 clock_gate
-xphase_1p5 gclk_1p5 enq_1p5 p1_1p5 p2_1p5 p3_1p5 p4_1p5 vdd 0 nov_gen
+xfanout_1p5 gclk_1p5 gclk vdd 0 sg13g2_buf_2
+xphase_1p5 gclk_1p5 enq p1_1p5 p2_1p5 p3_1p5 p4_1p5 vdd 0 nov_gen
 xcore_1p5 vdd 0 p1_1p5 p2_1p5 p3_1p5 p4_1p5 out_1p5 pump_core
 vout_1p5 out_1p5 hold_1p5 0
 vhold_1p5 hold_1p5 0 1.5
 
-rclock_2p0 clock_source clk_2p0 1k
-ren_2p0 en_source en_2p0 1k
-rpump_2p0 pump_source pump_2p0 10k
-xgate_2p0 clk_2p0 en_2p0 pump_2p0 gclk_2p0 enq_2p0 cmpclk_2p0 vdd 0 clock_gate
-xphase_2p0 gclk_2p0 enq_2p0 p1_2p0 p2_2p0 p3_2p0 p4_2p0 vdd 0 nov_gen
+xfanout_2p0 gclk_2p0 gclk vdd 0 sg13g2_buf_2
+xphase_2p0 gclk_2p0 enq p1_2p0 p2_2p0 p3_2p0 p4_2p0 vdd 0 nov_gen
 xcore_2p0 vdd 0 p1_2p0 p2_2p0 p3_2p0 p4_2p0 out_2p0 pump_core
 vout_2p0 out_2p0 hold_2p0 0
 vhold_2p0 hold_2p0 0 2.0
 
-rclock_2p5 clock_source clk_2p5 1k
-ren_2p5 en_source en_2p5 1k
-rpump_2p5 pump_source pump_2p5 10k
-xgate_2p5 clk_2p5 en_2p5 pump_2p5 gclk_2p5 enq_2p5 cmpclk_2p5 vdd 0 clock_gate
-xphase_2p5 gclk_2p5 enq_2p5 p1_2p5 p2_2p5 p3_2p5 p4_2p5 vdd 0 nov_gen
+xfanout_2p5 gclk_2p5 gclk vdd 0 sg13g2_buf_2
+xphase_2p5 gclk_2p5 enq p1_2p5 p2_2p5 p3_2p5 p4_2p5 vdd 0 nov_gen
 xcore_2p5 vdd 0 p1_2p5 p2_2p5 p3_2p5 p4_2p5 out_2p5 pump_core
 vout_2p5 out_2p5 hold_2p5 0
 vhold_2p5 hold_2p5 0 2.5
 
-rclock_2p85 clock_source clk_2p85 1k
-ren_2p85 en_source en_2p85 1k
-rpump_2p85 pump_source pump_2p85 10k
-xgate_2p85 clk_2p85 en_2p85 pump_2p85 gclk_2p85 enq_2p85 cmpclk_2p85 vdd 0 clock_gate
-xphase_2p85 gclk_2p85 enq_2p85 p1_2p85 p2_2p85 p3_2p85 p4_2p85 vdd 0 nov_gen
+xfanout_2p85 gclk_2p85 gclk vdd 0 sg13g2_buf_2
+xphase_2p85 gclk_2p85 enq p1_2p85 p2_2p85 p3_2p85 p4_2p85 vdd 0 nov_gen
 xcore_2p85 vdd 0 p1_2p85 p2_2p85 p3_2p85 p4_2p85 out_2p85 pump_core
 vout_2p85 out_2p85 hold_2p85 0
 vhold_2p85 hold_2p85 0 2.85
 
-rclock_3p0 clock_source clk_3p0 1k
-ren_3p0 en_source en_3p0 1k
-rpump_3p0 pump_source pump_3p0 10k
-xgate_3p0 clk_3p0 en_3p0 pump_3p0 gclk_3p0 enq_3p0 cmpclk_3p0 vdd 0 clock_gate
-xphase_3p0 gclk_3p0 enq_3p0 p1_3p0 p2_3p0 p3_3p0 p4_3p0 vdd 0 nov_gen
+xfanout_3p0 gclk_3p0 gclk vdd 0 sg13g2_buf_2
+xphase_3p0 gclk_3p0 enq p1_3p0 p2_3p0 p3_3p0 p4_3p0 vdd 0 nov_gen
 xcore_3p0 vdd 0 p1_3p0 p2_3p0 p3_3p0 p4_3p0 out_3p0 pump_core
 vout_3p0 out_3p0 hold_3p0 0
 vhold_3p0 hold_3p0 0 3.0

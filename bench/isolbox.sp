@@ -1,5 +1,6 @@
 purepump with the isolbox junctions, through start-up, disable and restart
 .include ../netlist/clock_gate.sp
+.include ../build/logic/skip_ctrl.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/divider.sp
 .include ../netlist/comparator.sp
@@ -9,8 +10,8 @@ purepump with the isolbox junctions, through start-up, disable and restart
 
 * top cell with the isolbox core
 * The same as purepump, with the deep n-well substrate junctions on port BN.
-.subckt purepump_isolbox VDD VSS CLK EN VREF VOUT BN
-xclock CLK EN pump gclk enq cmpclk VDD VSS clock_gate
+.subckt purepump_isolbox VDD VSS CLK EN VREF VOUT READY BN
+xclock CLK EN pump gclk enq cmpclk READY VDD VSS clock_gate
 xphase gclk enq p1 p2 p3 p4 VDD VSS nov_gen
 xcore VDD VSS p1 p2 p3 p4 VOUT BN pump_core_isolbox
 xdivider VOUT vfb VSS divider
@@ -29,16 +30,21 @@ vref ref_source 0 0.6
 rref ref_source vref 10k
 
 * enable: start-up, disable at 10 us, restart at 24 us, as the stress bench
-ven enable_source 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 24u 0 24.001u {vdd})
+* EN is low for the first 2 ns, before the first clock edge, to clear the
+* skip-control registers.
+ven enable_source 0 pwl(0 0 2n 0 2.1n {vdd} 10u {vdd} 10.001u 0 24u 0 24.001u {vdd})
 ren enable_source en 1k
 
 * circuit, substrate of the deep n-wells through an ammeter
-xdut vdd 0 clk en vref vout bn purepump_isolbox
+xdut vdd 0 clk en vref vout ready bn purepump_isolbox
 vsub bn 0 0
 
 * 200 pF output load and current sink
 cload vout 0 200p
 iload vout 0 {iload}
+
+* READY into a logic input and its wire
+cready ready 0 5f
 
 * discharged output, supply already up
 .ic v(vout)=0

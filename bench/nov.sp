@@ -1,12 +1,16 @@
 * Clock gate and plate drivers
 
 .include ../netlist/clock_gate.sp
+.include ../build/logic/skip_ctrl.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/comparator.sp
 
 * timeline: EN up, one skipped pulse, EN down in phase 2, EN up in phase 1
-.param ten_on=40n tskip=90n tresume=140n ten_off=195n ten_back=215n
-.param tcycle=305n tend=360n
+* The EN synchroniser passes the first pulse at the third rising clock edge
+* after EN rises (160 ns, and 460 ns after the restart); the plate edges are
+* measured in the second pulse after the restart.
+.param ten_on=40n tskip=190n tresume=240n ten_off=295n ten_back=315n
+.param tcycle=505n tend=560n
 .csparam ten_off={ten_off} ten_back={ten_back} tcycle={tcycle} tend={tend} vsup={vdd}
 .csparam tidle={tskip+15n} carea={cap_carea}
 
@@ -29,7 +33,8 @@ vpump pump_source 0 pwl(0 {vdd} {tskip} {vdd} {tskip+1n} 0 {tresume} 0 {tresume+
 rpump pump_source pump 10k
 
 * blocks
-xgate clk en pump gclk enq cmpclk vlogic 0 clock_gate
+xgate clk en pump gclk enq cmpclk ready vlogic 0 clock_gate
+cready ready 0 5f
 xphase gclk enq p1 p2 p3 p4 vdrv 0 nov_gen
 
 * comparator as the clock's load, deciding high

@@ -1,5 +1,6 @@
 purepump regulation in skip mode
 .include ../netlist/clock_gate.sp
+.include ../build/logic/skip_ctrl.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp

@@ -11,7 +11,22 @@
 * high, with ENQ set. The comparator's latch is set to a decision against
 * pumping: the operating point otherwise leaves it balanced, and it resolves
 * either way.
-.ic v(xdut.enq)={vdd} v(xdut.xcore.n1)={vdd}
+.ic v(xdut.xcore.n1)={vdd}
+
+* Skip-control registers in skip mode: EN synchronised, ENQ set, the last
+* decisions above threshold and READY set. The .ic reaches each register's
+* slave latch (net5, its complement net2, in the kit's flip-flop), since one
+* on the output alone leaves the latch balanced; the clock idles low, so the
+* slave holds. The stock flow keeps the register's name in its cell's name
+* (enq$_DFF_PN0_) but renames the nets behind its port buffers (net4), so the
+* netlist generator names each register's instance after the register, and
+* fails if one of these nodes is missing.
+.ic v(xdut.enq)={vdd} v(ready)={vdd}
+.ic v(xdut.xclock.xlogic.xen_meta.net5)={vdd} v(xdut.xclock.xlogic.xen_meta.net2)=0
+.ic v(xdut.xclock.xlogic.xen_sync.net5)={vdd} v(xdut.xclock.xlogic.xen_sync.net2)=0
+.ic v(xdut.xclock.xlogic.xenq.net5)={vdd} v(xdut.xclock.xlogic.xenq.net2)=0
+.ic v(xdut.xclock.xlogic.xabove.net5)={vdd} v(xdut.xclock.xlogic.xabove.net2)=0
+.ic v(xdut.xclock.xlogic.xready.net5)={vdd} v(xdut.xclock.xlogic.xready.net2)=0
 .ic v(xdut.pump)=0 v(xdut.xcompare.outb)={vdd}
 .ic v(xdut.xcompare.outp)=0 v(xdut.xcompare.outn)={vdd}
 .ic v(vref)={vdd < 1.14 ? 0.5979 : (vdd < 1.26 ? 0.5976 : 0.5972)}

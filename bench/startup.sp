@@ -1,6 +1,7 @@
 purepump start-up from a discharged output at 40 uA
 .include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
+.include ../build/logic/skip_ctrl.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp
@@ -9,8 +10,11 @@ purepump start-up from a discharged output at 40 uA
 
 .param iload=40u clock_delay=10n
 
-* enable held high through 1 kOhm
-ven enable_source 0 {vdd}
+* enable, low for the first 2 ns
+* EN low clears the skip-control registers, as at power-on, so the run
+* starts from a known state and not from a flip-flop balanced by the
+* operating point; it rises before the first clock edge.
+ven enable_source 0 pwl(0 0 2n 0 2.1n {vdd})
 ren enable_source en 1k
 
 * discharged output, supply already up

@@ -13,6 +13,9 @@ cload vout 0 200p
 vsense vout sink 0
 iload sink 0 {iload}
 
+* READY into a logic input and its wire
+cready ready 0 5f
+
 * operating point
 * 1 GOhm from every node to ground, at most 4 nA a node: the core's switch
 * gates and wells float in DC, and the op fails without a shunt.

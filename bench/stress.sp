@@ -1,6 +1,7 @@
 purepump device stress through start-up, disable and restart
 .include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
+.include ../build/logic/skip_ctrl.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp
@@ -15,7 +16,9 @@ purepump device stress through start-up, disable and restart
 * The largest stresses of a 28 us run (restart from 0.5 V) came in the first
 * 4.2 us and the first plate edges after the restart; the output's fall
 * with EN low set none of them.
-ven enable_source 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 14u 0 14.001u {vdd})
+* EN is low for the first 2 ns, before the first clock edge, to clear the
+* skip-control registers.
+ven enable_source 0 pwl(0 0 2n 0 2.1n {vdd} 6u {vdd} 6.001u 0 14u 0 14.001u {vdd})
 ren enable_source en 1k
 
 * discharged output, supply already up

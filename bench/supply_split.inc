@@ -5,10 +5,10 @@
 * its own pin. The bench ties every VDD pin to its own {vdd} source and the
 * divider's pin to VOUT through a 0 V source, so the circuit is the top cell
 * itself; tests/test_supply_split.py holds the two to the same instances.
-.subckt purepump_split VDD_DRIVERS VDD_CORE VDD_CLOCK VDD_COMPARE VSS CLK EN VREF VOUT DIVIDER_TOP
+.subckt purepump_split VDD_DRIVERS VDD_CORE VDD_CLOCK VDD_COMPARE VSS CLK EN VREF VOUT READY DIVIDER_TOP
 
 * clock, gate and phases
-xclock CLK EN pump gclk enq cmpclk VDD_CLOCK VSS clock_gate
+xclock CLK EN pump gclk enq cmpclk READY VDD_CLOCK VSS clock_gate
 xphase gclk enq p1 p2 p3 p4 VDD_DRIVERS VSS nov_gen
 
 * pump core
@@ -27,4 +27,4 @@ vdd_compare vdd_compare 0 {vdd}
 vdivider vout divider_top 0
 
 * circuit
-xdut vdd_drivers vdd_core vdd_clock vdd_compare 0 clk en vref vout divider_top purepump_split
+xdut vdd_drivers vdd_core vdd_clock vdd_compare 0 clk en vref vout ready divider_top purepump_split

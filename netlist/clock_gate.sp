@@ -1,26 +1,21 @@
 * Clock input, gate and comparator clock
 
-.subckt clock_gate CLK EN PUMP GCLK ENQ CMPCLK VDD VSS
+.subckt clock_gate CLK EN PUMP GCLK ENQ CMPCLK READY VDD VSS
 
 * Clock input buffer
 * buf_1: 66 ps at tt into fan-out 1 (kit_cell_delay.csv); its load is the
-* gate's clock pin and the delay RC, a few fF
+* skip-control logic's clock pins and the delay RC, about 15 fF
 xclk_buf clk_b CLK VDD VSS sg13g2_buf_1
 
-* Pump clock gate
-* lgcp_1 latches GATE while the clock is high, so only whole pulses pass
-xgate_and gate PUMP EN VDD VSS sg13g2_and2_1
-xgate gclk_raw clk_b gate VDD VSS sg13g2_lgcp_1
-* buf_2 for the NAND pair, its inverter and the ENQ latch, about 25 fF
+* Skip-control logic
+* Synthesised from the RTL onto kit cells: EN through a two-flop
+* synchroniser, the kit clock gate lgcp_1, which latches the decision while
+* the clock is high so only whole pulses pass, ENQ and READY. ENQ holds C4's
+* plate (P4) low from EN low until the first gated pulse after EN returns,
+* so a disabled pump leaves no bootstrap charge on n4.
+xlogic clk_b EN PUMP gclk_raw ENQ READY VDD VSS skip_ctrl
+* buf_2 for the NAND pair and its inverter, about 20 fF
 xgclk_buf GCLK gclk_raw VDD VSS sg13g2_buf_2
-
-* Bootstrap enable
-* ENQ holds C4's plate (P4) low from EN low until the first gated pulse
-* after EN returns, so a disabled pump leaves no bootstrap charge on n4
-* SR latch of two nor2, reset-dominant: EN low clears it at once, GCLK sets it
-xen_inv en_b EN VDD VSS sg13g2_inv_1
-xenq_r ENQ en_b enq_b VDD VSS sg13g2_nor2_1
-xenq_s enq_b GCLK ENQ VDD VSS sg13g2_nor2_1
 
 * Comparator clock delay
 * RC delay, not a chain of delay cells: the chain of 24 dlygate4sd3_1 took

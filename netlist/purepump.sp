@@ -1,8 +1,8 @@
 * purepump top level
-.subckt purepump VDD VSS CLK EN VREF VOUT
+.subckt purepump VDD VSS CLK EN VREF VOUT READY
 
 * clock, gate and phases
-xclock CLK EN pump gclk enq cmpclk VDD VSS clock_gate
+xclock CLK EN pump gclk enq cmpclk READY VDD VSS clock_gate
 xphase gclk enq p1 p2 p3 p4 VDD VSS nov_gen
 
 * pump core
