@@ -11,8 +11,8 @@ import verilog_to_spice as generator  # noqa: E402
 
 PORTS = "CLK EN PUMP GCLK ENQ READY VDD VSS".split()
 
-# a flow-like netlist: escaped register names, fill and decap, an output
-# buffer, a tie cell, an assign and an open Q_N
+# a netlist shaped like the stock flow's: escaped register names, fill and
+# decap, an output buffer, a tie cell named after its register, an open Q_N
 SMALL = r"""
 module skip_ctrl(clk, en, pump, gclk, enq, ready);
   input clk; input en; input pump;
@@ -20,7 +20,7 @@ module skip_ctrl(clk, en, pump, gclk, enq, ready);
   wire _1_; wire net3; wire \en_meta ; wire one;
   sg13g2_fill_2 FILLER_0_1 ();
   sg13g2_decap_4 FILLER_0_5 ();
-  sg13g2_tiehi _9_ (.L_HI(one));
+  sg13g2_tiehi \en_meta$_DFF_PN0__1 (.L_HI(one));
   sg13g2_dfrbpq_1 \en_meta$_DFF_PN0_ (.CLK(clk), .D(one), .Q(\en_meta ), .RESET_B(en));
   sg13g2_dfrbp_1 _7_ (.CLK(clk), .D(\en_meta ), .Q(ready), .RESET_B(en));
   sg13g2_lgcp_1 icg (.CLK(clk), .GATE(_1_), .GCLK(gclk));
@@ -56,7 +56,8 @@ def test_small_netlist_in_the_kit_pin_order(cells):
     assert lines["x_8_"][:3] == ["net3", "GCLK", "one"]
     assert lines["xoutput1"] == ["ENQ", "net3", "VDD", "VSS", "sg13g2_buf_1"]
     assert lines["xicg"] == ["GCLK", "CLK", "_1_", "VDD", "VSS", "sg13g2_lgcp_1"]
-    assert lines["x_9_"] == ["one", "VDD", "VSS", "sg13g2_tiehi"]
+    # the flow's tie cell beside a register keeps its own name
+    assert lines["xen_meta__DFF_PN0__1"] == ["one", "VDD", "VSS", "sg13g2_tiehi"]
     assert len(lines) == 7
     assert "fill" not in spice.split(".subckt")[1] and "decap" not in spice.split(".subckt")[1]
     assert registers == {"xen_meta": "sg13g2_dfrbpq_1", "xready": "sg13g2_dfrbp_1",
