@@ -212,15 +212,24 @@ costs margin on a row; *low* costs CPU time or a later step.
      - The synthesised logic joins every whole-circuit deck, and kit cells
        are slow in ngspice.
      - medium
-     - Not built yet: the logic comes with the model and the flow.
-     - Open.
+     - The skip-control logic, synthesised from the RTL onto kit cells and
+       written as SPICE by `make logic`, is in clock_gate in every
+       whole-circuit run. core_iv's eight copies share one clock gate.
+       Nothing else that was tried saves enough
+       (doc/failures/skip_ctrl_simulation_time.md).
+     - Single `signoff sim` runs at tt, before and after the logic:
+       regulation at 40 uA 102 s and 241 s, startup 473 s and 1004 s,
+       core_iv 403 s and 353 s. The flow's netlist, with its clock tree and
+       port buffers, costs more again. Open: the runs of the CI run of
+       commit c234441 with every whole-circuit run 2.3 times as long come
+       to about 50 minutes on 8 cores, against the 30 aimed at.
    * - R1
      - EN low while regulating at 1.32 V: the clock idles in phase 2, C4's
        plate stays high, n4 stays near 4.2 V while the load takes VOUT to
        VDD - Vt, so MO and MR would see about 3.8 V against 3.6 V.
      - high
-     - ENQ, a reset-dominant latch in clock_gate, is cleared by EN low and
-       set by the first gated pulse after EN returns; P4 (and P2, D8) are
+     - ENQ, a register of the skip-control logic in clock_gate, is cleared
+       by EN low and set by the first gated pulse after EN returns; P4 (and P2, D8) are
        held low while ENQ is low. The stress bench runs start-up, EN low
        for 8 us and the restart.
      - `stress` at 1.32 V through disable and restart: hv_max_v =

@@ -1,0 +1,68 @@
+# Skip-control logic doubles the whole-circuit run time
+
+## What failed
+
+With the synthesised skip-control logic in clock_gate, every whole-circuit
+run takes about twice as long. Single `signoff sim` runs at tt, timed from
+the run folder's deck to its log, two runs side by side on the shared
+machine, before (commit b900a2c) and after (commit fbb7161, the Yosys
+netlist of the RTL):
+
+| run | before | after | figures before | figures after |
+|---|---|---|---|---|
+| `regulation --corner tt --at iload=40u` | 102 s | 241 s | 3.0069 V, 68.27 mV, 51.55 % | 3.0069 V, 68.27 mV, 51.00 % |
+| `startup --corner tt` | 473 s | 1004 s | 2.772 us, 3.0166 V | 2.814 us, 3.0162 V |
+
+Both runs take the same number of time steps (31 399 against 31 642, and
+142 456 against 142 222), so the time goes into each step. The logic's
+192 MOS (five sg13g2_dfrbpq_1 of 28 each, the lgcp_1 and six small gates)
+replace the 16 of the old and2 and ENQ latch, so the circuit goes from 164
+MOS, the drawn core's extraction included, to 340, and each PSP device
+costs about the same at every Newton iteration, active or not. The whole-circuit runs were about 9 600 s of the 12 400 s of runs
+in CI (the time budget of the user guide); at 2.3 times as long they take
+CI from 27.4 minutes to about 50 on 8 cores, against the 30 aimed at.
+
+The stock flow's netlist is larger still. A trial run of the stock flow on
+the RTL (50 ns clock, default IHP platform settings) gave 24 cells: the
+same five flip-flops and clock gate, six buf_4 of clock tree and five
+buf_1 port buffers. One microsecond of the regulation deck at tt and
+40 uA (the deck of the runs above cut to 1 us, plain ngspice, one thread):
+
+| logic in the deck | MOS in all | time |
+|---|---|---|
+| none (before) | 164 | 25.5 s |
+| Yosys netlist, 12 cells | 340 | 54.3 s |
+| stock flow, 24 cells | 394 | 85.2 s |
+| stock flow with DONT_BUFFER_PORTS=1 and CTS_BUF_LIST=sg13g2_buf_1, 19 cells | 374 | 93.3 s |
+
+The last two were run beside other simulations, so their times scatter by
+some 10 %; the flow's netlist also took 13 % more time steps.
+
+## Attempts
+
+- One clock gate for the eight copies of core_iv, each copy's nov_gen fed
+  through its own buf_2: `core_iv --corner tt` 403 s before, 353 s after,
+  iout_min_ua 230.69 against 230.89 uA. Kept.
+- KLU in place of the default sparse solver, on the 1 us regulation deck
+  with the logic: 49.1 s against 54.3 s. The gain is small because the
+  devices, not the matrix, take the time. Not adopted, since every
+  whole-circuit figure would have to be checked again against it.
+- A larger largest time step (`.tran 0.2n 1u 0 1n`) on the same deck:
+  4 438 steps in place of 7 689, but 45.4 s against 54.3 s, since the steps
+  at the clock edges, where the Newton iterations are, stay. Rejected: the
+  ripple is read from the computed points and would lose its peaks.
+- A shorter start-up run, read from the 20 us run with the logic cut at
+  earlier times: vout_settled_v 3.0162 V at 20 us, 3.0187 V at 16 us,
+  3.0234 V at 12 us, 3.0268 V at 10 us, while the output still settles.
+  Rejected: the figure would no longer be the settled mean.
+- A shorter regulation window at load, read the same way from the 4 us run:
+  at 3 us 3.0068 V, 68.07 mV and 50.89 % against 3.0069 V, 68.27 mV and
+  51.00 %, but at 3.5 us 51.58 %, so the efficiency over a few skip periods
+  moves by half a point with where the window ends. Not adopted.
+
+## Fix
+
+None yet that restores the budget. Still to try: a no-load snapshot taken
+nearer the burst, which would cut the 11 us no-load runs (19 in CI, the
+largest share) by up to 2 us, and a flow setting that keeps the clock tree
+and port buffers out of a block this small.
