@@ -36,7 +36,11 @@ buf_1 port buffers. One microsecond of the regulation deck at tt and
 | stock flow with DONT_BUFFER_PORTS=1 and CTS_BUF_LIST=sg13g2_buf_1, 19 cells | 374 | 93.3 s |
 
 The last two were run beside other simulations, so their times scatter by
-some 10 %; the flow's netlist also took 13 % more time steps.
+some 10 %; the flow's netlist also took 13 % more time steps. The whole
+regulation run at tt and 40 uA with that trial netlist in place of the
+Yosys one took 339 s (36 009 steps) and gave 3.0068 V, 68.26 mV and
+49.99 %: its clock tree of buf_4 draws p_clock_uw = 10.62 uW against 5.83
+with the Yosys netlist and 3.34 before the logic.
 
 ## Attempts
 
