@@ -42,8 +42,8 @@ Yosys one took 339 s (36 009 steps) and gave 3.0068 V, 68.26 mV and
 49.99 %: its clock tree of buf_4 draws p_clock_uw = 10.62 uW against 5.83
 with the Yosys netlist and 3.34 before the logic. At fast it gave
 43.09 % (p_clock_uw = 16.75), against 44.17 % with the Yosys netlist,
-and `idle_power` at tt 28.71 uW against 24.12 uW (21.9 uW before the
-logic), in 650 s against 424 s.
+and `idle_power` at tt 28.71 uW against 24.12 uW (21.9 uW in the CI run
+of commit e9e5917, before the logic), in 650 s against 424 s.
 
 ## Attempts
 
