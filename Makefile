@@ -5,9 +5,9 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist cases logic logic_bench logic_gates model model-params model-sweeps clean
+.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist cases logic_bench logic_gates model model-params model-sweeps clean
 
-all: test layout signoff
+all: test layout logic signoff
 
 # measurement code against synthetic waveforms
 test:
@@ -18,47 +18,57 @@ layout:
 	$(LAYOUT_PYTHON) layout/pump_core.py build/gds/pump_core.gds
 	$(LAYOUT_PYTHON) layout/rules.py build/gds/pump_core.gds
 
+# skip-control logic through the stock OpenROAD flow, then its netlist as
+# kit cells in SPICE for the whole-circuit decks
+FLOW_INPUTS := rtl/skip_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) flow/run.sh
+logic: build/logic/skip_ctrl.sp
+
+build/flow/skip_ctrl.v: $(FLOW_INPUTS)
+	flow/run.sh
+
+build/logic/skip_ctrl.sp: build/flow/skip_ctrl.v bench/skip_state.inc scripts/verilog_to_spice.py
+	mkdir -p build/logic
+	python3 scripts/verilog_to_spice.py build/flow/skip_ctrl.v $@ \
+		--ports "CLK EN PUMP GCLK ENQ READY VDD VSS" \
+		--ic bench/skip_state.inc --ic-prefix xdut.xclock.xlogic
+
 # picture of the drawn core
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/pump_core.gds doc/pump_core_layout.png
 
 # every row, corner and fault
-signoff:
+signoff: logic
 	signoff run $(CONFIG)
 	signoff run signoff/pump_core.toml
 	@echo "pending rows:" && cat signoff/pending
 
 # whole pump in skip mode: mean, ripple and efficiency
-regulation:
+regulation: logic
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD) --samples 0
 
-startup stress pulse idle_power nov comparator divider core_iv noise:
+startup stress pulse idle_power nov comparator divider core_iv noise: logic
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # deep n-well substrate junctions of the isolated p-wells, every corner
-isolbox:
+isolbox: logic
 	mkdir -p build
 	python3 scripts/isolbox_core.py netlist/pump_core.sp build/pump_core_isolbox.sp
 	for corner in tt slow fast; do signoff sim $(CONFIG) isolbox --corner $$corner --out build/isolbox/$$corner || exit 1; done
-
-# skip-control logic through the stock OpenROAD flow
-logic:
-	flow/run.sh
 
 # self-checking testbench of the skip-control logic around the model
 logic_bench:
 	python3 tb/logic_bench.py
 
 # the same testbench on the flow's routed netlist, cells without delay
-logic_gates:
+logic_gates: build/flow/skip_ctrl.v
 	python3 tb/logic_bench.py build/flow/skip_ctrl.v
 
 # model against the transistors at 40 uA, one corner
-model:
+model: logic
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 
 # model parameters at every corner, from the model bench
-model-params:
+model-params: logic
 	for corner in tt slow fast; do signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; done
 
 # load sweep, load steps, cold start and EN toggles on the model at every
@@ -74,7 +84,7 @@ tables:
 	python3 scripts/driver_delay.py
 
 # generated inputs
-savelist:
+savelist: logic
 	python3 -m purepump.savelist bench/stress.sp > bench/stress_save.inc
 
 cases:
