@@ -27,9 +27,9 @@ export PLACE_DENSITY = 0.5
 # Ports drive analog blocks a few microns away, so no port buffers
 export DONT_BUFFER_PORTS = 1
 
-# Clock tree within the kit's fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# No clock tree: one clock net of seven sinks, within the kit's fanout
+# limit of 8, driven by the clock gate block's buffer
+export PRE_CTS_TCL = $(FLOW_DIR)/cts_skip.tcl
 
 # Tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

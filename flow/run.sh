@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 results=$work/results/ihp-sg13g2/skip_ctrl/base
 cd "$root"
-inputs="rtl/skip_ctrl.sv flow/config.mk flow/skip_ctrl.sdc flow/pdn.tcl flow/make_tracks.tcl flow/fastroute.tcl"
+inputs="rtl/skip_ctrl.sv flow/config.mk flow/skip_ctrl.sdc flow/pdn.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/cts_skip.tcl"
 
 # Start from a clean work folder
 rm -rf "$work"
@@ -26,7 +26,6 @@ sha256sum $inputs > "$work/inputs.sha256"
 echo "flow: done in $((end - start)) s, netlist build/flow/skip_ctrl.v"
 echo "$((end - start))" > "$work/flow_seconds"
 
-# List the cells of the netlist; fill is left out by the flow
+# List the cells of the netlist and their transistors; fill is left out by the flow
 echo "flow: cells of build/flow/skip_ctrl.v"
-awk '$1 ~ /^sg13g2_/ {print $1}' "$work/skip_ctrl.v" | sort | uniq -c
-echo "flow: $(awk '$1 ~ /^sg13g2_/' "$work/skip_ctrl.v" | wc -l) cells"
+python3 flow/transistors.py "$work/skip_ctrl.v" | tee "$work/transistors.txt"
