@@ -30,3 +30,8 @@ no gate in it fell short of 0.3 ns and got a 0.55 ns delay cell.
 The first attempt. The netlist holds 19 cells and 246 transistors; the six
 clock buffers stay, since the stock clock tree step cannot be told to leave
 out a tree this small.
+
+## Later
+
+The clock tree went with the power-good READY: the flow now leaves clock
+nets of under eight sinks without buffers (doc/failures/logic_netlist_size.md).
