@@ -20,7 +20,7 @@ is the logic_flow bench's (5 % derate).
 
 | netlist | cells | transistors | setup slow / fast, ns | hold slow / fast, ns |
 |---|---|---|---|---|
-| first form, READY without a clear run | 19 | 246 | 3.98 / 4.46 | 0.217 / 0.063 |
+| first form, READY without a clear run (commit cd0844e) | 19 | 246 | 3.982 / 4.459 | 0.217 / 0.063 |
 | power-good READY, ENQ as an sg13g2_dlhrq_1 latch, no clock tree | 18 | 286 | 0.000 / 0.000 | 0.236 / 0.070 |
 | as above, ENQ a flop with EN as its D | 15 | 278 | 4.007 / 4.470 | 0.229 / 0.069 |
 | as above, Yosys ABC area script (ABC_AREA = 1) | 20 | 284 | 4.009 / 4.470 | 0.237 / 0.071 |
