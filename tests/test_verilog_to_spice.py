@@ -126,6 +126,6 @@ def test_skip_state_reaches_the_synthesised_registers(tmp_path):
         cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    assert "10 .ic nodes found" in result.stdout
-    for register in ("xen_meta", "xen_sync", "xenq", "xabove", "xready"):
+    assert "14 .ic nodes found" in result.stdout
+    for register in ("xen_meta", "xen_sync", "xenq", "xabove", "xbelow_1_", "xbelow_2_", "xready"):
         assert f"register {register}:" in result.stdout
