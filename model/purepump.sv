@@ -16,6 +16,24 @@ module purepump_model #(
     parameter real F_CLK    = 20e6,      // pump clock, Hz
     parameter real TAU      = 5.0,       // charge delivery time constant of a pulse, ns
 
+    // Pump core under continuous pumping: mean output current as the core
+    // under its drivers charges 200 pF under 40 uA from a cold start, read
+    // as the output passes 0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 2.85 and 3.0 V
+    // (model_start bench; defaults from its tt run at commit 7cb7f68). A
+    // pulse that follows a pulse in the cycle before, or the first after EN
+    // rises, delivers this current over one cycle; a pulse after an idle
+    // cycle in skip mode delivers the equation's charge. CONT_TABLE = 0
+    // gives every pulse the equation's.
+    parameter bit  CONT_TABLE = 1'b1,
+    parameter real I_0V3    = 276.04e-6, // A
+    parameter real I_0V6    = 200.53e-6,
+    parameter real I_1V0    = 230.25e-6,
+    parameter real I_1V5    = 256.58e-6,
+    parameter real I_2V0    = 264.09e-6,
+    parameter real I_2V5    = 242.98e-6,
+    parameter real I_2V85   = 226.60e-6,
+    parameter real I_3V0    = 217.96e-6,
+
     // Output
     parameter real C_LOAD   = 200e-12,   // F
     parameter real R_DIV    = 1.546e6,   // divider string from VOUT, ohm
@@ -54,7 +72,26 @@ module purepump_model #(
     real q_pulse;
     real i_pump;
     real dq;
+    real t_last_pulse;
+    logic from_rest;
     logic below;
+
+    // Continuous-pumping table
+    localparam int LEVELS = 8;
+    real v_level [LEVELS];
+    real i_level [LEVELS];
+
+    // Output current under continuous pumping at VOUT: the table between its
+    // levels, its lowest entry below them, and a straight line from its
+    // highest entry to no current at the open-circuit level VOC above them
+    function automatic real i_continuous(input real v, input real v_open);
+        if (v <= v_level[0]) return i_level[0];
+        for (int k = 1; k < LEVELS; k++)
+            if (v <= v_level[k])
+                return i_level[k-1] + (i_level[k] - i_level[k-1]) * (v - v_level[k-1]) / (v_level[k] - v_level[k-1]);
+        if (v >= v_open) return 0.0;
+        return i_level[LEVELS-1] * (v_open - v) / (v_open - v_level[LEVELS-1]);
+    endfunction
 
     // Skip-mode clock control, the RTL itself
     skip_ctrl ctrl (
@@ -71,15 +108,27 @@ module purepump_model #(
         q_supply = 0.0;
         q_pending = 0.0;
         pump = 1'b0;
+        t_last_pulse = -1e9;
+        from_rest = 1'b1;
+        v_level = '{0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 2.85, 3.0};
+        i_level = '{I_0V3, I_0V6, I_1V0, I_1V5, I_2V0, I_2V5, I_2V85, I_3V0};
     end
 
-    // Charge a gated pulse delivers at the present output
+    // Charge a gated pulse delivers at the present output: from idle the
+    // equation's, (Voc - VOUT)/(R f) with R = N/((C+Cs)f)
     always @(posedge gclk) begin
         c_total = C + CS;
         voc = vin + N * (C / c_total * vin - VSW) - VSO;
         r_out = N / (c_total * F_CLK);
-        q_pulse = (voc - vout) / (r_out * F_CLK);
+        // after a pulse in the cycle before, or from rest: the core's
+        // continuous current
+        if (CONT_TABLE && (from_rest || $realtime - t_last_pulse < 1.5e9 / F_CLK))
+            q_pulse = i_continuous(vout, voc) / F_CLK;
+        else
+            q_pulse = (voc - vout) / (r_out * F_CLK);
         if (q_pulse < 0.0) q_pulse = 0.0;
+        t_last_pulse = $realtime;
+        from_rest = 1'b0;
         q_pending = q_pending + q_pulse;
         q_supply = q_supply + (N + 1) * q_pulse + Q_LOSS;
     end
@@ -91,6 +140,8 @@ module purepump_model #(
         i_pump = dq / (DT * 1e-9);
         vout = vout + (i_pump - iload - vout / R_DIV) * DT * 1e-9 / C_LOAD;
         q_supply = q_supply + I_FIXED * DT * 1e-9;
+        // EN low lets the plates rest
+        if (!en) from_rest = 1'b1;
 
         // Clamp diode from the supply
         if (vout < vin - V_CLAMP) begin

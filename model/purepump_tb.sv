@@ -16,7 +16,14 @@ module purepump_tb;
 
 `ifdef MODEL_PARAMS
     `include "model_params.svh"
-    purepump_model #(`PUREPUMP_PARAMS) dut (.*);
+    // with the continuous-pumping table of a model_start run, or else the
+    // equation's charge for every pulse
+`ifdef MODEL_START
+    `include "model_start.svh"
+    purepump_model #(`PUREPUMP_PARAMS, `PUREPUMP_START) dut (.*);
+`else
+    purepump_model #(`PUREPUMP_PARAMS, .CONT_TABLE(1'b0)) dut (.*);
+`endif
 `else
     purepump_model dut (.*);
 `endif

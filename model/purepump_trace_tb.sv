@@ -26,7 +26,14 @@ module purepump_trace_tb;
 
 `ifdef MODEL_PARAMS
     `include "model_params.svh"
-    purepump_model #(`PUREPUMP_PARAMS, .VOUT0(vout0_start)) dut (.*);
+    // with the continuous-pumping table of a model_start run, or else the
+    // equation's charge for every pulse
+`ifdef MODEL_START
+    `include "model_start.svh"
+    purepump_model #(`PUREPUMP_PARAMS, `PUREPUMP_START, .VOUT0(vout0_start)) dut (.*);
+`else
+    purepump_model #(`PUREPUMP_PARAMS, .CONT_TABLE(1'b0), .VOUT0(vout0_start)) dut (.*);
+`endif
 `else
     purepump_model #(.VOUT0(vout0_start)) dut (.*);
 `endif
