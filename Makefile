@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist cases logic logic_bench logic_gates model model-params model-sweeps clean
+.PHONY: all test layout layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist cases logic logic_bench logic_gates model model-start model-params model-sweeps clean
 
 all: test layout signoff
 
@@ -57,16 +57,22 @@ logic_gates:
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 
-# model parameters at every corner, from the model bench
+# the core's continuous-pumping table for the model, one corner
+model-start:
+	signoff sim $(CONFIG) model_start --corner $(CORNER) --samples 0 --out build/model_start/$(CORNER)
+
+# model parameters at every corner, from the model bench, and the core's
+# continuous-pumping table from a cold start (model_start)
 model-params:
 	for corner in tt slow fast; do signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; done
+	for corner in tt slow fast; do signoff sim $(CONFIG) model_start --corner $$corner --samples 0 --out build/model_start/$$corner || exit 1; done
 
 # load sweep, load steps, cold start and EN toggles on the model at every
 # corner, with the parameters of model-params; CSVs into doc/model/
 model-sweeps:
-	python3 -m purepump.model_sweeps build/model/tt/spec/model/tt/model_params.svh tt 1.2 doc/model
-	python3 -m purepump.model_sweeps build/model/slow/spec/model/slow/model_params.svh slow 1.08 doc/model
-	python3 -m purepump.model_sweeps build/model/fast/spec/model/fast/model_params.svh fast 1.32 doc/model
+	python3 -m purepump.model_sweeps build/model/tt/spec/model/tt/model_params.svh build/model_start/tt/spec/model_start/tt/model_start.svh tt 1.2 doc/model
+	python3 -m purepump.model_sweeps build/model/slow/spec/model/slow/model_params.svh build/model_start/slow/spec/model_start/slow/model_start.svh slow 1.08 doc/model
+	python3 -m purepump.model_sweeps build/model/fast/spec/model/fast/model_params.svh build/model_start/fast/spec/model_start/fast/model_start.svh fast 1.32 doc/model
 
 # gm/ID and driver delay tables
 tables:

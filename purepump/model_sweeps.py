@@ -1,8 +1,9 @@
 """Model sweeps beyond what transistors can afford, with a corner's parameters.
 
-    python3 -m purepump.model_sweeps PARAMS_SVH CORNER VIN OUT_DIR
+    python3 -m purepump.model_sweeps PARAMS_SVH START_SVH CORNER VIN OUT_DIR
 
-PARAMS_SVH is the model_params.svh that a model bench run wrote at CORNER.
+PARAMS_SVH is the model_params.svh that a model bench run wrote at CORNER,
+START_SVH the model_start.svh of a model_start run at CORNER.
 Writes load_CORNER.csv, step_CORNER.csv, startup_CORNER.csv and
 enable_CORNER.csv into OUT_DIR and prints the figures of each.
 """
@@ -32,7 +33,7 @@ def kit_verilog():
 def compile_bench(folder, top, output, defines=()):
     sources = [os.path.join(ROOT, "model", "purepump.sv"), os.path.join(ROOT, "model", top),
                os.path.join(ROOT, "rtl", "skip_ctrl.sv")] + kit_verilog()
-    command = ["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", folder, "-o", output]
+    command = ["iverilog", "-g2012", "-DMODEL_PARAMS", "-DMODEL_START", "-I", folder, "-o", output]
     command += [f"-D{define}" for define in defines] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -89,16 +90,18 @@ def enable_figures(trace):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 6:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    params, corner, vin, out_dir = argv[1], argv[2], float(argv[3]), argv[4]
-    if not os.path.isfile(params):
-        raise MeasurementError(f"{params}: no such file")
+    params, start, corner, vin, out_dir = argv[1], argv[2], argv[3], float(argv[4]), argv[5]
+    for path in (params, start):
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: no such file")
     os.makedirs(out_dir, exist_ok=True)
     work = tempfile.mkdtemp(prefix=f"model_{corner}_")
     try:
         shutil.copy(params, os.path.join(work, "model_params.svh"))
+        shutil.copy(start, os.path.join(work, "model_start.svh"))
 
         # efficiency and mean output against load
         steady = os.path.join(work, "steady.vvp")
