@@ -43,7 +43,9 @@ module purepump_model #(
     // Comparator and divider
     parameter real RATIO    = 4.9484,    // VOUT over the tap
     parameter real VREF     = 0.6,       // V
-    parameter real OFFSET   = 0.49e-3,   // added to the tap, V
+    // added to the tap; from the trip points under the whole-circuit
+    // fixture's 1 GOhm node shunts, model bench at tt (see the model document)
+    parameter real OFFSET   = -2.88e-3,  // V
     parameter real T_CMPCLK = 9.21,      // CLK falling to the comparator clock, ns
     parameter real T_DECIDE = 1.0,       // comparator clock to decision, ns
 
