@@ -21,11 +21,6 @@ ren enable_source en 1k
 .ic v(vout)=0
 
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
-* reltol 5e-4 in place of the configuration's 1e-4 takes a third off a run
-* with the skip-control logic's kit cells in it, and moved the figures by
-* under 0.1 mV and 0.1 % where compared; 1e-3 stopped runs with "timestep
-* too small" (doc/failures/skip_ctrl_simulation_time.md)
-.options reltol=5e-4
 .tran 0.2n 20u
 
 .control

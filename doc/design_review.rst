@@ -3,8 +3,8 @@ purepump design review
 
 The plan was reviewed by reading before any design work. The findings D1 to
 D12 come from the review of the architecture, D13 to D17 from the review of
-the corner, layout, model and logic plans, and R1 and R2 from cases met
-while building. This table keeps, for each, the failing case, its severity,
+the corner, layout, model and logic plans, R1 and R2 from cases met
+while building, and L1 to L10 from the review of the built logic and model. This table keeps, for each, the failing case, its severity,
 the fix that the circuit now carries, and the run that shows it with its
 figure. Every figure is from one run unless the row names another:
 `.ci/run` on a clean clone of commit e9e5917 on 2026-12-24 (`signoff run`
@@ -240,6 +240,103 @@ costs margin on a row; *low* costs CPU time or a later step.
      - high
      - Closed by D13.
      - As D13. Fixed.
+
+Review of the skip-control logic and the model
+----------------------------------------------
+
+Once the logic and the model had a first cut, a reviewer with no part in
+them read the specification, the plan, the RTL, its constraints, the model
+and its testbench, and worked cases through them in Icarus and in small
+ngspice decks of the clock gate, plate drivers and comparator alone (no
+pump core). L1 to L10 are its findings. Figures of the logic are from
+`signoff sim signoff/purepump.toml logic_bench` and `logic_flow` at commit
+b8f7cd8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 28 36
+
+   * - id
+     - failing case
+     - sev.
+     - fix
+     - run and figure
+   * - L1
+     - READY and the synchroniser were reset by EN alone, so with EN high at
+       power-up READY came up in any state and, being sticky, kept it: 1.08 V
+       at VOUT = 0 V in a deck at slow.
+     - high
+     - READY is cleared by four decisions below threshold in a row as well
+       as by EN low, so any power-up state settles within the clear run.
+       The datasheet asks for EN low for two clock cycles after VDD.
+     - logic_bench: power-up with EN high and the registers unknown or set,
+       READY low from 210 ns (VOUT 0.955 V). Met.
+   * - L2
+     - READY never fell while EN was high: at 400 uA for 5 us VOUT fell to
+       2.13 V with READY high.
+     - medium
+     - As L1.
+     - logic_bench at the model's tt parameters: READY falls 198 ns after
+       the 400 uA step, rises 0.647 us after the load falls back; the
+       longest run below threshold with READY high in regulation from 0 to
+       50 uA is 1 decision. Met. Fault ready_never_cleared is caught.
+   * - L3
+     - The logic's kit cells in every whole-circuit deck take CI from 27 to
+       about 50 minutes.
+     - high
+     - The flow's netlist without a clock tree, tie cells or port buffers
+       (278 transistors), reltol 5e-4 in the whole-circuit decks, the flow
+       and the drawn core's sign-off run beside other CI steps
+       (doc/failures/skip_ctrl_simulation_time.md). See D17.
+     - CI time in the README's time budget.
+   * - L4
+     - The synchroniser moves the first gated pulse to the third clock
+       edge, and the nov bench's fixed timeline lost its plate edges.
+     - high
+     - The nov bench's timeline is two cycles later.
+     - nov: sep_max_ns 0.206 / 0.244 / 0.188 ns. Met.
+   * - L5
+     - An .ic on ENQ's output cannot set a flip-flop's storage node: ENQ,
+       P2 and P4 fell to 0 within 50 ns of a no-load run.
+     - medium
+     - The skip-state .ic sets each register's slave latch (net5 and its
+       complement net2); the netlist generator fails if one is missing.
+     - No-load regulation at tt: 3.0112 V, 57.35 mV, as before the logic.
+       Met.
+   * - L6
+     - The model's offset leaves out the kickback's DC shift of the divider
+       tap and VREF, so it reads low.
+     - medium
+     - Open; the model bench's block runs have not reproduced the shift
+       (doc/failures/model_divider_tap_offset.md).
+     - model: error 15.5 / 23.1 / 7.1 mV at commit bd81aff (at most 40).
+   * - L7
+     - The model's start-up was 2.3 times too fast: one output resistance
+       read near 3 V overstates the core's current at low output.
+     - medium
+     - See doc/model.md.
+     - doc/model.md: cold start-up, model against transistors.
+   * - L8
+     - The reset test never drove PUMP unknown, and never ran on the routed
+       netlist.
+     - low
+     - PUMP unknown through the reset, on the RTL and on the routed
+       netlist (`make logic_gates`); a control case with PUMP unknown after
+       EN must show unknowns.
+     - logic_bench: reset_unknowns 0, control case 2 unknowns. Met.
+   * - L9
+     - EN also reaches the clock gate's enable, timed as if synchronous.
+     - low
+     - A false path from EN to the clock gate's GATE; recovery and removal
+       kept.
+     - logic_flow: setup 4.007 / 4.470 ns, hold 0.229 / 0.069 ns at slow /
+       fast with the 5 % derate, no route violation. Met.
+   * - L10
+     - The logic draws more power: idle about 27 uW and efficiency at fast
+       about 43.5 % estimated.
+     - low
+     - None needed; the model's fixed current comes from its own block run.
+     - idle_power and efficiency in the README's results.
 
 Regulation window (D7)
 ----------------------

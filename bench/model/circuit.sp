@@ -14,8 +14,9 @@ ren enable_source en 1k
 .save v(vdd_clock) i(vdd_clock) v(vdd_compare) i(vdd_compare)
 * reltol 5e-4 in place of the configuration's 1e-4 takes a third off a run
 * with the skip-control logic's kit cells in it, and moved the figures by
-* under 0.1 mV and 0.1 % where compared; 1e-3 stopped runs with "timestep
-* too small" (doc/failures/skip_ctrl_simulation_time.md)
+* under 0.1 mV and 0.1 % where compared; under Gear integration only, since
+* trapezoidal start-up runs at fast stopped with "timestep too small"
+* (doc/failures/skip_ctrl_simulation_time.md)
 .options method=gear reltol=5e-4
 .tran 0.2n 4u
 

@@ -11,21 +11,24 @@ transistors with the kit's models in ngspice.
 ## Block diagram
 
 ```
- CLK ─► clk_buf ─► ICG (lgcp_1) ─► nov_gen ─► P1 P3 (C1, C3)  P2 P4 (C2, C4) ─► pump_core ─► VOUT
- EN  ─► and2 ───────┘ ▲   │ ENQ ─────┘ (P4 = phase 2 and ENQ)                   │ n1 n2 n3 n4
-                      │   └─► RC delay ─► CMPCLK                                 │
-                      │ PUMP                 │                                   │
- VREF ─────────────► comparator ◄────────────┘◄── VFB ◄── divider (rhigh, cmim) ◄┘
+ CLK ─► clk_buf ─┬─► skip_ctrl ─► GCLK ─► nov_gen ─► P1 P3 (C1, C3)  P2 P4 (C2, C4) ─► pump_core ─► VOUT
+ EN  ────────────┼─►  (sync, ICG,  ENQ ─────┘ (P2, P4 held low while ENQ is low)          │ n1 n2 n3 n4
+                 │     READY) ─► READY                                                    │
+                 │       ▲ PUMP                                                           │
+                 └─► RC delay ─► CMPCLK ─► comparator ◄── VFB ◄── divider (rhigh, cmim) ◄─┘
+ VREF ──────────────────────────────────────► comparator
 ```
 
 | block | file | what it is |
 |---|---|---|
 | pump_core | netlist/pump_core.sp | NCP-2 stages 1-2, PMOS stage 3 with its gate pulled to the P1 plate (D1, D13), output PMOS MO with a bootstrapped gate inverter (D2, D3), clamps (D8), well selectors, switches on isolated p-wells tied to their input-side nodes (D13); drawn in layout/ |
 | nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P2 and P4 held low while ENQ is low |
-| clock_gate | netlist/clock_gate.sp | clock buffer, kit clock gate sg13g2_lgcp_1 with EN, ENQ latch, RC comparator clock delay squared by a starved inverter |
+| clock_gate | netlist/clock_gate.sp | clock buffer, the skip-control logic, GCLK buffer, RC comparator clock delay squared by a starved inverter |
+| skip_ctrl | rtl/skip_ctrl.sv | EN through a two-flop synchroniser into the kit clock gate sg13g2_lgcp_1 with the comparator's decision, ENQ, READY; through the stock OpenROAD flow (flow/), its netlist written as SPICE into build/logic/skip_ctrl.sp by `make logic` |
 | comparator | netlist/comparator.sp | StrongARM with a 20/1 um input pair, SR latch, 18 pF VREF decoupling |
 | divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
-| purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT |
+| purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT READY |
+| model | model/purepump.sv | real-number model of the whole pump around the RTL (doc/model.md) |
 
 ## Results
 

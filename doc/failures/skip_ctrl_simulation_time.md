@@ -67,9 +67,42 @@ of commit e9e5917, before the logic), in 650 s against 424 s.
   51.00 %, but at 3.5 us 51.58 %, so the efficiency over a few skip periods
   moves by half a point with where the window ends. Not adopted.
 
+- The flow's final netlist (15 cells, 278 transistors: seven
+  dfrbpq_1, the lgcp_1 and seven small gates, no clock tree or tie cells,
+  READY cleared by a run below threshold) on the same 1 us deck, three runs
+  side by side on an otherwise quiet machine: 28.5 s with no logic, 54.3 s
+  with the Yosys netlist, 72.5 s with the flow's; the step counts 7 641,
+  7 689 and 7 668.
+- reltol = 5e-4 in the whole-circuit decks, in place of the configuration's
+  1e-4: the flow's netlist on the 1 us deck in 47.9 s (6 046 steps), with
+  KLU as well 50.4 s. VOUT at the end, its mean, peak and trough over the
+  last 0.8 us moved by under 0.04 mV against 1e-4. The regulation bench
+  without the logic, at reltol 1e-3 (slow and fast, 40 uA) and 5e-4 (tt, no
+  load), against the CI run of commit c234441: 3.0036 / 3.0113 / 3.0112 V
+  against 3.0035 / 3.0114 / 3.0112, ripple 48.60 / 92.98 / 57.35 mV against
+  48.65 / 92.97 / 57.3, efficiency 56.01 / 44.84 % against 56.04 / 44.82.
+  reltol = 1e-3 at tt and no load stopped at 7.9 us with "timestep too
+  small" at VREF (as in doc/failures/transient_timestep_too_small.md), and
+  passed with trtol = 1 in 209 s against 169 s at 5e-4. In `.ci/run` on a
+  clean clone of commit c66f49d, with 5e-4 in the regulation, startup,
+  stress and idle_power decks, the trapezoidal start-up run at fast stopped
+  at 8.04 us with "timestep too small" at CLK, and with a 20 fF wire load
+  on CLK it stopped at 16.5 us at VOUT (`signoff sim ... startup --corner
+  fast`), while the 23 regulation runs under Gear that had finished all
+  passed. Adopted: 5e-4 only in the decks under Gear integration, the
+  regulation bench and the model bench's whole-circuit deck (42 of the 60
+  whole-circuit runs); start-up, stress, idle_power and the block benches
+  keep 1e-4. In that CI run, eight to ten runs side by side, a no-load
+  regulation run took 456 to 501 s, one at load 182 to 215 s and a start-up
+  run 820 to 892 s, about twice the times before the logic.
+- A larger largest step at no load, 2 us of the tt no-load deck with the
+  flow's netlist at reltol 5e-4: 75.2 s at 0.2 ns, 60.4 s at 0.5 ns, 49.1 s
+  at 1 ns. Not adopted, since 1 ns stopped no-load runs at VREF before.
+
 ## Fix
 
-None yet that restores the budget. Still to try: a no-load snapshot taken
-nearer the burst, which would cut the 11 us no-load runs (19 in CI, the
-largest share) by up to 2 us, and a flow setting that keeps the clock tree
-and port buffers out of a block this small.
+reltol = 5e-4 in the regulation decks, the flow's netlist without a
+clock tree, tie cells or port buffers, the flow beside the tests and the
+drawn core's sign-off beside the whole circuit's in CI. Still to try: a
+no-load snapshot taken nearer the burst, which would cut the 11 us no-load
+runs (19 in CI, the largest share) by up to 3 us.
