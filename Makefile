@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist cases logic_bench logic_gates model model-start model-params model-sweeps clean
+.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots clean
 
 all: test layout logic signoff
 
@@ -83,6 +83,12 @@ model-sweeps:
 	python3 -m purepump.model_sweeps build/model/tt/spec/model/tt/model_params.svh build/model_start/tt/spec/model_start/tt/model_start.svh tt 1.2 doc/model
 	python3 -m purepump.model_sweeps build/model/slow/spec/model/slow/model_params.svh build/model_start/slow/spec/model_start/slow/model_start.svh slow 1.08 doc/model
 	python3 -m purepump.model_sweeps build/model/fast/spec/model/fast/model_params.svh build/model_start/fast/spec/model_start/fast/model_start.svh fast 1.32 doc/model
+
+# the datasheet's curves from a sign-off run's folder (RUN) and the model's
+# tables in doc/model/
+RUN ?= build/signoff/purepump
+datasheet-plots:
+	python3 scripts/datasheet_plots.py $(RUN) --model doc/model --out doc/datasheet
 
 # gm/ID and driver delay tables
 tables:

@@ -3,15 +3,17 @@ purepump design review
 
 The plan was reviewed by reading before any design work. The findings D1 to
 D12 come from the review of the architecture, D13 to D17 from the review of
-the corner, layout, model and logic plans, R1 and R2 from cases met
-while building, and L1 to L10 from the review of the built logic and model. This table keeps, for each, the failing case, its severity,
-the fix that the circuit now carries, and the run that shows it with its
-figure. Every figure is from one run unless the row names another:
-`.ci/run` on a clean clone of commit e9e5917 on 2026-12-24 (`signoff run`
-of signoff/purepump.toml and signoff/pump_core.toml, 1904 s on 8 cores),
-read from each bench's printed figures. In that run the pump core is the
-netlist extracted from its layout (capacitance only); the other blocks are
-schematics.
+the corner, layout, model and logic plans, R1 to R3 from cases met while
+building, and L1 to L10 from a review of the built logic and model. The
+tables keep, for each, the failing case, its severity, the fix that the
+circuit now carries, and the run that shows it with its figure. Every
+figure of D1 to R3 is from one run unless the row names another: `.ci/run`
+on a clean clone of commit e9e5917 on 2026-12-24 (`signoff run` of
+signoff/purepump.toml and signoff/pump_core.toml, 1904 s on 8 cores), read
+from each bench's printed figures. That run came before the skip-control
+logic joined the circuit; the README's results are from a later run with
+it. In both the pump core is the netlist extracted from its layout
+(capacitance only); the other blocks are schematics.
 
 Severity: *high* stops the pump or breaks a row at some corner; *medium*
 costs margin on a row; *low* costs CPU time or a later step.
@@ -240,6 +242,17 @@ costs margin on a row; *low* costs CPU time or a later step.
      - high
      - Closed by D13.
      - As D13. Fixed.
+   * - R3
+     - The whole-circuit fixture's 1 GOhm shunt from every node to ground
+       (for the operating point) also loads the divider's string: the tap
+       sits 3.0 mV low at tt, so every printed mean is about 15 / 23 / 9 mV
+       above that of the circuit without the shunts.
+     - medium
+     - None in the circuit, which has no such shunt. The model's offset is
+       read under the same shunts, so the model follows the benches it is
+       judged against, and the datasheet names the shift.
+     - model bench at commit eb0cf3f: divider ratio 4.9484 without the
+       shunts, 4.9742 with them (tt). Open.
 
 Review of the skip-control logic and the model
 ----------------------------------------------

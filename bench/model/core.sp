@@ -12,13 +12,15 @@ vdd_core vdd_core 0 {vdd}
 * 20 MHz clock with 1 ns edges through 1 kOhm; enable and pump request high
 vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 rclock clock_source clk 1k
-ven en_source 0 {vdd}
+* EN is low for the first 2 ns, before the first clock edge, to clear the
+* skip-control registers.
+ven en_source 0 pwl(0 0 2n 0 2.1n {vdd})
 ren en_source en 1k
 vpump pump_source 0 {vdd}
 rpump pump_source pump 10k
 
 * clock gate, drivers and core, 2.4 pF on the output
-xgate clk en pump gclk enq cmpclk vdd_drivers 0 clock_gate
+xgate clk en pump gclk enq cmpclk ready vdd_drivers 0 clock_gate
 xphase gclk enq p1 p2 p3 p4 vdd_drivers 0 nov_gen
 xcore vdd_core 0 p1 p2 p3 p4 out pump_core
 xcap out 0 cap_cmim w=40u l=40u

@@ -25,7 +25,7 @@ vpump pump_source 0 pulse(0 {vdd} {tfirst-15n} 1n 1n 24n {per})
 rpump pump_source pump 10k
 
 * clock gate, drivers and core
-xgate clk en pump gclk enq cmpclk vdd_clock 0 clock_gate
+xgate clk en pump gclk enq cmpclk ready vdd_clock 0 clock_gate
 xphase gclk enq p1 p2 p3 p4 vdd_drivers 0 nov_gen
 xcore vdd_core 0 p1 p2 p3 p4 out pump_core
 
@@ -38,7 +38,19 @@ vout out hold 0
 vhold hold 0 {vhold}
 
 * skip-mode idle state, phase 2, bootstrap enabled
-.ic v(enq)={vdd} v(xcore.n1)={vdd} v(xcore.n2)={vhold-vdd/2} v(xcore.n3)={vhold-vdd/2} v(xcore.n4)={vhold+vdd}
+* The skip-control registers as in skip mode (EN synchronised, ENQ set,
+* READY set), each on its flip-flop's slave latch (net5, complement net2),
+* as in the whole circuit's skip-state .ic; with ENQ low until the first
+* pulse, the three pulses took 10.9, 21.7 and 17.9 pC at tt, not settled.
+.ic v(xgate.xlogic.xen_meta.net5)={vdd} v(xgate.xlogic.xen_meta.net2)=0
+.ic v(xgate.xlogic.xen_sync.net5)={vdd} v(xgate.xlogic.xen_sync.net2)=0
+.ic v(xgate.xlogic.xenq.net5)={vdd} v(xgate.xlogic.xenq.net2)=0
+.ic v(xgate.xlogic.xabove.net5)={vdd} v(xgate.xlogic.xabove.net2)=0
+.ic v(xgate.xlogic.xbelow_1_.net5)=0 v(xgate.xlogic.xbelow_1_.net2)={vdd}
+.ic v(xgate.xlogic.xbelow_2_.net5)=0 v(xgate.xlogic.xbelow_2_.net2)={vdd}
+.ic v(xgate.xlogic.xready.net5)={vdd} v(xgate.xlogic.xready.net2)=0
+.ic v(enq)={vdd} v(ready)={vdd}
+.ic v(xcore.n1)={vdd} v(xcore.n2)={vhold-vdd/2} v(xcore.n3)={vhold-vdd/2} v(xcore.n4)={vhold+vdd}
 
 .options rshunt=1e9
 .options method=gear

@@ -255,24 +255,6 @@ top string 332 um long against 322 um. The divider bench
 (`signoff sim signoff/purepump.toml divider --corner C --samples 0` on a
 patched copy) gives ratio_error_pct = 0.587 / 0.592 / 0.577 % at tt / slow /
 fast, so divider_ratio (within 0.3 %) fails at every corner. The model bench
-at tt on the patched copy moves the model's figure:
-
-| figure | nominal | patched |
-|---|---|---|
-| ratio | 4.9484 | 4.9790 |
-| trip_down_v | 2.9656 | 2.9864 |
-| vout_mean_v, model | 2.9914 | 3.0111 |
-| vout_transistor_v | 3.0069 | 3.0132 |
-| vout_error_mv | 15.5 | 2.0 |
-
-
-## Planted fault divider_unit_length
-
-tests/faults/divider_unit_length.patch draws the last unit of the divider's
-top string 332 um long against 322 um. The divider bench
-(`signoff sim signoff/purepump.toml divider --corner C --samples 0` on a
-patched copy) gives ratio_error_pct = 0.587 / 0.592 / 0.577 % at tt / slow /
-fast, so divider_ratio (within 0.3 %) fails at every corner. The model bench
 at tt on a patched copy of commit eb0cf3f moves the model's figure:
 
 | figure | nominal | patched |
