@@ -214,17 +214,15 @@ costs margin on a row; *low* costs CPU time or a later step.
      - The synthesised logic joins every whole-circuit deck, and kit cells
        are slow in ngspice.
      - medium
-     - The skip-control logic, synthesised from the RTL onto kit cells and
-       written as SPICE by `make logic`, is in clock_gate in every
-       whole-circuit run. core_iv's eight copies share one clock gate.
-       Nothing else that was tried saves enough
-       (doc/failures/skip_ctrl_simulation_time.md).
-     - Single `signoff sim` runs at tt, before and after the logic:
-       regulation at 40 uA 102 s and 241 s, startup 473 s and 1004 s,
-       core_iv 403 s and 353 s. The flow's netlist, with its clock tree and
-       port buffers, costs more again. Open: the runs of the CI run of
-       commit c234441 with every whole-circuit run 2.3 times as long come
-       to about 50 minutes on 8 cores, against the 30 aimed at.
+     - The stock flow's netlist (278 transistors, no clock tree, tie cells
+       or port buffers), written as SPICE by `make logic`, is in clock_gate
+       in every whole-circuit run; core_iv's eight copies share one clock
+       gate; the regulation decks run at reltol 5e-4 under Gear; CI runs the
+       flow beside the tests and the core's sign-off beside the whole
+       circuit's (doc/failures/skip_ctrl_simulation_time.md).
+     - `.ci/run` on a clean clone of commit 1fc8a3e: 3787 s on 8 cores,
+       27 479 s of runs, against 1644 s before the logic (commit c234441).
+       Open: over the 30 minutes aimed at, listed in signoff/pending.
    * - R1
      - EN low while regulating at 1.32 V: the clock idles in phase 2, C4's
        plate stays high, n4 stays near 4.2 V while the load takes VOUT to
@@ -314,21 +312,27 @@ b8f7cd8.
      - medium
      - The skip-state .ic sets each register's slave latch (net5 and its
        complement net2); the netlist generator fails if one is missing.
-     - No-load regulation at tt: 3.0112 V, 57.35 mV, as before the logic.
-       Met.
+     - CI runs of commits 343e435 and 1fc8a3e: vout_mean at no load 3.0112 / 3.0075 /
+       3.0171 V, as in that of e9e5917 before the logic. Met.
    * - L6
-     - The model's offset leaves out the kickback's DC shift of the divider
-       tap and VREF, so it reads low.
+     - The model read 7 to 23 mV low, which was put down to the kickback's
+       DC shift of the divider tap and VREF.
      - medium
-     - Open; the model bench's block runs have not reproduced the shift
-       (doc/failures/model_divider_tap_offset.md).
-     - model: error 15.5 / 23.1 / 7.1 mV at commit bd81aff (at most 40).
+     - The shift comes from the whole-circuit fixture's 1 GOhm node shunts
+       on the divider (R3); the model's trip ramps now run under the same
+       shunts (doc/failures/model_divider_tap_offset.md).
+     - model: error 1.05 / 0.73 / 1.72 mV at commit eb0cf3f (at most 40);
+       the CI figures are in the README. Met.
    * - L7
      - The model's start-up was 2.3 times too fast: one output resistance
        read near 3 V overstates the core's current at low output.
      - medium
-     - See doc/model.md.
-     - doc/model.md: cold start-up, model against transistors.
+     - The first pulse after EN and pulses that follow a pulse take a
+       table of the core's current from a cold start at that corner
+       (model_start, outside CI); skip pulses from idle keep the equation
+       (doc/failures/model_startup_current.md).
+     - doc/model.md: cold start 2.604 / 4.224 / 1.917 us against the
+       transistors' 2.77 / 4.31 / 2.07 us (-6.0 / -2.0 / -7.4 %). Met.
    * - L8
      - The reset test never drove PUMP unknown, and never ran on the routed
        netlist.

@@ -33,47 +33,60 @@ transistors with the kit's models in ngspice.
 ## Results
 
 The whole circuit with the pump core extracted from its layout
-(capacitance only) and every other block as its schematic. Every figure
-below is from one run: `.ci/run` on a clean clone of commit e9e5917 on
-2026-12-24 (`signoff run` of signoff/purepump.toml and
-signoff/pump_core.toml, SIGNOFF OPEN for purepump with only pending rows
-open and its faults check passed, SIGNOFF PASS for pump_core, 1904 s on 8
-cores), read from its spec/table.md and each bench's printed figures.
-Corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-low cmim), fast (ff, 1.32 V, 125 C, high cmim).
+(capacitance only), the skip-control logic as the stock flow's netlist of
+kit cells, and every other block as its schematic. The figures below are
+from `.ci/run` on a clean clone of commit 1fc8a3e on 2026-12-24 (`signoff
+run` of signoff/purepump.toml and signoff/pump_core.toml, exit 0 in 3787 s
+on 8 cores: SIGNOFF OPEN for purepump with nwell_junction, which is
+pending, its only open row and its faults check passed, SIGNOFF PASS for
+pump_core), read from its spec/values.csv. The run of commit 343e435 before
+it gave the same figure for every row except model_agreement, whose bench
+could not run its block decks there. The datasheet (doc/datasheet.md) has
+the same figures as an electrical table with min, typ and max, the curves
+and the noise estimate. Corners of the locked limits: tt (1.2 V, 27 C),
+slow (ss, 1.08 V, -40 C, low cmim), fast (ff, 1.32 V, 125 C, high cmim).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.017 | 3.018 | 3.015 | startup |
-| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 2.77 | 4.31 | 2.07 | startup |
+| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.016 | 3.018 | 3.016 | startup |
+| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 2.81 | 4.32 | 2.11 | startup |
 | vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.011 / 3.009 / 3.007 | 3.008 / 3.007 / 3.004 | 3.017 / 3.014 / 3.011 | regulation |
-| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 3.000 to 3.019 at 0 uA, 2.997 to 3.014 at 40 uA | | | regulation |
-| ripple at 40 uA | at most 150 mV | 68.3 | 48.7 | 93.0 | regulation |
-| efficiency at 40 uA | at least 40 % | 51.5 | 56.0 | 44.8 | regulation |
-| idle_power | at most 40 uW | 21.9 | | | idle_power |
-| hv_stress at 1.32 V | at most 3.6 V | 3.173 | 3.188 | 3.156 | stress |
-| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.195 | -0.168 | -0.235 | stress |
-| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.005** | **1.051** | **0.916** | stress |
-| core_current (own row, D13) | at least 69 uA | 230.7 | 140.2 | 312.7 | core_iv |
-| mo_reverse_charge (own row, D2, D3; both configurations) | at most 10 % | 1.05 | 2.44 | 0.43 | pulse |
+| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.992 to 3.022 at 0 uA, 2.987 to 3.018 at 40 uA | | | regulation |
+| ripple at 40 uA | at most 150 mV | 68.3 | 48.6 | 93.0 | regulation |
+| efficiency at 40 uA | at least 40 % | 50.7 | 55.3 | 43.8 | regulation |
+| idle_power | at most 40 uW | 25.2 | | | idle_power |
+| hv_stress at 1.32 V | at most 3.6 V | 3.174 | 3.192 | 3.154 | stress |
+| model_agreement: model against transistors at 40 uA | at most 40 mV | 1.00 | 0.80 | 2.09 | model |
+| logic_bench, logic_reset: failures, unknowns after reset | 0 | 0, 0 | | | logic_bench |
+| logic_route: router violations | 0 | 0 | | | logic_flow |
+| logic slack, setup / hold, 5 % derate | at least 0 ns | | 4.007 / 0.229 | 4.470 / 0.069 | logic_flow |
+| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.196 | -0.172 | -0.230 | stress |
+| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.004** | **1.051** | **0.918** | stress |
+| core_current (own row, D13) | at least 69 uA | 230.9 | 140.0 | 312.8 | core_iv |
+| mo_reverse_charge (own row, D2, D3) | at most 10 % | 1.05 | 2.44 | 0.43 | pulse |
 | plate_edge_separation (own row, D5) | at most 0.5 ns | 0.206 | 0.244 | 0.188 | nov |
 | comparator_offset (own row, D7) | within 6 mV | -0.49 | -0.04 | -1.94 | comparator |
 | comparator_offset_sigma, 16 seeds (own row, D7) | at most 2.15 mV | 2.02 | | | comparator |
 | divider_ratio (own row, D7) | within 0.3 % | -0.032 | -0.027 | -0.042 | divider |
 | divider_ratio_sigma, 16 seeds (own row, D7) | at most 0.22 % | 0.209 | | | divider |
-| efficiency_stretch at 40 uA (stretch) | at least 55 % | **51.5** | | | regulation |
+| efficiency_stretch at 40 uA (stretch) | at least 55 % | **50.7** | | | regulation |
 | load_50u_stretch (stretch) | at least 2.85 V | | 3.001 | | regulation |
+| faults: comparator_pair_width, divider_unit_length, gate_from_first_sync_flop, ready_never_cleared | caught | all four | | | faults check |
 | pump_core drc, lvs, pex, faults | no marker, match | pass (SIGNOFF PASS) | | | signoff/pump_core.toml |
-| model_agreement, logic_bench, logic_reset, logic_route, logic slack | | not built | | | |
 
-Figures in bold are unmet. At no load each run starts from a snapshot of
-the settled skip-mode state and measures its first whole skip period
-(doc/failures/no_load_window_not_settled.md); the figures of earlier runs
-at no load were those of a transient. What is not met or not built stands
-in `signoff/pending`, which CI prints. The design review findings and
-their figures are in doc/design_review.rst, the crossings of the ranges in
-doc/crossings.md, and each design failure met on the way has a note in
-doc/failures/.
+Figures in bold are unmet. Against the CI run of commit e9e5917, before
+the skip-control logic joined the circuit, the logic's cells take 3.7 /
+2.8 / 6.4 uW more at 40 uA (efficiency 51.5 / 56.0 / 44.8 % then) and
+3.3 uW more at no load (21.9 uW then); the synchroniser delays the first
+gated pulse by two clock cycles (start-up 2.77 / 4.31 / 2.07 us then); the
+regulated means are unchanged to 0.1 mV, and the lowest mismatch mean at
+40 uA fell from 2.997 to 2.987 V. Every printed mean sits about 15 / 23 /
+9 mV above that of the circuit itself, because the testbenches' 1 GOhm node
+shunts load the divider (design review R3). What is not met or not built
+stands in `signoff/pending`, which CI prints. The design review findings
+are in doc/design_review.rst, the crossings of the ranges in
+doc/crossings.md, the model in doc/model.md, and each design failure met
+on the way has a note in doc/failures/.
 
 ## Layout
 
@@ -129,32 +142,27 @@ cell's five instances in bench/supply_split.inc, each VDD pin on its own
 source of the same voltage and the divider's top on VOUT through a 0 V
 source; tests/test_supply_split.py holds them to netlist/purepump.sp). Its
 post prints the mean power of each part over whole skip periods. Figures at
-40 uA from the CI run named under Results, in uW:
+40 uA from the regulation runs of the CI run of commit 343e435 (its
+values are those of the 1fc8a3e run), in uW:
 
 | part | figure | tt | slow | fast |
 |---|---|---|---|---|
-| plate drivers (nov_gen) | p_drivers_uw | 172.1 | 161.8 | 194.7 |
+| plate drivers (nov_gen) | p_drivers_uw | 172.1 | 161.9 | 194.7 |
 | core input (pump_core VDD) | p_core_uw | 52.0 | 46.2 | 58.4 |
-| clock gate and comparator clock | p_clock_uw | 3.3 | 2.3 | 6.0 |
-| comparator | p_comparator_uw | 6.0 | 4.1 | 9.7 |
+| clock input, skip-control logic and comparator clock | p_clock_uw | 7.0 | 5.1 | 12.4 |
+| comparator | p_comparator_uw | 5.9 | 4.1 | 9.6 |
 | divider, from VOUT | p_divider_uw | 5.9 | 4.1 | 9.9 |
-| load | p_load_uw | 120.3 | 120.1 | 120.5 |
-| supply, all parts | pin_uw | 233.3 | 214.4 | 268.8 |
-| efficiency | efficiency_pct | 51.5 % | 56.0 % | 44.8 % |
+| load | p_load_uw | 120.3 | 120.2 | 120.5 |
+| supply, all parts | pin_uw | 237.1 | 217.3 | 275.1 |
+| efficiency | efficiency_pct | 50.7 % | 55.3 % | 43.8 % |
 
-The core and plates take what reaches VOUT plus p_pump_loss_uw (97.8 /
-83.8 / 122.8 uW), most of it the skip-mode loss of a pump whose
+The core and plates take what reaches VOUT plus p_pump_loss_uw (97.9 /
+83.9 / 122.8 uW), most of it the skip-mode loss of a pump whose
 open-circuit level is near 4 VDD; the rest is the charge that the pump
 nodes' parasitic capacitance and the switches' gates and reverse
-conduction take each cycle. At fast the CI run of commit dc5eeb9 gave
-40.9 % on the schematic; the clock gate's cut from 23.8 to 6.0 uW
-(doc/failures/clock_gate_delay_power.md) raised it to 43.3 % in a single
-`signoff sim` run on the schematic, and the new core and its drawn wiring
-give the rest. The comparator's 20/1 um input pair (design review D7) costs
-1.8 uW at tt against the 12/1 um pair of the CI run of commit f119c69,
-where tt gave 53.5 %; long runs at 40 uA (16 us, 2026-12-24) give
-51.8 / 56.2 / 44.5 % over fifteen microseconds, so the 4 us window is
-within half a point of the settled figure.
+conduction take each cycle. The skip-control logic's seven flip-flops,
+clocked every cycle, took p_clock_uw from 3.3 / 2.3 / 6.0 uW with the kit-cell
+gate of the CI run of commit e9e5917 to the figures above.
 
 ## What the project needs
 
@@ -198,30 +206,33 @@ and prints `signoff/pending`.
 ## Time budget
 
 One ngspice run a thread, eight side by side, as `signoff run` does. Times
-of single runs in the CI run named under Results (from each run folder's
-deck to its log), with the extracted core:
+of single runs in the CI run of commit 1fc8a3e (from each run folder's deck
+to its log), with the extracted core and the skip-control logic's 278
+transistors in every whole-circuit deck:
 
-| bench | simulated | one run | runs in CI |
-|---|---|---|---|
-| regulation at load | 4 us from the skip-mode .ic | 81 to 111 s | 7 at the corners, 16 seeds at tt |
-| regulation at no load | 12 us from the settled no-load .ic (11 us since) | 222 to 268 s | 3 at the corners, 16 seeds at tt |
-| startup | 20 us from 0 V | 392 to 429 s | 3 |
-| stress | 18 us: start-up, disable, restart | 408 to 438 s | 3 |
-| idle_power | 12 us from the settled no-load .ic (11 us since) | 224 s | 1 |
-| core_iv | 1 us, eight cores under their drivers | 395 to 415 s | 3 |
-| comparator | 6 us of settling, 15 us of ramps, then 3 us | 51 to 65 s | 3 at the corners, 16 seeds at tt, 3 for the fault |
-| divider | block bench | 10 to 12 s | 3 at the corners, 16 seeds at tt |
-| pulse, nov | block benches | 8 to 18 s | 3 each, pulse 3 more in pump_core's configuration |
+| bench | simulated | one run | runs in CI | CPU in all |
+|---|---|---|---|---|
+| regulation at load | 4 us from the skip-mode .ic, reltol 5e-4 | 186 to 245 s | 7 at the corners, 16 seeds at tt | |
+| regulation at no load | 11 us from the settled no-load .ic, reltol 5e-4 | 473 to 588 s | 3 at the corners, 16 seeds at tt | 14 804 s with the above |
+| startup | 20 us from 0 V | 1249 to 1372 s | 3 | 3915 s |
+| stress | 18 us: start-up, disable, restart | 1175 to 1297 s | 3 | 3669 s |
+| idle_power | 11 us from the settled no-load .ic | 618 s | 1 | 618 s |
+| core_iv | 1 us, eight cores under their drivers, one clock gate | 374 to 437 s | 3 | 1220 s |
+| comparator | 6 us of settling, 15 us of ramps, then 3 us | 61 to 82 s | 3 at the corners, 16 seeds at tt | 1342 s |
+| divider, pulse, nov | block benches | 10 to 57 s | 3 each, 16 seeds of divider at tt | 457 s |
+| model | block runs, the model, the whole circuit at 40 uA | 477 to 489 s | 3 | 1451 s |
+| logic_bench, logic_flow | Icarus; OpenSTA on the routed logic | 4 s, under 1 s | 1 each | |
 
-`make regulation` is one regulation run at load. The runs of that CI run
-add up to 12 407 s of one core, and the whole run took 1904 s on 8 cores;
-its three core_iv runs started last and ran alone for six minutes. After
-it, no-load runs end at 11 us and core_current comes first among the own
-rows: `.ci/run` on a clean clone of commit c234441 took
-1644 s (27.4 minutes) on 8 cores, within the 30 minutes aimed at.
-Its figures are those above, except fast at no load, where 11 us holds
-one skip period in place of two: 3.0171 V and 81.4 mV against 3.0173 V and
-81.6 mV.
+Before `signoff run`, `make logic` runs the stock flow (about 90 s on
+several threads) beside `make test` and `make layout`. The runs of that CI
+run add up to 27 479 s of one core (23 259 s in the run of commit 343e435,
+whose model runs stopped early), against 12 407 s in the CI run of commit
+e9e5917 before the logic, and the whole `.ci/run` took 3787 s (63 minutes)
+on 8 cores, against the 30 minutes aimed at (design review D17,
+listed in signoff/pending). The logic's kit cells double every
+whole-circuit run: a 1 us regulation deck took 28.5 s without the logic and
+72.5 s with it (doc/failures/skip_ctrl_simulation_time.md). `make
+regulation` is one regulation run at load.
 
 ## Files
 

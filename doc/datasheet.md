@@ -1,0 +1,183 @@
+# purepump datasheet
+
+purepump is a regulated charge pump for IHP SG13G2. It lifts a 1.08 to
+1.32 V core rail to 3.0 V at up to 40 uA, from -40 to 125 C, to bias the
+gates of high-side switches and to supply 3.3 V analog islands. A
+three-stage NCP-2 core on sg13_hv MOS and cap_cmim flying capacitors
+(24.6 pF a stage) is clocked at 20 MHz. A StrongARM comparator compares the
+divided output with a 0.6 V reference once a cycle, and the skip-control
+logic passes a whole clock pulse to the core only when the output is below
+its threshold (skip mode). The output is not trimmed.
+
+## Block diagram
+
+```
+ CLK ─► clk_buf ─┬─► skip_ctrl ─► GCLK ─► nov_gen ─► P1 P3 (C1, C3)  P2 P4 (C2, C4) ─► pump_core ─► VOUT
+ EN  ────────────┼─►  (sync, ICG,  ENQ ─────┘ (P2, P4 held low while ENQ is low)          │
+                 │     READY) ─► READY                                                    │
+                 │       ▲ PUMP                                                           │
+                 └─► RC delay ─► CMPCLK ─► comparator ◄── VFB ◄── divider (rhigh, cmim) ◄─┘
+ VREF ──────────────────────────────────────► comparator
+```
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | core rail of every block |
+| VSS | supply | 0 V | ground and substrate |
+| CLK | input | 0 to VDD, 20 MHz | pump clock; the testbenches drive it with 1 ns edges through 1 kOhm |
+| EN | input | 0 to VDD, asynchronous | enable; low stops the pump and clears READY at once, high starts the pump through a two-flop synchroniser |
+| VREF | input | 0.6 V | reference, from 10 kOhm in the testbenches; decoupled on chip by 18.2 pF |
+| VOUT | output | 3.0 V | regulated output for a 200 pF load and up to 40 uA |
+| READY | output | 0 to VDD | high after two decisions in a row that VOUT is above its threshold; low after four in a row below it, or at once when EN is low |
+
+## Operation
+
+Each cycle the comparator is clocked about 9 ns after CLK falls (11 ns at
+slow, 7 ns at fast) and decides whether the divided output is below VREF.
+The skip-control logic's clock gate takes that decision while CLK is low
+and passes the next high phase of CLK to the non-overlap generator, so the
+core receives only whole pulses. One pulse lifts a 200 pF output by about
+40 mV at slow, 60 mV at typical and 90 mV at fast. At no load the pump idles
+for about 5 us between pulses; at 40 uA it pulses every few cycles.
+
+When EN rises the first gated pulse comes on the third rising edge of CLK.
+ENQ holds the second-phase plates low until that pulse, so a disabled pump
+leaves no bootstrap charge on its last stage. When EN falls the clock gate
+passes no further pulse (one already begun runs to the fall of CLK), ENQ
+clears and holds the second-phase plates low, and VOUT decays through the
+load towards VDD less a clamp diode's drop of about 0.8 V.
+
+Hold EN low for at least two CLK cycles after VDD is up. READY then starts
+low. If EN is high at power-up, READY settles within four decisions (about
+200 ns), since a run of decisions below threshold clears it.
+
+## Electrical characteristics
+
+Each figure is the least / typical / greatest over the three corners of
+the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, low cmim) and
+fast (ff, 1.32 V, 125 C, high cmim), with the corner in parentheses. The
+source column says what was simulated: *extracted* is the whole circuit with
+the pump core extracted from its layout (capacitance only) and every other
+block, the skip-control logic included, as its schematic or netlist;
+*schematic* is a block bench on schematics; *model* is the real-number
+model. Every figure of the table is from `.ci/run` on a clean clone of commit 1fc8a3e on
+2026-12-24 (`signoff run`); the run of commit 343e435 before it gave the
+same figures, apart from the model's, and the curves below are drawn from
+its raw files.
+
+| parameter | condition | min | typ (tt) | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| supply VDD | | 1.08 | 1.2 | 1.32 | V | | |
+| temperature | | -40 | 27 | 125 | C | | |
+| mean output | no load | 3.008 (slow) | 3.011 | 3.017 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output | 20 uA | 3.007 (slow) | 3.009 | 3.014 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output | 40 uA | 3.004 (slow) | 3.007 | 3.011 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output, 16 mismatch seeds | tt, no load | 2.992 | | 3.022 | V | 2.85 to 3.15 | extracted |
+| mean output, 16 mismatch seeds | tt, 40 uA | 2.987 | | 3.018 | V | 2.85 to 3.15 | extracted |
+| mean output | 50 uA, slow | | | 3.001 | V | at least 2.85 (stretch) | extracted |
+| ripple, peak to peak | 40 uA, 200 pF | 48.6 (slow) | 68.3 | 93.0 (fast) | mV | at most 150 | extracted |
+| start-up time to 2.85 V | from 0 V, 40 uA, 200 pF | 2.11 (fast) | 2.81 | 4.32 (slow) | us | at most 20 | extracted |
+| settled output after start-up | 40 uA | 3.016 (fast) | 3.016 | 3.018 (slow) | V | 2.85 to 3.15 | extracted |
+| efficiency | 40 uA | 43.8 (fast) | 50.7 | 55.3 (slow) | % | at least 40 (55 at tt, stretch) | extracted |
+| input power | no load, 1.2 V, 27 C | | 25.2 | | uW | at most 40 | extracted |
+| largest sg13_hv terminal voltage | VDD 1.32 V, start-up, disable, restart | 3.154 (fast) | 3.174 | 3.192 (slow) | V | at most 3.6 | extracted |
+| PMOS junction forward bias | VDD 1.32 V, start and restart | 0.918 (fast) | 1.004 | 1.051 (slow) | V | at most 0.5 (own row, unmet) | extracted |
+| lowest n region in the substrate | VDD 1.32 V | -0.230 (fast) | -0.196 | -0.172 (slow) | V | at least -0.5 (own row) | extracted |
+| core output current | output held 0.3 to 2.85 V | 140.0 (slow) | 230.9 | 312.8 (fast) | uA | at least 69 (own row) | schematic drivers, extracted core |
+| comparator offset | no mismatch | -1.94 (fast) | -0.49 | -0.04 (slow) | mV | within 6 (own row) | schematic |
+| comparator offset sigma | 16 seeds, tt | | 2.02 | | mV | at most 2.15 (own row) | schematic |
+| divider ratio error against 4.95 | no mismatch | -0.042 (fast) | -0.032 | -0.027 (slow) | % | within 0.3 (own row) | schematic |
+| divider ratio sigma | 16 seeds, tt | | 0.209 | | % | at most 0.22 (own row) | schematic |
+| READY set | after VOUT crosses its threshold | | 2 | | decisions (CLK cycles) | | model and RTL |
+| READY cleared | VOUT below threshold | | 4 | | decisions (CLK cycles) | | model and RTL |
+| first gated pulse after EN rises | | | 3rd | | rising edge of CLK | | RTL |
+| model mean output against transistors | 40 uA | 0.80 (slow) | 1.00 | 2.09 (fast) | mV | at most 40 | model |
+| logic slack, setup / hold | slow library corner, 5 % derate | | 4.007 / 0.229 | | ns | at least 0 | stock flow, routed |
+| logic slack, setup / hold | fast library corner, 5 % derate | | 4.470 / 0.069 | | ns | at least 0 | stock flow, routed |
+
+Supply power at 40 uA by block, from the regulation runs of the 343e435 run
+(uW, tt / slow / fast): plate drivers 172.1 / 161.9 / 194.7, core input
+52.0 / 46.2 / 58.4, clock input, skip-control logic and comparator clock
+7.0 / 5.1 / 12.4, comparator 5.9 / 4.1 / 9.6, divider (from VOUT) 5.9 / 4.1 /
+9.9, against 120.3 / 120.2 / 120.5 delivered to the load.
+
+## Typical curves
+
+Output and efficiency against load at the three corners: lines from the
+model (`make model-sweeps` at commit 757bc53, doc/model.md), points from the
+transistors of the CI runs named above. The model's parameters of those
+sweeps were read before the skip-control logic joined clock_gate, so its
+fixed supply current is 7.3 uA at tt where the bench now reads 9.9 uA,
+and its efficiency lies about a point above the transistors' at 40 uA.
+`make datasheet-plots RUN=...` draws these curves from a sign-off run's
+folder.
+
+![output and efficiency against load](datasheet/load.png)
+
+Cold start-up from a discharged 200 pF output at 40 uA: solid lines from
+the transistors of the 343e435 run (startup bench), dotted lines from the
+model.
+
+![cold start-up](datasheet/startup.png)
+
+Skip-mode output at 40 uA, the last 1.5 us of the regulation runs of the
+343e435 run.
+
+![skip-mode ripple](datasheet/ripple.png)
+
+The drawn pump core (layout/pump_core.py), 112 952 um2.
+
+![pump core layout](pump_core_layout.png)
+
+## Noise
+
+ngspice has no periodic noise analysis, so the comparator's decision noise
+is an estimate from .noise (`make noise`, bench/noise.sp). The comparator is
+frozen in its integration phase: CLK high, the input pair's drains held
+0.2 V below VDD and the latch outputs at VDD through 1 H inductors, which
+set the operating point and are open at the frequencies that matter. The
+input-referred density is integrated up to 1 / (2 t_int), where t_int is the
+time from CLK to the first 20 mV drop of a latch output in a clocked copy.
+The divider's tap is checked in the same run: its density at 1 kHz is 1.14
+to 1.19 times the 4kTR of the tap's Thevenin resistance, so the rhigh
+models make their thermal noise (and a little more). Figures from
+`signoff sim signoff/purepump.toml noise --corner C` at commit fb6a940:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| integration time t_int (ns) | 0.275 | 0.365 | 0.248 |
+| comparator white density, input-referred (nV/rtHz) | 4.99 | 4.54 | 6.27 |
+| comparator noise, rms at the tap (uV) | 202 | 158 | 262 |
+| comparator noise, rms referred to VOUT (mV) | 1.00 | 0.78 | 1.30 |
+| divider tap Thevenin resistance (kOhm) | 249 | 363 | 149 |
+| divider tap density at 1 kHz (nV/rtHz) | 74.5 | 78.2 | 68.1 |
+| divider tap noise, rms (uV) | 15.1 | 14.1 | 16.6 |
+
+Against the regulation window of 3.0 V +/- 150 mV, five times the largest
+comparator noise at VOUT is 6.5 mV, beside the 50 mV that the comparator's
+offset takes in the same budget (design review D7).
+
+## Model
+
+model/purepump.sv is a real-number SystemVerilog model of the whole pump
+around the skip-control RTL, with parameters from block runs at each corner
+(doc/model.md). Its mean output at 40 uA agrees with the transistors'
+within 0.80 to 2.09 mV (CI run of commit 1fc8a3e) (at most 40, model_agreement), and its cold start
+within 2 to 7 %. The model's load sweep, load steps, cold start and EN
+toggles are in doc/model.md.
+
+## Limits of these figures
+
+- The whole-circuit testbenches put 1 GOhm from every node to ground so that
+  the operating point converges. On the divider's nodes that lowers the tap
+  by about 3 mV, so the printed means sit about 15 / 23 / 9 mV (tt / slow /
+  fast) above those of the circuit without the shunts
+  (doc/failures/model_divider_tap_offset.md).
+- The PMOS junctions of the pump core are forward-biased by 0.92 to 1.05 V
+  on the first plate edges after a start or a restart and while EN is low
+  (own row nwell_junction, unmet, listed in signoff/pending).
+- The skip-control logic is the stock flow's routed netlist as kit cells,
+  simulated without its wiring parasitics; its timing with them is in the
+  logic_flow figures.
