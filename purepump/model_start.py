@@ -64,9 +64,10 @@ def main():
     wave = read_raw(os.path.join(folder, "start.raw"))
     vout = wave["v(vout)"]
     table = level_currents(wave.time, vout, wave["i(vsense)"])
+    header = start_header(table)
     with open(os.path.join(folder, "model_start.svh"), "w") as handle:
-        handle.write(start_header(table))
-    print(open(os.path.join(folder, "model_start.svh")).read(), end="")
+        handle.write(header)
+    print(header, end="")
     for name, level in LEVELS:
         print(f"i_{name[2:].lower()}_ua = {table[name] * 1e6:.6g}")
     print(f"t_core_start_us = {measure.crossing_time(wave.time, vout, START_LEVEL) * 1e6:.6g}")

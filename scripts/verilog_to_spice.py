@@ -28,6 +28,18 @@ class NetlistError(Exception):
     pass
 
 
+def unique_name(base, taken):
+    """BASE, or BASE_2, BASE_3 ..., whichever is not in TAKEN (lower case,
+    since SPICE names fold case); the name chosen joins TAKEN."""
+    candidate = base
+    count = 1
+    while candidate.lower() in taken:
+        count += 1
+        candidate = f"{base}_{count}"
+    taken.add(candidate.lower())
+    return candidate
+
+
 def read_kit_cells(spice_path, verilog_path):
     """Pin order of each kit subcircuit, its internal nets, and its pins' directions."""
     cells = {}
@@ -274,7 +286,7 @@ def convert(text, cells, ports, top=None, subckt=None, source="netlist"):
     for root, names in fixed.items():
         if len(names) > 1:
             raise NetlistError(f"ports {' '.join(sorted(names))} are joined")
-    taken = {port.upper() for port in ports}
+    taken = {port.lower() for port in ports}
     named = {}
 
     def net_name(bit):
@@ -284,14 +296,7 @@ def convert(text, cells, ports, top=None, subckt=None, source="netlist"):
         if root in fixed:
             return next(iter(fixed[root]))
         if root not in named:
-            base = spice_name(root)
-            candidate = base
-            count = 1
-            while candidate.upper() in taken:
-                count += 1
-                candidate = f"{base}_{count}"
-            taken.add(candidate.upper())
-            named[root] = candidate
+            named[root] = unique_name(spice_name(root), taken)
         return named[root]
 
     # instances
@@ -317,13 +322,7 @@ def convert(text, cells, ports, top=None, subckt=None, source="netlist"):
             name = register.group(1)
         elif "CLK" in kit["pins"] and "Q" in pins and pins["Q"] and not ANONYMOUS.match(pins["Q"]):
             name = pins["Q"]
-        base = "x" + spice_name(name)
-        candidate = base
-        count = 1
-        while candidate.lower() in used:
-            count += 1
-            candidate = f"{base}_{count}"
-        used.add(candidate.lower())
+        candidate = unique_name("x" + spice_name(name), used)
         if "CLK" in kit["pins"] and ("Q" in kit["pins"] or "Q_N" in kit["pins"]):
             registers[candidate] = cell
 
