@@ -78,17 +78,24 @@ model-params: logic
 	for corner in tt slow fast; do signoff sim $(CONFIG) model_start --corner $$corner --samples 0 --out build/model_start/$$corner || exit 1; done
 
 # load sweep, load steps, cold start and EN toggles on the model at every
-# corner, with the parameters of model-params; CSVs into doc/model/
+# corner, with the parameters of model-params (make model-params
+# model-sweeps does both): the traces into build/model_sweeps/, where
+# datasheet-plots reads them; the load sweeps and the traces' figures, a
+# row a corner with their command and commit, into doc/model/; and their
+# tables into doc/model.md and doc/datasheet.md
+TRACES := build/model_sweeps
 model-sweeps:
-	python3 -m purepump.model_sweeps build/model/tt/spec/model/tt/model_params.svh build/model_start/tt/spec/model_start/tt/model_start.svh tt 1.2 doc/model
-	python3 -m purepump.model_sweeps build/model/slow/spec/model/slow/model_params.svh build/model_start/slow/spec/model_start/slow/model_start.svh slow 1.08 doc/model
-	python3 -m purepump.model_sweeps build/model/fast/spec/model/fast/model_params.svh build/model_start/fast/spec/model_start/fast/model_start.svh fast 1.32 doc/model
+	python3 -m purepump.model_sweeps build/model/tt/spec/model/tt/model_params.svh build/model_start/tt/spec/model_start/tt/model_start.svh tt 1.2 doc/model $(TRACES)
+	python3 -m purepump.model_sweeps build/model/slow/spec/model/slow/model_params.svh build/model_start/slow/spec/model_start/slow/model_start.svh slow 1.08 doc/model $(TRACES)
+	python3 -m purepump.model_sweeps build/model/fast/spec/model/fast/model_params.svh build/model_start/fast/spec/model_start/fast/model_start.svh fast 1.32 doc/model $(TRACES)
+	python3 -m purepump.model_tables doc/model doc/model.md doc/datasheet.md
 
-# the datasheet's curves from a sign-off run's folder (RUN) and the model's
-# tables in doc/model/
+# the datasheet's curves from a sign-off run's folder (RUN), the model's
+# load tables in doc/model/ and its traces in build/model_sweeps/ (make
+# model-sweeps first)
 RUN ?= build/signoff/purepump
 datasheet-plots:
-	python3 scripts/datasheet_plots.py $(RUN) --model doc/model --out doc/datasheet
+	python3 scripts/datasheet_plots.py $(RUN) --model doc/model --traces $(TRACES) --out doc/datasheet
 
 # gm/ID and driver delay tables
 tables:

@@ -1,11 +1,13 @@
 """Model sweeps beyond what transistors can afford, with a corner's parameters.
 
-    python3 -m purepump.model_sweeps PARAMS_SVH START_SVH CORNER VIN OUT_DIR
+    python3 -m purepump.model_sweeps PARAMS_SVH START_SVH CORNER VIN OUT_DIR TRACE_DIR
 
 PARAMS_SVH is the model_params.svh that a model bench run wrote at CORNER,
 START_SVH the model_start.svh of a model_start run at CORNER.
-Writes load_CORNER.csv, step_CORNER.csv, startup_CORNER.csv and
-enable_CORNER.csv into OUT_DIR and prints the figures of each.
+Writes load_CORNER.csv into OUT_DIR, the traces step_CORNER.csv,
+startup_CORNER.csv and enable_CORNER.csv into TRACE_DIR, and the figures
+of each trace as CORNER's row of step.csv, startup.csv and enable.csv in
+OUT_DIR, with the command and commit that made them.
 """
 
 import csv
@@ -23,6 +25,14 @@ from purepump.waveform import MeasurementError
 
 LOADS_UA = [0, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50]
 START_LEVEL = 2.85
+TRACE_COLUMNS = ("time_us", "vout_v", "iload_ua", "en", "ready")
+# window before an event whose mean and span stand for the settled output, us
+SETTLED_US = 10.0
+# slack on the settled span when judging recovery, V
+RECOVERY_SLACK = 1e-3
+CORNER_ORDER = ("tt", "slow", "fast")
+# sources whose change alters the sweeps' figures
+SOURCES = ("model", "rtl", "purepump")
 
 
 def kit_verilog():
@@ -47,57 +57,179 @@ def run(binary, arguments):
     return result.stdout
 
 
+# Traces
+
 def read_trace(path):
-    """Columns of a model trace."""
+    """Columns of a model trace, lines that begin with # aside; every value a
+    finite number, time rising."""
     with open(path) as handle:
-        rows = list(csv.DictReader(handle))
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+        missing = [name for name in TRACE_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+        rows = list(reader)
     if len(rows) < 2:
         raise MeasurementError(f"{path}: fewer than two rows")
-    return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+    trace = {}
+    for name in TRACE_COLUMNS:
+        try:
+            trace[name] = np.array([float(row[name]) for row in rows])
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"{path}: column {name}: {error}") from None
+        if not np.all(np.isfinite(trace[name])):
+            raise MeasurementError(f"{path}: column {name} holds a value that is not finite")
+    if np.any(np.diff(trace["time_us"]) <= 0):
+        raise MeasurementError(f"{path}: time does not rise from row to row")
+    return trace
+
+
+def edges(time, values, level, rising):
+    """Times of the first sample past LEVEL after each crossing."""
+    above = values > level
+    step = above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1]
+    return time[1:][step]
+
+
+def recovery_time(time, vout, event, stop, low, high):
+    """Time from EVENT to the first sample after which VOUT stays within LOW
+    to HIGH (widened by RECOVERY_SLACK) up to STOP."""
+    inside = (vout >= low - RECOVERY_SLACK) & (vout <= high + RECOVERY_SLACK)
+    span = np.nonzero((time >= event) & (time <= stop))[0]
+    if span.size == 0:
+        raise MeasurementError(f"no sample from {event:g} to {stop:g} us")
+    outside = span[~inside[span]]
+    if outside.size == 0:
+        return float(time[span[0]] - event)
+    if outside[-1] == span[-1]:
+        raise MeasurementError(f"output outside {low:g} to {high:g} V until {stop:g} us")
+    return float(time[outside[-1] + 1] - event)
+
+
+def settled(time, vout, stop):
+    """Start, mean, lowest and highest output of the SETTLED_US up to the
+    last sample before STOP, or up to the end; the span from the samples
+    after the start."""
+    end = time[-1] if stop >= time[-1] else time[time < stop][-1]
+    start = end - SETTLED_US
+    keep = (time > start) & (time <= end)
+    return start, measure.mean(time, vout, start, end), float(vout[keep].min()), float(vout[keep].max())
 
 
 def step_figures(trace):
-    """Undershoot after the load step up at 20 us and overshoot after the step
-    down at 60 us, against the mean before each."""
-    time, vout = trace["time_us"], trace["vout_v"]
-    before_up = measure.mean(time, vout, 10.0, 20.0)
-    before_down = measure.mean(time, vout, 50.0, 60.0)
+    """Undershoot and recovery after the load steps up, overshoot and
+    recovery after it steps back down, each against the settled output
+    before the step; each step is the first sample at the new load."""
+    time, vout, load = trace["time_us"], trace["vout_v"], trace["iload_ua"]
+    half = 0.5 * (load.min() + load.max())
+    ups, downs = edges(time, load, half, True), edges(time, load, half, False)
+    if load.max() - load.min() <= 0 or ups.size != 1 or downs.size != 1 or not downs[0] > ups[0]:
+        raise MeasurementError("a load step needs one step up, then one step down")
+    up, down = ups[0], downs[0]
+    for begin, end, what in ((time[0], up, "step up"), (up, down, "steps"), (down, time[-1], "step down and end")):
+        if end - begin < 2 * SETTLED_US:
+            raise MeasurementError(f"less than {2 * SETTLED_US:g} us between {what}")
+    _, before_up, _, _ = settled(time, vout, up)
+    load_start, at_load, load_low, load_high = settled(time, vout, down)
+    after_start, after, after_low, after_high = settled(time, vout, time[-1])
+    lowest = float(vout[(time >= up) & (time < up + SETTLED_US)].min())
+    highest = float(vout[(time >= down) & (time < down + SETTLED_US)].max())
     return {
+        "iload_step_ua": float(load.max() - load.min()),
         "vout_before_step_v": before_up,
-        "vout_min_after_step_v": float(vout[(time > 20.0) & (time < 30.0)].min()),
-        "vout_at_40ua_v": before_down,
-        "vout_max_after_release_v": float(vout[(time > 60.0) & (time < 70.0)].max()),
-        "vout_after_release_v": measure.mean(time, vout, 90.0, time[-1]),
+        "vout_min_after_step_v": lowest,
+        "undershoot_mv": 1e3 * (before_up - lowest),
+        "recovery_step_us": recovery_time(time, vout, up, load_start, load_low, load_high),
+        "vout_at_load_v": at_load,
+        "vout_max_after_release_v": highest,
+        "overshoot_mv": 1e3 * (highest - at_load),
+        "recovery_release_us": recovery_time(time, vout, down, after_start, after_low, after_high),
+        "vout_after_release_v": after,
     }
 
 
 def startup_figures(trace):
-    time, vout = trace["time_us"], trace["vout_v"]
-    t_start = measure.crossing_time(time, vout, START_LEVEL)
-    return {"t_start_us": t_start, "vout_settled_v": measure.mean(time, vout, t_start + 3.0, time[-1])}
+    """Time from EN rising (from 0 if EN is high at the first sample) to
+    2.85 V, the highest output after it and the settled mean from 3 us
+    after it to the end."""
+    time, vout, en = trace["time_us"], trace["vout_v"], trace["en"]
+    if en[0] > 0.5:
+        rise = 0.0
+    elif edges(time, en, 0.5, True).size:
+        rise = float(edges(time, en, 0.5, True)[0])
+    else:
+        raise MeasurementError("EN never rises")
+    t_start = measure.crossing_time(time, vout, START_LEVEL, start=rise)
+    if time[-1] - t_start < 3.0 + SETTLED_US:
+        raise MeasurementError(f"less than {3.0 + SETTLED_US:g} us after {START_LEVEL:g} V")
+    return {
+        "t_start_us": t_start - rise,
+        "vout_max_after_start_v": float(vout[time >= t_start].max()),
+        "vout_settled_v": measure.mean(time, vout, t_start + 3.0, time[-1]),
+    }
 
 
 def enable_figures(trace):
-    """Lowest output while EN is low, and the time from each EN rise to 2.85 V
-    and to READY."""
+    """For each time EN is low: how long, the lowest output meanwhile, and
+    the time from EN rising to 2.85 V and to READY."""
     time, vout, en, ready = trace["time_us"], trace["vout_v"], trace["en"], trace["ready"]
-    figures = {"vout_min_en_low_v": float(vout[en < 0.5].min()) if np.any(en < 0.5) else float("nan")}
-    rises = time[1:][(en[1:] > 0.5) & (en[:-1] < 0.5)]
-    for number, rise in enumerate(rises, start=1):
+    falls, rises = edges(time, en, 0.5, False), edges(time, en, 0.5, True)
+    if en[0] < 0.5:
+        rises = rises[1:]
+    if falls.size == 0 or falls.size != rises.size or np.any(rises <= falls):
+        raise MeasurementError("EN must fall and rise again, each time it is low")
+    figures = {}
+    for number, (fall, rise) in enumerate(zip(falls, rises), start=1):
+        low = (time >= fall) & (time < rise)
+        if np.any(ready[low] > 0.5):
+            raise MeasurementError(f"READY high while EN is low at {fall:g} us")
+        figures[f"en_low{number}_us"] = float(rise - fall)
+        figures[f"vout_min{number}_v"] = float(vout[low].min())
         figures[f"restart{number}_t_2v85_us"] = measure.crossing_time(time, vout, START_LEVEL, start=rise) - rise
         figures[f"restart{number}_t_ready_us"] = measure.crossing_time(time, ready, 0.5, start=rise) - rise
     return figures
 
 
+# Tables
+
+def source_commit(root=ROOT):
+    """Commit of the worktree, marked when the model, RTL or measurement
+    code differ from it."""
+    def git(*arguments):
+        return subprocess.run(["git", "-C", root] + list(arguments), capture_output=True, text=True)
+    head = git("rev-parse", "--short=7", "HEAD")
+    if head.returncode != 0:
+        raise MeasurementError(f"no commit for the figures: {head.stderr.strip()}")
+    changed = git("status", "--porcelain", "--", *SOURCES)
+    return head.stdout.strip() + ("+changes" if changed.stdout.strip() else "")
+
+
+def write_row(path, corner, figures, run_fields):
+    """Put CORNER's row into the table at PATH, keeping the other corners'."""
+    rows = {}
+    if os.path.isfile(path):
+        with open(path) as handle:
+            rows = {row["corner"]: row for row in csv.DictReader(handle)}
+    rows[corner] = dict({"corner": corner}, **{name: f"{value:.5g}" for name, value in figures.items()}, **run_fields)
+    names = ["corner"] + list(figures) + list(run_fields)
+    order = [name for name in CORNER_ORDER if name in rows] + sorted(set(rows) - set(CORNER_ORDER))
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, names, restval="", extrasaction="ignore")
+        writer.writeheader()
+        for name in order:
+            writer.writerow(rows[name])
+
+
 def main(argv):
-    if len(argv) != 6:
+    if len(argv) != 7:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    params, start, corner, vin, out_dir = argv[1], argv[2], argv[3], float(argv[4]), argv[5]
+    params, start, corner, vin, out_dir, trace_dir = argv[1], argv[2], argv[3], float(argv[4]), argv[5], argv[6]
     for path in (params, start):
         if not os.path.isfile(path):
             raise MeasurementError(f"{path}: no such file")
+    run_fields = {"command": " ".join(["python3 -m purepump.model_sweeps"] + argv[1:]), "commit": source_commit()}
     os.makedirs(out_dir, exist_ok=True)
+    os.makedirs(trace_dir, exist_ok=True)
     work = tempfile.mkdtemp(prefix=f"model_{corner}_")
     try:
         shutil.copy(params, os.path.join(work, "model_params.svh"))
@@ -119,7 +251,7 @@ def main(argv):
             for row in rows:
                 writer.writerow([row[0]] + [f"{value:.5g}" for value in row[1:]])
 
-        # load steps, cold start and EN toggles
+        # load steps, cold start and EN toggles: traces, then their figures
         warm = os.path.join(work, "trace.vvp")
         cold = os.path.join(work, "trace_cold.vvp")
         compile_bench(work, "purepump_trace_tb.sv", warm)
@@ -127,9 +259,10 @@ def main(argv):
         cases = [("step", warm, 100, step_figures), ("startup", cold, 30, startup_figures),
                  ("enable", warm, 70, enable_figures)]
         for profile, binary, stop, reader in cases:
-            path = os.path.join(out_dir, f"{profile}_{corner}.csv")
+            path = os.path.join(trace_dir, f"{profile}_{corner}.csv")
             run(binary, [f"+vin={vin}", f"+profile={profile}", f"+trace={path}", f"+tstop={stop}"])
             figures = reader(read_trace(path))
+            write_row(os.path.join(out_dir, f"{profile}.csv"), corner, dict({"vin_v": vin}, **figures), run_fields)
             print(f"{corner} {profile}: " + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()), flush=True)
     finally:
         shutil.rmtree(work, ignore_errors=True)

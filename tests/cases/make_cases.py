@@ -71,6 +71,65 @@ def skip_mode(duration, supply_pulse):
     return time, vout, gclk, idd
 
 
+def write_trace(name, columns):
+    """A model trace as model_sweeps writes it, with the generator's line."""
+    path = os.path.join(HERE, name)
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(HEADER + "\n")
+        handle.write(",".join(names) + "\n")
+        for row in zip(*(columns[key] for key in names)):
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    print(f"wrote {path}")
+
+
+def model_traces():
+    """Load step, cold start and EN toggles with known figures."""
+    # Load step: 40 uA from 20 to 60 us; 3.02 V before, 2.95 V at the step
+    # and back within 2.99 to 3.01 V from 21 us, 3.06 V at the release and
+    # within 3.015 to 3.025 V from 61.5 us
+    time = np.round(np.arange(201) * 0.5, 6)
+    load = np.where((time >= 20.0) & (time < 60.0), 40.0, 0.0)
+    alternate = np.where(np.arange(time.size) % 2 == 0, -1.0, 1.0)
+    vout = np.where(time < 20.0, 3.02, np.where(time < 60.0, 3.00 + 0.01 * alternate, 3.02 + 0.005 * alternate))
+    for at, value in ((20.0, 2.95), (20.5, 2.98), (60.0, 3.06), (60.5, 3.04), (61.0, 3.03)):
+        vout[time == at] = value
+    ones = np.ones_like(time)
+    step = {"time_us": time, "vout_v": vout, "iload_ua": load, "en": ones, "ready": ones}
+    write_trace("model_step.csv", step)
+
+    # The same step with a row cut short
+    path = os.path.join(HERE, "model_step_garbled.csv")
+    with open(os.path.join(HERE, "model_step.csv")) as handle:
+        lines = handle.read().splitlines()
+    lines[100] = lines[100].rsplit(",", 2)[0]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+    # Cold start: 0.4 V rising 0.8 V/us to 3.04 V at 3.3 us (2.85 V at
+    # 3.0625 us), held to 4 us, then 3.00 V
+    time = np.round(np.arange(301) * 0.1, 6)
+    vout = np.where(time <= 3.3, 0.4 + 0.8 * time, np.where(time < 4.0, 3.04, 3.00))
+    ones = np.ones_like(time)
+    write_trace("model_startup.csv", {"time_us": time, "vout_v": vout, "iload_ua": 40.0 * ones, "en": ones,
+                                      "ready": np.where(time >= 3.5, 1.0, 0.0)})
+
+    # EN low from 10 to 15 us and from 25 to 26 us; the output falls 0.2 V/us
+    # while EN is low, then rises 1 V/us to 3.0 V; READY from 16.2 and 26.3 us
+    time = np.round(np.arange(401) * 0.1, 6)
+    en = np.where(((time >= 10.0) & (time < 15.0)) | ((time >= 25.0) & (time < 26.0)), 0.0, 1.0)
+    vout = np.full_like(time, 3.0)
+    for fall, rise, restart in ((10.0, 15.0, 2.0), (25.0, 26.0, 2.8)):
+        low = (time >= fall) & (time < rise)
+        vout[low] = 3.0 - 0.2 * (time[low] - fall)
+        climb = (time >= rise) & (time < rise + 3.0 - restart)
+        vout[climb] = restart + 1.0 * (time[climb] - rise)
+    ready = np.where(((time >= 10.0) & (time < 16.2)) | ((time >= 25.0) & (time < 26.3)), 0.0, 1.0)
+    write_trace("model_enable.csv", {"time_us": time, "vout_v": vout, "iload_ua": 40.0 * np.ones_like(time),
+                                     "en": en, "ready": ready})
+
+
 def main():
     # Sawtooth ripple: 80 mV peak to peak around 3.00 V
     time, vout, gclk, _ = skip_mode(10e-6, 0.0)
@@ -128,6 +187,9 @@ def main():
         handle.write(HEADER + "\ntime vout\n")
     write_table("backwards.txt", {"time": [0.0, 2e-9, 1e-9, 3e-9], "vout": [0.0, 1.0, 2.0, 3.0]})
     write_table("nan.txt", {"time": [0.0, 1e-9, 2e-9, 3e-9], "vout": [0.0, float("nan"), 2.0, 3.0]})
+
+    # Model traces
+    model_traces()
     return 0
 
 

@@ -1,0 +1,162 @@
+"""Figures of the model's load step, cold start and EN traces against known answers."""
+
+import csv
+import os
+
+import numpy as np
+import pytest
+
+from purepump import model_sweeps, model_tables
+from purepump.waveform import MeasurementError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def trace(name):
+    return model_sweeps.read_trace(os.path.join(CASES, name))
+
+
+def test_step_known_answer():
+    print("step: undershoot and overshoot against the mean before each step, recovery into the settled span")
+    figures = model_sweeps.step_figures(trace("model_step.csv"))
+    assert figures["iload_step_ua"] == pytest.approx(40.0)
+    assert figures["vout_before_step_v"] == pytest.approx(3.02, abs=1e-9)
+    assert figures["undershoot_mv"] == pytest.approx(70.0, abs=1e-6)
+    assert figures["recovery_step_us"] == pytest.approx(1.0)
+    assert figures["vout_at_load_v"] == pytest.approx(3.00, abs=1e-9)
+    assert figures["overshoot_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["recovery_release_us"] == pytest.approx(1.5)
+    assert figures["vout_after_release_v"] == pytest.approx(3.02, abs=1e-9)
+
+
+def test_step_refuses_a_trace_without_its_release():
+    print("step: a load that never steps back down fails")
+    record = trace("model_step.csv")
+    record["iload_ua"] = np.where(record["time_us"] >= 20.0, 40.0, 0.0)
+    with pytest.raises(MeasurementError):
+        model_sweeps.step_figures(record)
+
+
+def test_step_refuses_an_output_that_never_settles():
+    print("step: an output outside the settled span until the settled window fails")
+    record = trace("model_step.csv")
+    record["vout_v"] = np.where((record["time_us"] >= 20.0) & (record["time_us"] < 50.0), 2.5, record["vout_v"])
+    with pytest.raises(MeasurementError):
+        model_sweeps.step_figures(record)
+
+
+def test_startup_known_answer():
+    print("startup: crossing of 2.85 V, the highest output after it, the mean from 3 us after it")
+    figures = model_sweeps.startup_figures(trace("model_startup.csv"))
+    assert figures["t_start_us"] == pytest.approx(3.0625, abs=1e-9)
+    assert figures["vout_max_after_start_v"] == pytest.approx(3.04, abs=1e-9)
+    assert figures["vout_settled_v"] == pytest.approx(3.00, abs=1e-9)
+
+
+def test_startup_that_never_arrives_fails():
+    print("startup: an output that stays below 2.85 V fails")
+    record = trace("model_startup.csv")
+    record["vout_v"] = np.minimum(record["vout_v"], 2.8)
+    with pytest.raises(MeasurementError):
+        model_sweeps.startup_figures(record)
+
+
+def test_enable_known_answer():
+    print("enable: each time EN is low, its length, the lowest output, the times to 2.85 V and READY")
+    figures = model_sweeps.enable_figures(trace("model_enable.csv"))
+    expected = {"en_low1_us": 5.0, "vout_min1_v": 2.02, "restart1_t_2v85_us": 0.85, "restart1_t_ready_us": 1.15,
+                "en_low2_us": 1.0, "vout_min2_v": 2.82, "restart2_t_2v85_us": 0.05, "restart2_t_ready_us": 0.25}
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-9), name
+
+
+def test_enable_refuses_ready_while_en_is_low():
+    print("enable: READY high while EN is low fails")
+    record = trace("model_enable.csv")
+    record["ready"] = np.ones_like(record["ready"])
+    with pytest.raises(MeasurementError):
+        model_sweeps.enable_figures(record)
+
+
+def test_enable_refuses_en_that_stays_low():
+    print("enable: EN low to the end of the trace fails")
+    record = trace("model_enable.csv")
+    record["en"] = np.where(record["time_us"] >= 25.0, 0.0, record["en"])
+    with pytest.raises(MeasurementError):
+        model_sweeps.enable_figures(record)
+
+
+@pytest.mark.parametrize("name", ["model_step_garbled.csv", "empty.txt", "backwards.txt"])
+def test_garbled_trace_fails(name):
+    print(f"trace: {name} is refused")
+    with pytest.raises(MeasurementError):
+        trace(name)
+
+
+def test_backwards_time_fails(tmp_path):
+    print("trace: time that falls back is refused")
+    path = tmp_path / "back.csv"
+    path.write_text("time_us,vout_v,iload_ua,en,ready\n0,3,0,1,1\n2,3,0,1,1\n1,3,0,1,1\n")
+    with pytest.raises(MeasurementError):
+        model_sweeps.read_trace(str(path))
+
+
+def test_row_a_corner(tmp_path):
+    print("table: each corner's row is replaced in place, rows in corner order, with the run")
+    path = str(tmp_path / "step.csv")
+    run = {"command": "sweep", "commit": "abc1234"}
+    model_sweeps.write_row(path, "fast", {"a": 3.0}, run)
+    model_sweeps.write_row(path, "tt", {"a": 1.0}, run)
+    model_sweeps.write_row(path, "fast", {"a": 2.0}, dict(run, commit="def5678"))
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    assert [row["corner"] for row in rows] == ["tt", "fast"]
+    assert [float(row["a"]) for row in rows] == [1.0, 2.0]
+    assert [row["commit"] for row in rows] == ["abc1234", "def5678"]
+
+
+def tables(folder):
+    """A sweep's tables at every corner, the step's undershoot 10 mV a corner."""
+    run = {"command": "sweep", "commit": "abc1234"}
+    for index, corner in enumerate(("tt", "slow", "fast")):
+        step = model_sweeps.step_figures(trace("model_step.csv"))
+        step["undershoot_mv"] = 10.0 * (index + 1)
+        model_sweeps.write_row(str(folder / "step.csv"), corner, step, run)
+        model_sweeps.write_row(str(folder / "startup.csv"), corner,
+                               model_sweeps.startup_figures(trace("model_startup.csv")), run)
+        model_sweeps.write_row(str(folder / "enable.csv"), corner,
+                               model_sweeps.enable_figures(trace("model_enable.csv")), run)
+        (folder / f"load_{corner}.csv").write_text(
+            "iload_ua,vout_mean_v,ripple_mv,pin_uw,efficiency_pct\n0,3.01,60,19.5,0\n40,3.0,70,230,52.25\n")
+
+
+def test_tables_in_the_documents(tmp_path):
+    print("documents: each block between its marks is rewritten from the tables, the rest kept")
+    tables(tmp_path)
+    doc = tmp_path / "doc.md"
+    doc.write_text("before\n<!-- model_sweeps records -->\nstale text\n<!-- /model_sweeps records -->\nmiddle\n"
+                   "<!-- model_sweeps load -->\n<!-- /model_sweeps load -->\nafter\n")
+    assert model_tables.main(["model_tables", str(tmp_path), str(doc)]) == 0
+    text = doc.read_text()
+    assert "stale text" not in text and text.startswith("before\n") and "\nmiddle\n" in text and text.endswith("after\n")
+    assert "| step | undershoot below the mean before the step (mV) | 10.0 | 20.0 | 30.0 |" in text
+    assert "| startup | cold start to 2.85 V (us) | 3.062 | 3.062 | 3.062 |" in text
+    assert "| enable | EN high to READY after 1 us low (us) | 0.250 | 0.250 | 0.250 |" in text
+    assert "| 40 | 3.0000 | 52.2 | 3.0000 | 52.2 | 3.0000 | 52.2 |" in text
+    assert "19.5 / 19.5 / 19.5 uW" in text
+    assert "at commit abc1234;" in text
+
+
+def test_tables_refuse_a_missing_corner_or_block(tmp_path):
+    print("documents: a table without a corner, or a document without a block, fails")
+    tables(tmp_path)
+    doc = tmp_path / "doc.md"
+    doc.write_text("no block here\n")
+    with pytest.raises(MeasurementError):
+        model_tables.main(["model_tables", str(tmp_path), str(doc)])
+    doc.write_text("<!-- model_sweeps records -->\n<!-- /model_sweeps records -->\n")
+    lines = (tmp_path / "startup.csv").read_text().splitlines()
+    (tmp_path / "startup.csv").write_text("\n".join(lines[:2]) + "\n")
+    with pytest.raises(MeasurementError):
+        model_tables.main(["model_tables", str(tmp_path), str(doc)])
