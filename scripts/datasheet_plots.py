@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from purepump.model_sweeps import read_trace  # noqa: E402
 from purepump.waveform import MeasurementError, read_raw  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -39,11 +40,25 @@ def transistor_points(values_csv):
     return points
 
 
+def model_traces(folder, kind):
+    """The model's traces of one kind at each corner, which make model-sweeps
+    writes under build/."""
+    traces = {}
+    for corner in CORNERS:
+        path = os.path.join(folder, f"{kind}_{corner}.csv")
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: no such file; make model-sweeps writes the model's traces")
+        traces[corner] = read_trace(path)
+    return traces
+
+
 def model_tables(folder, kind):
     """The model's tables of one kind at each corner, by column."""
     tables = {}
     for corner in CORNERS:
         path = os.path.join(folder, f"{kind}_{corner}.csv")
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: no such file; make model-sweeps writes the model's tables")
         with open(path) as handle:
             rows = list(csv.DictReader(handle))
         if not rows:
@@ -117,16 +132,22 @@ def plot_ripple(run, out, span=1.5e-6):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a sign-off run's folder, build/signoff/purepump")
-    parser.add_argument("--model", help="the folder of the model's sweep tables, doc/model")
+    parser.add_argument("--model", help="the folder of the model's load tables, doc/model")
+    parser.add_argument("--traces", help="the folder of the model's traces, build/model_sweeps")
     parser.add_argument("--out", default="doc/datasheet")
     args = parser.parse_args(argv)
+    if bool(args.model) != bool(args.traces):
+        parser.error("give --model and --traces together")
     os.makedirs(args.out, exist_ok=True)
 
     # Read the transistor figures
     print(f"reading {args.run}")
-    points = transistor_points(os.path.join(args.run, "spec", "values.csv"))
+    values = os.path.join(args.run, "spec", "values.csv")
+    if not os.path.isfile(values):
+        raise MeasurementError(f"{values}: no such file; RUN must be a sign-off run's folder")
+    points = transistor_points(values)
     load_model = model_tables(args.model, "load") if args.model else None
-    startup_model = model_tables(args.model, "startup") if args.model else None
+    startup_model = model_traces(args.traces, "startup") if args.traces else None
 
     # Draw each curve
     for name, draw in (
@@ -140,4 +161,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except MeasurementError as error:
+        print(f"error: datasheet plots: {error}", file=sys.stderr)
+        sys.exit(1)
