@@ -5,9 +5,11 @@
 PARAMS_SVH is the model_params.svh that a model bench run wrote at CORNER,
 START_SVH the model_start.svh of a model_start run at CORNER.
 Writes load_CORNER.csv into OUT_DIR, the traces step_CORNER.csv,
-startup_CORNER.csv and enable_CORNER.csv into TRACE_DIR, and the figures
-of each trace as CORNER's row of step.csv, startup.csv and enable.csv in
-OUT_DIR, with the command and commit that made them.
+startup_CORNER.csv and enable_CORNER.csv into TRACE_DIR, the figures of
+each trace as CORNER's row of step.csv, startup.csv and enable.csv in
+OUT_DIR, and the figures that the two runs printed in their command.log
+beside the .svh files as CORNER's row of params.csv, each row with the
+command and commit that made it.
 """
 
 import csv
@@ -31,6 +33,17 @@ SETTLED_US = 10.0
 # slack on the settled span when judging recovery, V
 RECOVERY_SLACK = 1e-3
 CORNER_ORDER = ("tt", "slow", "fast")
+# figures that the model bench and the model_start bench print
+BENCH_FIGURES = [
+    "voc_v", "q_pulse_pc", "r_out_kohm", "c_pf", "cs_pf", "vsw_v", "vso_v", "tau_ns", "q_pulse_supply_pc",
+    "q_loss_pc", "i_fixed_ua", "i_clock_ua", "i_comparator_ua", "v_clamp_v", "ratio", "ratio_shunt",
+    "r_divider_mohm", "trip_down_v", "trip_up_v", "offset_mv", "t_cmpclk_ns", "t_decide_ns",
+    "vout_mean_v", "vout_transistor_v", "vout_error_mv", "efficiency_pct", "efficiency_transistor_pct",
+    "ripple_mv", "ripple_transistor_mv",
+    "time_core_s", "time_pulse_s", "time_clamp_s", "time_loop_s", "time_model_s", "time_circuit_s",
+]
+START_FIGURES = ["i_0v3_ua", "i_0v6_ua", "i_1v0_ua", "i_1v5_ua", "i_2v0_ua", "i_2v5_ua", "i_2v85_ua", "i_3v0_ua",
+                 "t_core_start_us", "time_start_s"]
 # sources whose change alters the sweeps' figures
 SOURCES = ("model", "rtl", "purepump")
 
@@ -219,6 +232,19 @@ def write_row(path, corner, figures, run_fields):
             writer.writerow(rows[name])
 
 
+def bench_figures(params, start):
+    """The figures that the model and model_start runs printed, from the
+    command.log beside each .svh."""
+    figures = {}
+    for svh, names in ((params, BENCH_FIGURES), (start, START_FIGURES)):
+        log = os.path.join(os.path.dirname(svh), "command.log")
+        if not os.path.isfile(log):
+            raise MeasurementError(f"{log}: no such file beside {svh}")
+        with open(log) as handle:
+            figures.update(read_figures(handle.read(), names, log))
+    return figures
+
+
 def main(argv):
     if len(argv) != 7:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
@@ -229,6 +255,8 @@ def main(argv):
             raise MeasurementError(f"{path}: no such file")
     run_fields = {"command": " ".join(["python3 -m purepump.model_sweeps"] + argv[1:]), "commit": source_commit()}
     os.makedirs(out_dir, exist_ok=True)
+    write_row(os.path.join(out_dir, "params.csv"), corner, dict({"vin_v": vin}, **bench_figures(params, start)),
+              run_fields)
     os.makedirs(trace_dir, exist_ok=True)
     work = tempfile.mkdtemp(prefix=f"model_{corner}_")
     try:

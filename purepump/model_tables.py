@@ -2,10 +2,11 @@
 
     python3 -m purepump.model_tables TABLE_DIR DOC...
 
-Reads load_CORNER.csv, step.csv, startup.csv and enable.csv from TABLE_DIR
-(as model_sweeps writes them) and rewrites each block of each DOC that
-lies between the lines <!-- model_sweeps NAME --> and
-<!-- /model_sweeps NAME -->, NAME one of records, load and datasheet.
+Reads load_CORNER.csv, params.csv, step.csv, startup.csv and enable.csv
+from TABLE_DIR (as model_sweeps writes them) and rewrites each block of
+each DOC that lies between the lines <!-- model_sweeps NAME --> and
+<!-- /model_sweeps NAME -->, NAME one of params, agreement, time, load,
+records and datasheet.
 """
 
 import csv
@@ -16,10 +17,49 @@ import sys
 from purepump.waveform import MeasurementError
 
 CORNERS = ("tt", "slow", "fast")
-RECORDS = ("step", "startup", "enable")
+RECORDS = ("params", "step", "startup", "enable")
 BLOCK = re.compile(r"(<!-- model_sweeps (\w+) -->\n)(.*?)(<!-- /model_sweeps \2 -->)", re.DOTALL)
 
 # figure, label and format of each record's rows in the documents
+PARAM_ROWS = [
+    ("voc_v", "voc_v", "{:.3f}"),
+    ("q_pulse_pc", "q_pulse_pc, into 3.0 V", "{:.2f}"),
+    ("r_out_kohm", "r_out_kohm", "{:.2f}"),
+    ("c_pf", "c_pf", "{:.2f}"),
+    ("cs_pf", "cs_pf", "{:.3f}"),
+    ("vsw_v", "vsw_v", "{:.4f}"),
+    ("vso_v", "vso_v", "{:.4f}"),
+    ("tau_ns", "tau_ns", "{:.2f}"),
+    ("q_pulse_supply_pc", "q_pulse_supply_pc", "{:.2f}"),
+    ("q_loss_pc", "q_loss_pc", "{:.2f}"),
+    ("v_clamp_v", "v_clamp_v", "{:.3f}"),
+    ("ratio", "ratio", "{:.4f}"),
+    ("ratio_shunt", "ratio_shunt", "{:.4f}"),
+    ("r_divider_mohm", "r_divider_mohm", "{:.3f}"),
+    ("offset_mv", "offset_mv", "{:.2f}"),
+    ("t_cmpclk_ns", "t_cmpclk_ns", "{:.2f}"),
+    ("t_decide_ns", "t_decide_ns", "{:.2f}"),
+    ("t_core_start_us", "t_core_start_us (core alone to 2.85 V), model_start", "{:.3f}"),
+]
+LEVELS = ("0v3", "0v6", "1v0", "1v5", "2v0", "2v5", "2v85", "3v0")
+AGREEMENT_ROWS = [
+    ("vout_mean_v", "vout_mean_v, model", "{:.4f}"),
+    ("vout_transistor_v", "vout_transistor_v", "{:.4f}"),
+    ("vout_error_mv", "vout_error_mv (model_agreement, at most 40)", "{:.2f}"),
+    ("efficiency_pct", "efficiency_pct, model", "{:.1f}"),
+    ("efficiency_transistor_pct", "efficiency_transistor_pct", "{:.1f}"),
+    ("ripple_mv", "ripple_mv, model", "{:.1f}"),
+    ("ripple_transistor_mv", "ripple_transistor_mv", "{:.1f}"),
+]
+TIME_ROWS = [
+    ("time_core_s", "core, open (1.51 us)"),
+    ("time_pulse_s", "pulse (1.06 us)"),
+    ("time_clamp_s", "clamp (op)"),
+    ("time_loop_s", "loop (9.4 us of divider and comparator)"),
+    ("time_model_s", "model in Icarus"),
+    ("time_circuit_s", "whole circuit at 40 uA (4 us)"),
+    ("time_start_s", "model_start, outside CI"),
+]
 STEP_ROWS = [
     ("vout_before_step_v", "mean at no load before the step (V)", "{:.4f}"),
     ("vout_min_after_step_v", "lowest within 10 us of 0 to 40 uA (V)", "{:.4f}"),
@@ -118,6 +158,39 @@ def table(header, lines):
     return "\n".join(text) + "\n"
 
 
+def params_line(records):
+    commits = sorted({records["params"][corner]["commit"] for corner in CORNERS})
+    return (f"Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit "
+            f"{' and '.join(commits)} (`make model-params model-sweeps` runs both at one commit); the runs' "
+            f"folders are in the command of each corner's row of doc/model/params.csv.\n")
+
+
+def block_params(folder, records, load):
+    params = records["params"]
+    lines = [[label] + [figure(params, name, fmt, corner) for corner in CORNERS] for name, label, fmt in PARAM_ROWS]
+    lines.insert(10, ["i_fixed_ua (clock gate + comparator)"] + [
+        f"{figure(params, 'i_fixed_ua', '{:.2f}', corner)} ({figure(params, 'i_clock_ua', '{:.2f}', corner)} + "
+        f"{figure(params, 'i_comparator_ua', '{:.2f}', corner)})" for corner in CORNERS])
+    lines.insert(-4, ["trip_down_v / trip_up_v"] + [
+        f"{figure(params, 'trip_down_v', '{:.4f}', corner)} / {figure(params, 'trip_up_v', '{:.4f}', corner)}"
+        for corner in CORNERS])
+    lines.insert(-1, ["i_0v3 … i_3v0 (uA), model_start"] + [
+        ", ".join(figure(params, f"i_{level}_ua", "{:.1f}", corner) for level in LEVELS) for corner in CORNERS])
+    return table(["figure", "tt", "slow", "fast"], lines) + "\n" + params_line(records)
+
+
+def block_agreement(folder, records, load):
+    params = records["params"]
+    lines = [[label] + [figure(params, name, fmt, corner) for corner in CORNERS] for name, label, fmt in AGREEMENT_ROWS]
+    return table(["figure", "tt", "slow", "fast"], lines) + "\n" + params_line(records)
+
+
+def block_time(folder, records, load):
+    params = records["params"]
+    lines = [[label] + [figure(params, name, "{:.1f} s", corner) for corner in CORNERS] for name, label in TIME_ROWS]
+    return table(["part", "tt", "slow", "fast"], lines) + "\n" + params_line(records)
+
+
 def block_records(folder, records, load):
     return table(["record", "figure", "tt", "slow", "fast"], record_rows(records)) + "\n" + run_line(records) + "\n"
 
@@ -160,7 +233,8 @@ def block_datasheet(folder, records, load):
     return table(["figure", "condition", "unit", "tt", "slow", "fast"], lines) + "\n" + run_line(records) + "\n"
 
 
-BLOCKS = {"records": block_records, "load": block_load, "datasheet": block_datasheet}
+BLOCKS = {"params": block_params, "agreement": block_agreement, "time": block_time, "records": block_records,
+          "load": block_load, "datasheet": block_datasheet}
 
 
 def rewrite(path, folder, records, load):

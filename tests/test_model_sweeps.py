@@ -127,6 +127,9 @@ def tables(folder):
                                model_sweeps.startup_figures(trace("model_startup.csv")), run)
         model_sweeps.write_row(str(folder / "enable.csv"), corner,
                                model_sweeps.enable_figures(trace("model_enable.csv")), run)
+        params = {name: 1.0 for name in model_sweeps.BENCH_FIGURES + model_sweeps.START_FIGURES}
+        params.update(i_fixed_ua=9.9, i_clock_ua=5.1, i_comparator_ua=4.8, vout_error_mv=1.25, time_loop_s=20.0)
+        model_sweeps.write_row(str(folder / "params.csv"), corner, params, run)
         (folder / f"load_{corner}.csv").write_text(
             "iload_ua,vout_mean_v,ripple_mv,pin_uw,efficiency_pct\n0,3.01,60,19.5,0\n40,3.0,70,230,52.25\n")
 
@@ -146,6 +149,22 @@ def test_tables_in_the_documents(tmp_path):
     assert "| 40 | 3.0000 | 52.2 | 3.0000 | 52.2 | 3.0000 | 52.2 |" in text
     assert "19.5 / 19.5 / 19.5 uW" in text
     assert "at commit abc1234;" in text
+
+
+def test_parameter_tables_in_the_documents(tmp_path):
+    print("documents: the bench's figures, the agreement and the CPU time from params.csv")
+    tables(tmp_path)
+    doc = tmp_path / "doc.md"
+    doc.write_text("<!-- model_sweeps params -->\n<!-- /model_sweeps params -->\n"
+                   "<!-- model_sweeps agreement -->\n<!-- /model_sweeps agreement -->\n"
+                   "<!-- model_sweeps time -->\n<!-- /model_sweeps time -->\n")
+    model_tables.main(["model_tables", str(tmp_path), str(doc)])
+    text = doc.read_text()
+    assert "| i_fixed_ua (clock gate + comparator) | 9.90 (5.10 + 4.80) | 9.90 (5.10 + 4.80) |" in text
+    assert "| trip_down_v / trip_up_v | 1.0000 / 1.0000 |" in text
+    assert "| vout_error_mv (model_agreement, at most 40) | 1.25 | 1.25 | 1.25 |" in text
+    assert "| loop (9.4 us of divider and comparator) | 20.0 s | 20.0 s | 20.0 s |" in text
+    assert "by `make model-sweeps` at commit abc1234 " in text
 
 
 def test_tables_refuse_a_missing_corner_or_block(tmp_path):
