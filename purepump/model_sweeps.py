@@ -291,7 +291,8 @@ def main(argv):
             run(binary, [f"+vin={vin}", f"+profile={profile}", f"+trace={path}", f"+tstop={stop}"])
             figures = reader(read_trace(path))
             write_row(os.path.join(out_dir, f"{profile}.csv"), corner, dict({"vin_v": vin}, **figures), run_fields)
-            print(f"{corner} {profile}: " + ", ".join(f"{name} = {value:.4g}" for name, value in figures.items()), flush=True)
+            text = ", ".join(f"{name} = {value:.4g}" for name, value in figures.items())
+            print(f"{corner} {profile}: {text}", flush=True)
     finally:
         shutil.rmtree(work, ignore_errors=True)
     return 0

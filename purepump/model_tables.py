@@ -121,7 +121,7 @@ def figure(rows, name, fmt, corner):
         raise MeasurementError(f"{name} at {corner}: no figure ({value!r})") from None
 
 
-def run_line(records):
+def run_line(records, folder):
     """The command and commit of the records, one clause a commit."""
     commits = {}
     for rows in records.values():
@@ -130,8 +130,8 @@ def run_line(records):
     clauses = [f"commit {commit}" + ("" if len(corners) == 3 else f" ({', '.join(c for c in CORNERS if c in corners)})")
                for commit, corners in sorted(commits.items())]
     return (f"From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters "
-            f"of `make model-params`) at {' and '.join(clauses)}; the command of each corner is in its row of "
-            f"the CSV.")
+            f"of `make model-params`) at {' and '.join(clauses)}; each corner's row in {folder}/ holds its "
+            f"command.")
 
 
 def record_rows(records):
@@ -158,11 +158,11 @@ def table(header, lines):
     return "\n".join(text) + "\n"
 
 
-def params_line(records):
+def params_line(records, folder):
     commits = sorted({records["params"][corner]["commit"] for corner in CORNERS})
     return (f"Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit "
             f"{' and '.join(commits)} (`make model-params model-sweeps` runs both at one commit); the runs' "
-            f"folders are in the command of each corner's row of doc/model/params.csv.\n")
+            f"folders are in the command of each corner's row of {folder}/params.csv.\n")
 
 
 def block_params(folder, records, load):
@@ -176,23 +176,24 @@ def block_params(folder, records, load):
         for corner in CORNERS])
     lines.insert(-1, ["i_0v3 … i_3v0 (uA), model_start"] + [
         ", ".join(figure(params, f"i_{level}_ua", "{:.1f}", corner) for level in LEVELS) for corner in CORNERS])
-    return table(["figure", "tt", "slow", "fast"], lines) + "\n" + params_line(records)
+    return table(["figure", "tt", "slow", "fast"], lines) + "\n" + params_line(records, folder)
 
 
 def block_agreement(folder, records, load):
     params = records["params"]
     lines = [[label] + [figure(params, name, fmt, corner) for corner in CORNERS] for name, label, fmt in AGREEMENT_ROWS]
-    return table(["figure", "tt", "slow", "fast"], lines) + "\n" + params_line(records)
+    return table(["figure", "tt", "slow", "fast"], lines) + "\n" + params_line(records, folder)
 
 
 def block_time(folder, records, load):
     params = records["params"]
     lines = [[label] + [figure(params, name, "{:.1f} s", corner) for corner in CORNERS] for name, label in TIME_ROWS]
-    return table(["part", "tt", "slow", "fast"], lines) + "\n" + params_line(records)
+    return table(["part", "tt", "slow", "fast"], lines) + "\n" + params_line(records, folder)
 
 
 def block_records(folder, records, load):
-    return table(["record", "figure", "tt", "slow", "fast"], record_rows(records)) + "\n" + run_line(records) + "\n"
+    text = table(["record", "figure", "tt", "slow", "fast"], record_rows(records))
+    return text + "\n" + run_line(records, folder) + "\n"
 
 
 def block_load(folder, records, load):
@@ -212,7 +213,7 @@ def block_load(folder, records, load):
     text = table(header, lines)
     if idle:
         text += f"\nAt no load the model takes {idle} uW from the supply (tt / slow / fast).\n"
-    return text + "\n" + run_line(records) + "\n"
+    return text + "\n" + run_line(records, folder) + "\n"
 
 
 def block_datasheet(folder, records, load):
@@ -221,7 +222,8 @@ def block_datasheet(folder, records, load):
     lines = [
         ["cold start to 2.85 V", "from 0 V, 40 uA, 200 pF", "us"]
         + [figure(startup, "t_start_us", "{:.2f}", corner) for corner in CORNERS],
-        ["undershoot", "load 0 to 40 uA", "mV"] + [figure(step, "undershoot_mv", "{:.1f}", corner) for corner in CORNERS],
+        ["undershoot", "load 0 to 40 uA", "mV"]
+        + [figure(step, "undershoot_mv", "{:.1f}", corner) for corner in CORNERS],
         ["overshoot", "load 40 to 0 uA", "mV"] + [figure(step, "overshoot_mv", "{:.1f}", corner) for corner in CORNERS],
         ["recovery into the settled span", "load 0 to 40 uA", "us"]
         + [figure(step, "recovery_step_us", "{:.2f}", corner) for corner in CORNERS],
@@ -230,7 +232,7 @@ def block_datasheet(folder, records, load):
         ["EN high to READY", f"after {low} us low, 40 uA", "us"]
         + [figure(enable, "restart1_t_ready_us", "{:.2f}", corner) for corner in CORNERS],
     ]
-    return table(["figure", "condition", "unit", "tt", "slow", "fast"], lines) + "\n" + run_line(records) + "\n"
+    return table(["figure", "condition", "unit", "tt", "slow", "fast"], lines) + "\n" + run_line(records, folder) + "\n"
 
 
 BLOCKS = {"params": block_params, "agreement": block_agreement, "time": block_time, "records": block_records,

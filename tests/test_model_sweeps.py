@@ -142,7 +142,8 @@ def test_tables_in_the_documents(tmp_path):
                    "<!-- model_sweeps load -->\n<!-- /model_sweeps load -->\nafter\n")
     assert model_tables.main(["model_tables", str(tmp_path), str(doc)]) == 0
     text = doc.read_text()
-    assert "stale text" not in text and text.startswith("before\n") and "\nmiddle\n" in text and text.endswith("after\n")
+    assert "stale text" not in text
+    assert text.startswith("before\n") and "\nmiddle\n" in text and text.endswith("after\n")
     assert "| step | undershoot below the mean before the step (mV) | 10.0 | 20.0 | 30.0 |" in text
     assert "| startup | cold start to 2.85 V (us) | 3.062 | 3.062 | 3.062 |" in text
     assert "| enable | EN high to READY after 1 us low (us) | 0.250 | 0.250 | 0.250 |" in text
