@@ -106,19 +106,20 @@ Supply power at 40 uA by block, from the regulation runs of the 343e435 run
 ## Typical curves
 
 Output and efficiency against load at the three corners: lines from the
-model (`make model-sweeps` at commit 757bc53, doc/model.md), points from the
-transistors of the CI runs named above. The model's parameters of those
-sweeps were read before the skip-control logic joined clock_gate, so its
-fixed supply current is 7.3 uA at tt where the bench now reads 9.9 uA,
-and its efficiency lies about a point above the transistors' at 40 uA.
-`make datasheet-plots RUN=...` draws these curves from a sign-off run's
-folder.
+model (`make model-sweeps` at commit 757bc53), points from the transistors
+of the CI runs named above. The model's parameters of those sweeps were
+read before the skip-control logic joined clock_gate, so its fixed supply
+current is 7.3 uA at tt where the model bench now reads 9.95 uA, and its
+efficiency lies about a point above that of the newer sweeps in the table
+under Model. `make datasheet-plots RUN=...` draws these curves again from a
+sign-off run's folder and the model's load tables and traces (`make
+model-sweeps` first).
 
 ![output and efficiency against load](datasheet/load.png)
 
 Cold start-up from a discharged 200 pF output at 40 uA: solid lines from
 the transistors of the 343e435 run (startup bench), dotted lines from the
-model.
+model's sweeps at commit 757bc53.
 
 ![cold start-up](datasheet/startup.png)
 
@@ -163,10 +164,32 @@ offset takes in the same budget (design review D7).
 
 model/purepump.sv is a real-number SystemVerilog model of the whole pump
 around the skip-control RTL, with parameters from block runs at each corner
-(doc/model.md). Its mean output at 40 uA agrees with the transistors'
-within 0.80 to 2.09 mV (CI run of commit 1fc8a3e) (at most 40, model_agreement), and its cold start
-within 2 to 7 %. The model's load sweep, load steps, cold start and EN
-toggles are in doc/model.md.
+(Real-number model, section Parameters and where they come from). Its mean
+output at 40 uA agrees with the transistors' within 0.80 to 2.09 mV (CI run
+of commit 1fc8a3e, and the model runs of commit 4be6de5) (at most 40,
+model_agreement), and its cold start to 2.85 V comes 2.4 to 10.0 % before
+the transistors' startup bench of that CI run. The model's records at 40 uA
+on 200 pF, from the same model runs (load step 0 to 40 uA at 20 us and back
+at 60 us; EN low for 10 us; the Real-number model, section Sweeps, has
+their definitions, the load sweep and the 2 us EN record):
+
+<!-- model_sweeps datasheet -->
+| figure | condition | unit | tt | slow | fast |
+|---|---|---|---|---|---|
+| cold start to 2.85 V | from 0 V, 40 uA, 200 pF | us | 2.59 | 4.22 | 1.90 |
+| undershoot | load 0 to 40 uA | mV | 45.6 | 32.1 | 60.9 |
+| overshoot | load 40 to 0 uA | mV | 47.2 | 34.3 | 58.6 |
+| recovery into the settled span | load 0 to 40 uA | us | 0.00 | 0.00 | 0.00 |
+| EN high to 2.85 V | after 10 us low, 40 uA | us | 1.96 | 2.74 | 1.65 |
+| EN high to READY | after 10 us low, 40 uA | us | 2.23 | 3.17 | 1.88 |
+
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit fcae1b1; each corner's row in doc/model/ holds its command.
+<!-- /model_sweeps datasheet -->
+
+The undershoot and overshoot are the skip-mode ripple at the new load: the
+comparator decides every cycle, 40 uA takes the output down by only 10 mV
+a cycle, and the output never leaves the span that it keeps at the new load
+(recovery 0, to a clock cycle).
 
 ## Limits of these figures
 

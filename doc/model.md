@@ -68,7 +68,7 @@ model_start.svh; no row uses it, so it runs in `make model-params` only, and
 the model bench runs the model with the equation's charge for every pulse
 (CONT_TABLE = 0: at 40 uA every burst is one skip pulse). The defaults in
 the model are the tt figures of the CI run of commit e9e5917, OFFSET and
-the table the tt figures of the runs below.
+the table the tt figures of the model runs of commits eb0cf3f and c3e555e.
 
 | parameter | meaning | block run (deck) |
 |---|---|---|
@@ -87,8 +87,9 @@ the table the tt figures of the runs below.
 | OFFSET | VREF − trip/RATIO, the trip the mean of the trip points on ramps of 2.5 mV a cycle down and up | loop.sp: divider and comparator, VREF through 10 kOhm, comparator clock through an inv_1, with the whole-circuit fixture's 1 GOhm node shunts |
 | T_DECIDE | comparator clock to decision on a ramp of 10 mV a cycle (40 uA on 200 pF) | loop.sp |
 
-I_FIXED is read from whatever netlist/clock_gate.sp holds, so the skip
-control logic's own cells reach the model through the next model bench run.
+I_FIXED is read from whatever netlist/clock_gate.sp holds, the skip-control
+logic's cells included, so a change of the logic reaches the model through
+the next model bench run.
 
 OFFSET holds the comparator's own offset and kickback and the shift of the
 tap by the fixture's `.options rshunt=1e9`: 1 GOhm from every node of the
@@ -98,34 +99,43 @@ than the divider alone would (doc/failures/model_divider_tap_offset.md).
 ratio_shunt below is the divider's ratio at its operating point with the
 shunts.
 
-The bench's figures, one run a corner,
-`signoff sim signoff/purepump.toml model --corner C --samples 0` at commit
-eb0cf3f, and `signoff sim signoff/purepump.toml model_start --corner C
---samples 0` on the start deck of commit c3e555e:
+The bench's figures, one run a corner, from `make model-params`:
+`signoff sim signoff/purepump.toml model --corner C --samples 0 --out
+build/model/C` and `signoff sim signoff/purepump.toml model_start --corner C
+--samples 0 --out build/model_start/C` at commit 4be6de5, two at a time (no bench, deck,
+netlist or model source differs between that commit and the sweeps'
+commit below). `make
+model-sweeps` copies them into doc/model/params.csv and writes the tables
+of this document and of the datasheet from doc/model/; do not edit the
+tables between the model_sweeps marks by hand.
 
+<!-- model_sweeps params -->
 | figure | tt | slow | fast |
 |---|---|---|---|
-| voc_v | 4.627 | 4.130 | 5.116 |
+| voc_v | 4.626 | 4.130 | 5.115 |
 | q_pulse_pc, into 3.0 V | 13.60 | 8.84 | 18.17 |
 | r_out_kohm | 5.98 | 6.39 | 5.82 |
 | c_pf | 24.60 | 22.14 | 27.06 |
-| cs_pf | 0.475 | 1.318 | -1.296 |
-| vsw_v | 0.0287 | 0.0001 | 0.0986 |
-| vso_v | 0.0192 | 0.0072 | 0.0675 |
+| cs_pf | 0.480 | 1.323 | -1.291 |
+| vsw_v | 0.0285 | -0.0001 | 0.0984 |
+| vso_v | 0.0194 | 0.0074 | 0.0678 |
 | tau_ns | 5.99 | 5.45 | 7.14 |
-| q_pulse_supply_pc | 59.88 | 40.46 | 81.04 |
-| q_loss_pc | 5.50 | 5.11 | 8.35 |
-| i_fixed_ua (clock gate + comparator) | 7.27 (2.54 + 4.72) | 5.46 (1.77 + 3.69) | 11.12 (4.35 + 6.77) |
+| q_pulse_supply_pc | 59.97 | 40.53 | 81.17 |
+| q_loss_pc | 5.59 | 5.18 | 8.48 |
+| i_fixed_ua (clock gate + comparator) | 9.95 (5.23 + 4.72) | 7.75 (4.06 + 3.69) | 15.35 (8.57 + 6.78) |
 | v_clamp_v | 0.841 | 0.893 | 0.778 |
 | ratio | 4.9484 | 4.9487 | 4.9479 |
 | ratio_shunt | 4.9742 | 4.9863 | 4.9633 |
 | r_divider_mohm | 1.547 | 2.249 | 0.922 |
 | trip_down_v / trip_up_v | 2.9836 / 2.9830 | 2.9883 / 2.9902 | 2.9770 / 2.9790 |
 | offset_mv | -2.88 | -4.05 | -1.87 |
-| t_cmpclk_ns | 9.20 | 11.41 | 6.59 |
+| t_cmpclk_ns | 9.25 | 11.47 | 6.64 |
 | t_decide_ns | 1.16 | 1.43 | 1.14 |
-| i_0v3 … i_3v0 (uA), model_start | 276.0, 200.5, 230.2, 256.6, 264.1, 243.0, 226.6, 218.0 | 121.8, 149.2, 176.8, 195.5, 198.1, 182.6, 158.6, 145.9 | 503.6, 288.6, 281.5, 306.2, 312.1, 290.4, 286.2, 276.8 |
-| t_core_start_us (core alone to 2.85 V), model_start | 2.766 | 4.313 | 2.075 |
+| i_0v3 … i_3v0 (uA), model_start | 267.5, 201.0, 230.8, 257.0, 263.9, 248.3, 226.3, 217.3 | 121.7, 149.6, 177.1, 195.7, 198.1, 182.8, 160.3, 145.6 | 449.1, 302.2, 284.6, 308.0, 312.9, 290.9, 284.7, 278.3 |
+| t_core_start_us (core alone to 2.85 V), model_start | 2.814 | 4.323 | 2.114 |
+
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit fcae1b1 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+<!-- /model_sweeps params -->
 
 Cs and Vsw are the equation's effective values at each corner, not device
 capacitances or drops: the output resistance also holds the switches'
@@ -134,6 +144,18 @@ resistance, so at fast Cs comes out negative
 the core_iv bench's held outputs: while the output rises, the core's own
 nodes take part of the charge (doc/failures/model_startup_current.md).
 
+These runs are the first with the skip-control logic's kit cells in the
+clock gate's deck. I_FIXED went from 7.27 / 5.46 / 11.12 uA (tt / slow /
+fast, runs of commit eb0cf3f) to 9.95 / 7.75 / 15.35 uA, almost all of it
+in the clock gate (the logic's seven flip-flops, clocked every cycle);
+Q_LOSS rose by 0.07 to 0.13 pC and T_CMPCLK by 0.05 ns. The core's start-up
+now includes the EN synchroniser's two cycles: t_core_start_us went from
+2.766 / 4.313 / 2.075 us to 2.814 / 4.323 / 2.114 us. Voc, Cs, Vsw, Vso,
+TAU, V_CLAMP, OFFSET and T_DECIDE moved by less than 1 mV, 0.006 pF,
+0.005 ns or 0.003 mV. Of the table, the entries read in the first cycles
+moved most, I_0V3 by -8.5 / -0.1 / -54.5 uA and I_0V6 by 0.5 / 0.4 /
+13.6 uA, then I_2V5 at tt by 5.3 uA; the others by at most 3.1 uA.
+
 ## Agreement with the transistors at 40 uA
 
 The bench runs the model in Icarus (model/purepump_tb.sv, 40 us, the mean
@@ -141,15 +163,19 @@ over whole skip periods after 10 us) and the whole circuit on transistors
 (bench/model/circuit.sp: the fixture of the regulation bench, 4 us from the
 skip-state .ic, whole skip periods after 0.5 us). Same runs as above:
 
+<!-- model_sweeps agreement -->
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vout_mean_v, model | 3.0079 | 3.0028 | 3.0131 |
-| vout_transistor_v | 3.0069 | 3.0035 | 3.0114 |
-| vout_error_mv (model_agreement, at most 40) | 1.05 | 0.73 | 1.72 |
-| efficiency_pct, model | 52.8 | 57.6 | 44.8 |
-| efficiency_transistor_pct | 51.5 | 56.0 | 44.8 |
-| ripple_mv, model | 72.4 | 49.7 | 94.6 |
-| ripple_transistor_mv | 68.3 | 48.7 | 93.0 |
+| vout_mean_v, model | 3.0079 | 3.0027 | 3.0134 |
+| vout_transistor_v | 3.0069 | 3.0036 | 3.0113 |
+| vout_error_mv (model_agreement, at most 40) | 1.00 | 0.80 | 2.09 |
+| efficiency_pct, model | 52.0 | 56.8 | 43.9 |
+| efficiency_transistor_pct | 50.7 | 55.3 | 43.8 |
+| ripple_mv, model | 72.4 | 49.8 | 94.8 |
+| ripple_transistor_mv | 68.3 | 48.6 | 93.0 |
+
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit fcae1b1 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+<!-- /model_sweeps agreement -->
 
 Before the loop deck ran under the node shunts (commit bd81aff) the model
 read 15.5 / 23.1 / 7.1 mV low. The bench lists vout_error_mv under
@@ -158,68 +184,109 @@ as_printed: a figure of about 1 mV against a 40 mV limit is in millivolts.
 ## CPU time
 
 One core a run, the parts one after another (`time_*_s` figures of the
-model bench runs above, repeated at eb0cf3f with the same figures, two at a
-time; model_start's own runs):
+runs above):
 
+<!-- model_sweeps time -->
 | part | tt | slow | fast |
 |---|---|---|---|
-| core, open (1.51 us) | 46.2 s | 44.2 s | 48.2 s |
-| pulse (1.06 us) | 25.6 s | 24.1 s | 24.5 s |
-| clamp (op) | 0.3 s | 0.3 s | 0.3 s |
-| loop (9.4 us of divider and comparator) | 21.7 s | 19.3 s | 19.6 s |
-| model in Icarus | 0.5 s | 0.5 s | 0.5 s |
-| whole circuit at 40 uA (4 us) | 99.0 s | 95.5 s | 92.7 s |
-| whole model command, wall | 196 s | 186 s | 189 s |
-| model_start (3.06 / 4.77 / 2.31 us to 3.1 V), outside CI | 95.3 s | 142.8 s | 62.9 s |
+| core, open (1.51 us) | 130.6 s | 133.4 s | 115.7 s |
+| pulse (1.06 us) | 70.8 s | 68.2 s | 76.7 s |
+| clamp (op) | 0.4 s | 0.4 s | 0.3 s |
+| loop (9.4 us of divider and comparator) | 23.0 s | 18.1 s | 24.3 s |
+| model in Icarus | 0.6 s | 0.4 s | 0.4 s |
+| whole circuit at 40 uA (4 us) | 189.0 s | 198.7 s | 209.5 s |
+| model_start, outside CI | 283.6 s | 423.9 s | 193.1 s |
+
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit fcae1b1 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+<!-- /model_sweeps time -->
+
+The whole model command took 417 / 422 / 429 s of wall time and model_start
+286 / 426 / 197 s (tt / slow / fast), two runs at a time on a shared
+machine.
 
 ## Sweeps
 
 `make model-sweeps` runs `python3 -m purepump.model_sweeps` at each corner
-with the parameters and the table that `make model-params` wrote under
-build/, and writes the CSVs under doc/model/. Figures below are from that
-run with the parameters and tables above (Vin 1.2 / 1.08 / 1.32 V). Each
-load point runs 60 us and takes the mean over whole skip periods after
-10 us.
+(Vin 1.2 / 1.08 / 1.32 V) with the parameters and the table that `make
+model-params` wrote under build/. It writes into doc/model/ the load sweep
+of each corner and the figures of its load-step, cold-start and EN records,
+a row a corner with the command and commit that made it; the records'
+traces go to build/model_sweeps/ only. Then `python3 -m
+purepump.model_tables` writes the tables below, and the model's table in
+the datasheet, from doc/model/. `make model-params model-sweeps` makes them
+all again.
 
 ### Efficiency and mean output against load
 
+Each load point runs 60 us and takes the mean over whole skip periods
+after 10 us.
+
+<!-- model_sweeps load -->
 | load (uA) | tt mean (V) | tt efficiency (%) | slow mean (V) | slow efficiency (%) | fast mean (V) | fast efficiency (%) |
 |---|---|---|---|---|---|---|
-| 0 | 3.0170 |  | 3.0112 |  | 3.0228 |  |
-| 5 | 3.0161 | 33.2 | 3.0102 | 41.4 | 3.0218 | 23.0 |
-| 10 | 3.0156 | 42.0 | 3.0091 | 48.6 | 3.0206 | 33.4 |
-| 15 | 3.0137 | 46.0 | 3.0077 | 52.1 | 3.0195 | 37.8 |
-| 20 | 3.0126 | 47.8 | 3.0068 | 54.1 | 3.0178 | 39.3 |
-| 25 | 3.0114 | 49.4 | 3.0059 | 55.3 | 3.0181 | 41.7 |
-| 30 | 3.0102 | 50.5 | 3.0046 | 55.9 | 3.0162 | 42.6 |
-| 35 | 3.0088 | 51.7 | 3.0031 | 57.0 | 3.0143 | 44.0 |
-| 40 | 3.0079 | 52.7 | 3.0028 | 57.5 | 3.0133 | 44.8 |
-| 45 | 3.0062 | 53.0 | 3.0014 | 57.6 | 3.0116 | 45.4 |
-| 50 | 3.0053 | 53.4 | 3.0025 | 57.9 | 3.0101 | 46.2 |
+| 0 | 3.0170 |  | 3.0112 |  | 3.0231 |  |
+| 5 | 3.0160 | 31.0 | 3.0102 | 38.8 | 3.0218 | 21.2 |
+| 10 | 3.0158 | 40.1 | 3.0091 | 46.7 | 3.0205 | 30.0 |
+| 15 | 3.0136 | 44.5 | 3.0077 | 50.1 | 3.0194 | 36.1 |
+| 20 | 3.0126 | 46.6 | 3.0068 | 52.8 | 3.0179 | 38.4 |
+| 25 | 3.0115 | 48.3 | 3.0058 | 54.2 | 3.0186 | 40.4 |
+| 30 | 3.0102 | 49.5 | 3.0047 | 55.2 | 3.0160 | 41.5 |
+| 35 | 3.0088 | 51.2 | 3.0032 | 56.2 | 3.0142 | 42.6 |
+| 40 | 3.0079 | 51.8 | 3.0028 | 56.7 | 3.0134 | 43.8 |
+| 45 | 3.0063 | 52.3 | 3.0013 | 56.9 | 3.0117 | 44.5 |
+| 50 | 3.0053 | 52.5 | 3.0024 | 57.1 | 3.0102 | 45.4 |
 
-At no load the model takes 19.0 / 12.5 / 34.0 uW from the supply (tt / slow / fast);
-the transistors' idle_power row gives 21.9 uW at tt.
+At no load the model takes 20.8 / 14.1 / 39.6 uW from the supply (tt / slow / fast).
+
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit fcae1b1; each corner's row in doc/model/ holds its command.
+<!-- /model_sweeps load -->
 
 ### Load steps, cold start and EN
 
+The load step starts at 3.0 V with no load, steps 0 to 40 uA at 20 us and
+back to 0 at 60 us; each step is taken at the first sample at the new
+load. The undershoot is the mean over the 10 us before the step less the
+lowest output in the 10 us after it; the overshoot is the highest output in
+the 10 us after the release less the mean over the 10 us before it. The
+settled span is the lowest to the highest output over the last 10 us at the
+new load; the recovery runs from the step to the first sample after which
+the output stays within that span, widened by 1 mV. Its resolution is one
+clock cycle, and 0 means that the output never left the span. The cold
+start begins at 0 V with 40 uA of load; the clamps lift the output to
+Vin − V_CLAMP at once. The EN record holds 40 uA and takes EN low for
+10 us at 20 us and for 2 us at 50 us; its times run from EN's rise, and the
+sweep fails if READY is high while EN is low.
+
+<!-- model_sweeps records -->
 | record | figure | tt | slow | fast |
 |---|---|---|---|---|
-| step | mean at no load (V) | 3.015 | 3.009 | 3.024 |
-| step | lowest after 0 to 40 uA (V) | 2.970 | 2.976 | 2.964 |
-| step | mean at 40 uA (V) | 3.004 | 2.999 | 3.010 |
-| step | highest after 40 to 0 uA (V) | 3.051 | 3.033 | 3.069 |
-| startup | cold start to 2.85 V (us) | 2.604 | 4.224 | 1.917 |
-| startup | settled mean after the start (V) | 3.004 | 2.999 | 3.010 |
-| enable | lowest output, EN low 10 us (V) | 0.948 | 0.956 | 0.888 |
-| enable | EN high to 2.85 V after 10 us low (us) | 1.975 | 2.750 | 1.661 |
+| step | mean at no load before the step (V) | 3.0154 | 3.0085 | 3.0246 |
+| step | lowest within 10 us of 0 to 40 uA (V) | 2.9698 | 2.9764 | 2.9637 |
+| step | undershoot below the mean before the step (mV) | 45.6 | 32.1 | 60.9 |
+| step | recovery into the settled span at 40 uA (us) | 0.00 | 0.00 | 0.00 |
+| step | mean at 40 uA (V) | 3.0039 | 2.9990 | 3.0097 |
+| step | highest within 10 us of 40 to 0 uA (V) | 3.0511 | 3.0333 | 3.0683 |
+| step | overshoot above the mean at 40 uA (mV) | 47.2 | 34.3 | 58.6 |
+| step | recovery into the settled span at no load (us) | 0.00 | 0.00 | 0.00 |
+| step | mean at no load, last 10 us (V) | 3.0117 | 3.0080 | 3.0246 |
+| startup | cold start to 2.85 V (us) | 2.595 | 4.217 | 1.900 |
+| startup | highest after 2.85 V (V) | 3.0381 | 3.0210 | 3.0553 |
+| startup | settled mean from 3 us after 2.85 V (V) | 3.0041 | 2.9990 | 3.0099 |
+| enable | lowest output, EN low 10 us (V) | 0.947 | 0.956 | 0.888 |
+| enable | EN high to 2.85 V after 10 us low (us) | 1.962 | 2.744 | 1.651 |
 | enable | EN high to READY after 10 us low (us) | 2.225 | 3.175 | 1.875 |
-| enable | EN high to 2.85 V after 2 us low (us) | 0.407 | 0.569 | 0.311 |
-| enable | EN high to READY after 2 us low (us) | 0.675 | 0.925 | 0.525 |
+| enable | lowest output, EN low 2 us (V) | 2.596 | 2.583 | 2.634 |
+| enable | EN high to 2.85 V after 2 us low (us) | 0.393 | 0.561 | 0.303 |
+| enable | EN high to READY after 2 us low (us) | 0.625 | 0.925 | 0.525 |
 
-The load step starts at 3.0 V with no load, steps 0 to 40 uA at 20 us
-and back to 0 at 60 us. The cold start begins at 0 V with 40 uA of load;
-the clamps lift the output to Vin − V_CLAMP at once. The EN record holds
-40 uA, takes EN low for 10 us at 20 us and for 2 us at 50 us.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit fcae1b1; each corner's row in doc/model/ holds its command.
+<!-- /model_sweeps records -->
+
+The undershoot and overshoot are the skip-mode ripple of the new load:
+the lowest output after the step and the highest after the release lie
+within 0.2 mV of the lowest and highest of the settled span: the
+comparator decides every cycle, and 40 uA takes the 200 pF down by only
+10 mV a cycle. The transistors' load steps are not simulated.
 
 ### Cold start against the transistors
 
@@ -227,26 +294,29 @@ Time to 2.85 V from a discharged output at 40 uA, us:
 
 | | tt | slow | fast |
 |---|---|---|---|
-| transistors, startup bench (CI run of commit e9e5917) | 2.77 | 4.31 | 2.07 |
-| core alone under its drivers (model_start, above) | 2.766 | 4.313 | 2.075 |
-| model, cold-start table (sweeps above) | 2.604 | 4.224 | 1.917 |
-| model against the transistors | −6.0 % | −2.0 % | −7.4 % |
+| transistors, startup bench (CI run of commit 1fc8a3e) | 2.81 | 4.32 | 2.11 |
+| core alone under its drivers (model_start, above) | 2.814 | 4.323 | 2.114 |
+| model, cold-start table (records above) | 2.595 | 4.217 | 1.900 |
+| model against the transistors | −7.7 % | −2.4 % | −10.0 % |
 | model with the equation for every pulse (sweeps at bd81aff) | 1.24 | 1.72 | 0.98 |
 
-The netlists have not changed since e9e5917. The model's clamps lift the
-output to Vin − V_CLAMP at once, where the transistors' output climbs from
-0 V (0.28 V after 0.1 us in the core's run at tt). The model waits two
-clock cycles in the RTL's EN synchroniser before its first pulse, which the
-transistors' clock gate of these runs does not have.
+The transistor row is from the CI run, not from `make model-params
+model-sweeps`; the model rows are those of the tables above. The model's
+clamps lift the output to Vin − V_CLAMP at once, where the transistors'
+output climbs from 0 V (0.28 V after 0.1 us in the core's run at tt). Both
+wait two clock cycles in the EN synchroniser before the first pulse.
 
-### CSV files
+### Files
 
-| file | columns |
+| file | what it holds |
 |---|---|
-| load_CORNER.csv | iload_ua, vout_mean_v, ripple_mv, pin_uw, efficiency_pct |
-| step_CORNER.csv, startup_CORNER.csv, enable_CORNER.csv | time_us, vout_v, iload_ua, en, ready |
+| doc/model/load_CORNER.csv | iload_ua, vout_mean_v, ripple_mv, pin_uw, efficiency_pct: a row a load |
+| doc/model/step.csv | the load step's figures, a row a corner, with command and commit |
+| doc/model/startup.csv | t_start_us, vout_max_after_start_v, vout_settled_v, a row a corner, with command and commit |
+| doc/model/enable.csv | for each time EN is low (1: 10 us, 2: 2 us): en_lowN_us, vout_minN_v, restartN_t_2v85_us, restartN_t_ready_us, a row a corner, with command and commit |
+| doc/model/params.csv | the figures that the model and model_start runs printed, a row a corner, with the sweeps' command (which names the runs' folders) and commit |
+| build/model_sweeps/step_CORNER.csv, startup_CORNER.csv, enable_CORNER.csv | the traces: time_us, vout_v, iload_ua, en, ready, one sample a clock cycle, 1 ns before CLK rises; not committed |
 
-The three trace files hold one sample a clock cycle, 1 ns before CLK rises.
 
 ## Planted fault divider_unit_length
 
