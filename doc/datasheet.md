@@ -183,7 +183,7 @@ their definitions, the load sweep and the 2 us EN record):
 | EN high to 2.85 V | after 10 us low, 40 uA | us | 1.96 | 2.74 | 1.65 |
 | EN high to READY | after 10 us low, 40 uA | us | 2.23 | 3.17 | 1.88 |
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit fcae1b1; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 8d43f93; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps datasheet -->
 
 The undershoot and overshoot are the skip-mode ripple at the new load: the

@@ -134,7 +134,7 @@ tables between the model_sweeps marks by hand.
 | i_0v3 … i_3v0 (uA), model_start | 267.5, 201.0, 230.8, 257.0, 263.9, 248.3, 226.3, 217.3 | 121.7, 149.6, 177.1, 195.7, 198.1, 182.8, 160.3, 145.6 | 449.1, 302.2, 284.6, 308.0, 312.9, 290.9, 284.7, 278.3 |
 | t_core_start_us (core alone to 2.85 V), model_start | 2.814 | 4.323 | 2.114 |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit fcae1b1 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 8d43f93 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps params -->
 
 Cs and Vsw are the equation's effective values at each corner, not device
@@ -174,7 +174,7 @@ skip-state .ic, whole skip periods after 0.5 us). Same runs as above:
 | ripple_mv, model | 72.4 | 49.8 | 94.8 |
 | ripple_transistor_mv | 68.3 | 48.6 | 93.0 |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit fcae1b1 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 8d43f93 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps agreement -->
 
 Before the loop deck ran under the node shunts (commit bd81aff) the model
@@ -197,7 +197,7 @@ runs above):
 | whole circuit at 40 uA (4 us) | 189.0 s | 198.7 s | 209.5 s |
 | model_start, outside CI | 283.6 s | 423.9 s | 193.1 s |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit fcae1b1 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 8d43f93 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps time -->
 
 The whole model command took 417 / 422 / 429 s of wall time and model_start
@@ -238,7 +238,7 @@ after 10 us.
 
 At no load the model takes 20.8 / 14.1 / 39.6 uW from the supply (tt / slow / fast).
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit fcae1b1; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 8d43f93; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps load -->
 
 ### Load steps, cold start and EN
@@ -279,7 +279,7 @@ sweep fails if READY is high while EN is low.
 | enable | EN high to 2.85 V after 2 us low (us) | 0.393 | 0.561 | 0.303 |
 | enable | EN high to READY after 2 us low (us) | 0.625 | 0.925 | 0.525 |
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit fcae1b1; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 8d43f93; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps records -->
 
 The undershoot and overshoot are the skip-mode ripple of the new load:
