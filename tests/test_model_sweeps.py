@@ -180,3 +180,39 @@ def test_tables_refuse_a_missing_corner_or_block(tmp_path):
     (tmp_path / "startup.csv").write_text("\n".join(lines[:2]) + "\n")
     with pytest.raises(MeasurementError):
         model_tables.main(["model_tables", str(tmp_path), str(doc)])
+
+
+
+def bench_logs(folder, skip=None):
+    """command.log beside each .svh, each figure printed as 0, then as its place in the list."""
+    names = {"model": model_sweeps.BENCH_FIGURES, "start": model_sweeps.START_FIGURES}
+    paths = []
+    for run, figures in names.items():
+        (folder / run).mkdir(parents=True)
+        (folder / run / "params.svh").write_text("`define PUREPUMP_PARAMS .C(1)\n")
+        kept = [name for name in figures if name != skip]
+        lines = [f"{name} = 0" for name in kept] + [f"{name} = {figures.index(name) + 1}" for name in kept]
+        (folder / run / "command.log").write_text("running core\n" + "\n".join(lines) + "\n")
+        paths.append(str(folder / run / "params.svh"))
+    return paths
+
+
+def test_bench_figures_known_answer(tmp_path):
+    print("params: the last value printed under each name in the runs' command.log")
+    figures = model_sweeps.bench_figures(*bench_logs(tmp_path))
+    assert figures["voc_v"] == 1.0
+    assert figures["time_circuit_s"] == float(len(model_sweeps.BENCH_FIGURES))
+    assert figures["t_core_start_us"] == float(model_sweeps.START_FIGURES.index("t_core_start_us") + 1)
+
+
+def test_bench_figures_refuse_a_missing_figure_or_log(tmp_path):
+    print("params: a figure never printed, one that is not a number, or no command.log, fails")
+    with pytest.raises(MeasurementError):
+        model_sweeps.bench_figures(*bench_logs(tmp_path / "a", skip="offset_mv"))
+    params, start = bench_logs(tmp_path / "b")
+    (tmp_path / "b" / "start" / "command.log").write_text("t_core_start_us = nan\n")
+    with pytest.raises(MeasurementError):
+        model_sweeps.bench_figures(params, start)
+    (tmp_path / "b" / "start" / "command.log").unlink()
+    with pytest.raises(MeasurementError):
+        model_sweeps.bench_figures(params, start)
