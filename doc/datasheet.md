@@ -110,8 +110,9 @@ model (`make model-sweeps` at commit 757bc53), points from the transistors
 of the CI runs named above. The model's parameters of those sweeps were
 read before the skip-control logic joined clock_gate, so its fixed supply
 current is 7.3 uA at tt where the model bench now reads 9.95 uA, and its
-efficiency lies about a point above that of the newer sweeps in the table
-under Model. `make datasheet-plots RUN=...` draws these curves again from a
+efficiency at 40 uA lies about a point above that of the newer sweeps
+(51.8 / 56.7 / 43.8 % at tt / slow / fast, against the transistors' 50.7 /
+55.3 / 43.8 %; Real-number model, section Sweeps). `make datasheet-plots RUN=...` draws these curves again from a
 sign-off run's folder and the model's load tables and traces (`make
 model-sweeps` first).
 
@@ -165,9 +166,9 @@ offset takes in the same budget (design review D7).
 model/purepump.sv is a real-number SystemVerilog model of the whole pump
 around the skip-control RTL, with parameters from block runs at each corner
 (Real-number model, section Parameters and where they come from). Its mean
-output at 40 uA agrees with the transistors' within 0.80 to 2.09 mV (CI run
-of commit 1fc8a3e, and the model runs of commit 4be6de5) (at most 40,
-model_agreement), and its cold start to 2.85 V comes 2.4 to 10.0 % before
+output at 40 uA agrees with the transistors' within 0.80 to 2.09 mV (at
+most 40, model_agreement; CI run of commit 1fc8a3e, and the model runs of
+commit 4be6de5), and its cold start to 2.85 V comes 2.4 to 10.0 % before
 the transistors' startup bench of that CI run. The model's records at 40 uA
 on 200 pF, from the same model runs (load step 0 to 40 uA at 20 us and back
 at 60 us; EN low for 10 us; the Real-number model, section Sweeps, has
