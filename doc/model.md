@@ -99,15 +99,15 @@ than the divider alone would (doc/failures/model_divider_tap_offset.md).
 ratio_shunt below is the divider's ratio at its operating point with the
 shunts.
 
-The bench's figures, one run a corner, from `make model-params`:
+The bench's figures, one run a corner, as `make model-params` runs them:
 `signoff sim signoff/purepump.toml model --corner C --samples 0 --out
-build/model/C` and `signoff sim signoff/purepump.toml model_start --corner C
---samples 0 --out build/model_start/C` at commit 4be6de5, two at a time (no bench, deck,
-netlist or model source differs between that commit and the sweeps'
-commit below). `make
-model-sweeps` copies them into doc/model/params.csv and writes the tables
-of this document and of the datasheet from doc/model/; do not edit the
-tables between the model_sweeps marks by hand.
+build/model/C` and `signoff sim signoff/purepump.toml model_start --corner
+C --samples 0 --out build/model_start/C` at commit 4be6de5, two at a time
+(no bench, deck, netlist or model source differs between that commit and
+the sweeps' commit below). `make model-sweeps` copies them into
+doc/model/params.csv and writes the tables of this document and of the
+datasheet from doc/model/; do not edit the tables between the model_sweeps
+marks by hand.
 
 <!-- model_sweeps params -->
 | figure | tt | slow | fast |
@@ -240,6 +240,9 @@ At no load the model takes 20.8 / 14.1 / 39.6 uW from the supply (tt / slow / fa
 
 From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 8d43f93; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps load -->
+
+The transistors' idle_power row gives 25.2 uW at tt at no load (CI run of
+commit 1fc8a3e).
 
 ### Load steps, cold start and EN
 
