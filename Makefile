@@ -19,9 +19,11 @@ layout:
 	$(LAYOUT_PYTHON) layout/rules.py build/gds/pump_core.gds
 
 # skip-control logic through the stock OpenROAD flow, then its netlist as
-# kit cells in SPICE for the whole-circuit decks
+# kit cells in SPICE and as an Icarus image for d_cosim, for the
+# whole-circuit decks
 FLOW_INPUTS := rtl/skip_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl) flow/run.sh
-logic: build/logic/skip_ctrl.sp
+KIT_VERILOG := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+logic: build/logic/skip_ctrl.sp build/logic/skip_ctrl_cosim
 
 build/flow/skip_ctrl.v: $(FLOW_INPUTS)
 	flow/run.sh
@@ -31,6 +33,15 @@ build/logic/skip_ctrl.sp: build/flow/skip_ctrl.v bench/skip_state.inc scripts/ve
 	python3 scripts/verilog_to_spice.py build/flow/skip_ctrl.v $@ \
 		--ports "CLK EN PUMP GCLK ENQ READY VDD VSS" \
 		--ic bench/skip_state.inc --ic-prefix xdut.xclock.xlogic
+
+# the routed netlist in a top that sets the registers' state of skip_state.inc
+build/logic/skip_ctrl_cosim.v: build/flow/skip_ctrl.v bench/skip_state.inc scripts/cosim_top.py scripts/verilog_to_spice.py
+	python3 scripts/cosim_top.py build/flow/skip_ctrl.v bench/skip_state.inc $@
+
+# ivlng takes the image's name with no extension
+build/logic/skip_ctrl_cosim: build/logic/skip_ctrl_cosim.v build/flow/skip_ctrl.v
+	iverilog -g2012 -o $@ build/logic/skip_ctrl_cosim.v build/flow/skip_ctrl.v \
+		$(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 
 # picture of the drawn core
 layout-png: layout

@@ -1,6 +1,7 @@
 pump_core output current against a held output voltage
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 
@@ -9,6 +10,9 @@ pump_core output current against a held output voltage
 * a 2.51 us run of this bench at slow and at fast.
 .param tstart=0.51u tstop=1.01u
 .csparam tstart={tstart} tstop={tstop}
+
+* logic co-simulated, from the reset state
+.param logic_kit=0 logic_skip=0
 
 * supply
 vdd vdd 0 {vdd}

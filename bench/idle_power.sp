@@ -11,6 +11,9 @@ purepump input power at no load
 
 .param iload=0
 
+* logic on kit cells: this row judges supply power
+.param logic_kit=1 logic_skip=1
+
 * enable held high through 1 kOhm
 ven enable_source 0 {vdd}
 ren enable_source en 1k

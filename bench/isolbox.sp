@@ -8,6 +8,9 @@ purepump with the isolbox junctions, through start-up, disable and restart
 
 .param iload=40u
 
+* logic on kit cells
+.param logic_kit=1
+
 * top cell with the isolbox core
 * The same as purepump, with the deep n-well substrate junctions on port BN.
 .subckt purepump_isolbox VDD VSS CLK EN VREF VOUT READY BN

@@ -9,6 +9,9 @@
 * The EN synchroniser passes the first pulse at the third rising clock edge
 * after EN rises (160 ns, and 460 ns after the restart); the plate edges are
 * measured in the second pulse after the restart.
+* logic on kit cells
+.param logic_kit=1
+
 .param ten_on=40n tskip=190n tresume=240n ten_off=295n ten_back=315n
 .param tcycle=505n tend=560n
 .csparam ten_off={ten_off} ten_back={ten_back} tcycle={tcycle} tend={tend} vsup={vdd}

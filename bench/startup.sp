@@ -2,6 +2,7 @@ purepump start-up from a discharged output at 40 uA
 .include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp
@@ -9,6 +10,9 @@ purepump start-up from a discharged output at 40 uA
 .include fixture.inc
 
 .param iload=40u clock_delay=10n
+
+* logic co-simulated, from the reset state
+.param logic_kit=0 logic_skip=0
 
 * enable, low for the first 2 ns
 * EN low clears the skip-control registers, as at power-on, so the run

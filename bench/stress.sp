@@ -2,6 +2,7 @@ purepump device stress through start-up, disable and restart
 .include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp
@@ -10,6 +11,9 @@ purepump device stress through start-up, disable and restart
 .include stress_save.inc
 
 .param iload=40u clock_delay=10n
+
+* logic co-simulated, from the reset state
+.param logic_kit=0 logic_skip=0
 
 * enable: start-up, disable at 6 us, held low while the 40 uA load takes the
 * output down to about 1.5 V, restart at 14 us

@@ -13,7 +13,16 @@ xclk_buf clk_b CLK VDD VSS sg13g2_buf_1
 * the clock is high so only whole pulses pass, ENQ and READY. ENQ holds C4's
 * plate (P4) low from EN low until the first gated pulse after EN returns,
 * so a disabled pump leaves no bootstrap charge on n4.
+* The deck's parameter logic_kit picks the logic: 1 its kit cells, 0 the same
+* routed netlist co-simulated in Icarus (skip_ctrl_cosim), whose cells draw
+* no supply current, so kit cells wherever supply power is judged. signoff
+* writes a cell's subcircuit with its dot cards first, which would undo this
+* .if, so clock_gate is no cell of its own: the decks include it.
+.if (logic_kit)
 xlogic clk_b EN PUMP gclk_raw ENQ READY VDD VSS skip_ctrl
+.else
+xlogic clk_b EN PUMP gclk_raw ENQ READY VDD VSS skip_ctrl_cosim
+.endif
 * buf_2 for the NAND pair and its inverter, about 20 fF
 xgclk_buf GCLK gclk_raw VDD VSS sg13g2_buf_2
 

@@ -39,23 +39,64 @@ IDLE_WINDOW = (55e-9, 305e-9)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 INCLUDE = re.compile(r"^(\.include|\.lib)\s+(\S+)(.*)$", re.IGNORECASE)
+ROOT_VARIABLE = re.compile(r"\$ROOT\b|\$\{ROOT\}")
+# the image's path in a d_cosim model line
+COSIM_IMAGE = re.compile(r'(?im)^(\.model(?=.*ivlng).*sim_args\s*=\s*\[\s*")([^"]+)')
 
 
 # Decks
 
+def absolute_includes(lines, base):
+    """LINES with their relative .include and .lib paths made absolute from BASE."""
+    body = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(2)):
+            line = f"{match.group(1)} {os.path.normpath(os.path.join(base, match.group(2)))}{match.group(3)}"
+        body.append(line)
+    return body
+
+
+def fill_root(path, folder, root=ROOT):
+    """PATH's copy in FOLDER with $ROOT filled in and its includes made
+    absolute. A co-simulation's image named in sim_args is linked into
+    FOLDER, since ngspice lowers the case of the path."""
+    with open(path) as handle:
+        text = ROOT_VARIABLE.sub(root, handle.read())
+
+    def link(match):
+        target = match.group(2)
+        if not os.path.exists(target):
+            raise MeasurementError(f"{path}: no co-simulation image {target}")
+        place = os.path.join(folder, "cosim_" + os.path.basename(target).lower())
+        if os.path.lexists(place):
+            os.remove(place)
+        os.symlink(target, place)
+        return f"{match.group(1)}./{os.path.basename(place)}"
+
+    text = COSIM_IMAGE.sub(link, text)
+    lines = absolute_includes(text.splitlines(), os.path.dirname(os.path.abspath(path)))
+    copy = os.path.join(folder, os.path.basename(path))
+    with open(copy, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return copy
+
+
 def fill_deck(template, header, netlist, folder):
     """Write TEMPLATE into FOLDER with the corner's header and cells after its
-    title line, and its relative includes made absolute."""
+    title line, and its relative includes made absolute; an included file
+    that names $ROOT is included as its copy from fill_root."""
     with open(template) as handle:
         lines = handle.read().splitlines()
     if not lines or not lines[0].strip() or lines[0].startswith("."):
         raise MeasurementError(f"{template}: no title line")
-    base = os.path.dirname(os.path.abspath(template))
     body = []
-    for line in lines[1:]:
+    for line in absolute_includes(lines[1:], os.path.dirname(os.path.abspath(template))):
         match = INCLUDE.match(line)
-        if match and not os.path.isabs(match.group(2)):
-            line = f"{match.group(1)} {os.path.normpath(os.path.join(base, match.group(2)))}{match.group(3)}"
+        if match and match.group(1).lower() == ".include" and os.path.isfile(match.group(2)):
+            with open(match.group(2)) as handle:
+                if ROOT_VARIABLE.search(handle.read()):
+                    line = f"{match.group(1)} {fill_root(match.group(2), folder)}{match.group(3)}"
         body.append(line)
     name = os.path.splitext(os.path.basename(template))[0]
     path = os.path.join(folder, f"{name}.sp")

@@ -1,9 +1,15 @@
 purepump on transistors at 40 uA in skip mode
+.include ../../netlist/clock_gate.sp
+.include ../../netlist/skip_ctrl_cosim.sp
 .include ../stimulus.inc
 .include ../supply_split.inc
 .include ../skip_state.inc
 
 .param iload=40u
+
+* logic co-simulated from the skip-mode state: no figure of this deck is a
+* supply power
+.param logic_kit=0 logic_skip=1
 
 * enable held high through 1 kOhm
 ven enable_source 0 {vdd}

@@ -1,4 +1,8 @@
 pump_core under its plate drivers with its output open
+.include ../../netlist/clock_gate.sp
+
+* logic on kit cells
+.param logic_kit=1
 
 * the open output settles from below within about 1.2 us: the highest level
 * in the last 0.2 us, and its rise between the last two tenths
