@@ -28,15 +28,15 @@ logic: build/logic/skip_ctrl.sp build/logic/skip_ctrl_cosim
 build/flow/skip_ctrl.v: $(FLOW_INPUTS)
 	flow/run.sh
 
-build/logic/skip_ctrl.sp: build/flow/skip_ctrl.v bench/skip_state.inc scripts/verilog_to_spice.py
+build/logic/skip_ctrl.sp: build/flow/skip_ctrl.v bench/skip_registers.inc scripts/verilog_to_spice.py
 	mkdir -p build/logic
 	python3 scripts/verilog_to_spice.py build/flow/skip_ctrl.v $@ \
 		--ports "CLK EN PUMP GCLK ENQ READY VDD VSS" \
-		--ic bench/skip_state.inc --ic-prefix xdut.xclock.xlogic
+		--ic bench/skip_registers.inc --ic-prefix xdut.xclock.xlogic
 
-# the routed netlist in a top that sets the registers' state of skip_state.inc
-build/logic/skip_ctrl_cosim.v: build/flow/skip_ctrl.v bench/skip_state.inc scripts/cosim_top.py scripts/verilog_to_spice.py
-	python3 scripts/cosim_top.py build/flow/skip_ctrl.v bench/skip_state.inc $@
+# the routed netlist in a top that sets the registers' state of skip_registers.inc
+build/logic/skip_ctrl_cosim.v: build/flow/skip_ctrl.v bench/skip_registers.inc scripts/cosim_top.py scripts/verilog_to_spice.py
+	python3 scripts/cosim_top.py build/flow/skip_ctrl.v bench/skip_registers.inc $@
 
 # ivlng takes the image's name with no extension
 build/logic/skip_ctrl_cosim: build/logic/skip_ctrl_cosim.v build/flow/skip_ctrl.v

@@ -8,6 +8,7 @@ purepump input power at no load
 .include ../netlist/comparator.sp
 .include fixture.inc
 .include skip_state.inc
+.include skip_registers.inc
 
 .param iload=0
 

@@ -9,6 +9,9 @@ purepump regulation in skip mode
 .include stimulus.inc
 .include supply_split.inc
 .include skip_state.inc
+.if (logic_kit)
+.include skip_registers.inc
+.endif
 
 * logic: kit cells at 40 uA, where the efficiency row judges supply power (at
 * every corner and mismatch seed); elsewhere co-simulated from the skip-mode

@@ -13,22 +13,9 @@
 * either way.
 .ic v(xdut.xcore.n1)={vdd}
 
-* Skip-control registers in skip mode: EN synchronised, ENQ set, the last
-* decision above threshold, no run below it, and READY set. The .ic reaches each register's
-* slave latch (net5, its complement net2, in the kit's flip-flop), since one
-* on the output alone leaves the latch balanced; the clock idles low, so the
-* slave holds. The stock flow keeps the register's name in its cell's name
-* (enq$_DFF_PN0_) but renames the nets behind its port buffers (net4), so the
-* netlist generator names each register's instance after the register, and
-* fails if one of these nodes is missing.
+* Skip-control outputs in skip mode: ENQ and READY set. The registers'
+* state, for the kit cells, is in skip_registers.inc.
 .ic v(xdut.enq)={vdd} v(ready)={vdd}
-.ic v(xdut.xclock.xlogic.xen_meta.net5)={vdd} v(xdut.xclock.xlogic.xen_meta.net2)=0
-.ic v(xdut.xclock.xlogic.xen_sync.net5)={vdd} v(xdut.xclock.xlogic.xen_sync.net2)=0
-.ic v(xdut.xclock.xlogic.xenq.net5)={vdd} v(xdut.xclock.xlogic.xenq.net2)=0
-.ic v(xdut.xclock.xlogic.xabove.net5)={vdd} v(xdut.xclock.xlogic.xabove.net2)=0
-.ic v(xdut.xclock.xlogic.xbelow_1_.net5)=0 v(xdut.xclock.xlogic.xbelow_1_.net2)={vdd}
-.ic v(xdut.xclock.xlogic.xbelow_2_.net5)=0 v(xdut.xclock.xlogic.xbelow_2_.net2)={vdd}
-.ic v(xdut.xclock.xlogic.xready.net5)={vdd} v(xdut.xclock.xlogic.xready.net2)=0
 .ic v(xdut.pump)=0 v(xdut.xcompare.outb)={vdd}
 .ic v(xdut.xcompare.outp)=0 v(xdut.xcompare.outn)={vdd}
 .ic v(vref)={vdd < 1.14 ? 0.5979 : (vdd < 1.26 ? 0.5976 : 0.5972)}

@@ -4,7 +4,7 @@
 * cell models, inside a top that sets its registers' state at t = 0
 * (scripts/cosim_top.py), compiled by make logic into
 * build/logic/skip_ctrl_cosim. The deck's parameter logic_skip picks the
-* state: 1 the skip-mode state of skip_state.inc's register lines, 0 the
+* state: 1 the skip-mode state of skip_registers.inc, 0 the
 * reset state, as with EN low. Same ports as the kit-cell
 * netlist skip_ctrl. The lgcp_1 clock gate is co-simulated with the rest: its
 * delay is in the bridges, and keeping it as a kit cell would take it out of

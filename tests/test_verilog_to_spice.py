@@ -122,7 +122,7 @@ def test_skip_state_reaches_the_synthesised_registers(tmp_path):
                    check=True)
     result = subprocess.run(
         [sys.executable, "scripts/verilog_to_spice.py", str(verilog), str(spice),
-         "--ports", " ".join(PORTS), "--ic", "bench/skip_state.inc", "--ic-prefix", "xdut.xclock.xlogic"],
+         "--ports", " ".join(PORTS), "--ic", "bench/skip_registers.inc", "--ic-prefix", "xdut.xclock.xlogic"],
         cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
