@@ -38,9 +38,10 @@ build/logic/skip_ctrl.sp: build/flow/skip_ctrl.v bench/skip_registers.inc script
 build/logic/skip_ctrl_cosim.v: build/flow/skip_ctrl.v bench/skip_registers.inc scripts/cosim_top.py scripts/verilog_to_spice.py
 	python3 scripts/cosim_top.py build/flow/skip_ctrl.v bench/skip_registers.inc $@
 
-# ivlng takes the image's name with no extension
+# ivlng takes the image's name with no extension, and the ports of the first
+# root module, so the top is the only root (-s)
 build/logic/skip_ctrl_cosim: build/logic/skip_ctrl_cosim.v build/flow/skip_ctrl.v
-	iverilog -g2012 -o $@ build/logic/skip_ctrl_cosim.v build/flow/skip_ctrl.v \
+	iverilog -g2012 -s skip_ctrl_cosim -o $@ build/logic/skip_ctrl_cosim.v build/flow/skip_ctrl.v \
 		$(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 
 # picture of the drawn core
