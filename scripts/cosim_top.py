@@ -10,7 +10,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from verilog_to_spice import REGISTER_CELL, NetlistError, parse_modules, spice_name  # noqa: E402
+from verilog_to_spice import ANONYMOUS, CONSTANTS, REGISTER_CELL, NetlistError, parse_modules, spice_name  # noqa: E402
 
 # the kit's flip-flops: state held by a UDP, reached through these pins
 CLOCK, DATA, RESET = "CLK", "D", "RESET_B"
@@ -45,20 +45,30 @@ def read_state(path, prefix=PREFIX):
 
 
 def registers(module):
-    """Each register cell: instance, SPICE name and its CLK, D, RESET_B and Q nets."""
+    """Each register cell: instance, SPICE name and its CLK, D, RESET_B and Q
+    nets, named as scripts/verilog_to_spice.py names them."""
     found = []
     for cell, instance, pins in module["instances"]:
         if CLOCK not in pins or OUTPUT not in pins:
             continue
+        extra = set(pins) - {CLOCK, DATA, RESET, OUTPUT, "Q_N"}
+        if DATA not in pins or extra:
+            raise NetlistError(f"{instance} ({cell}): pins {' '.join(sorted(pins))}, not a D flip-flop with reset")
         match = REGISTER_CELL.match(instance)
-        if not match:
-            raise NetlistError(f"{instance} ({cell}): a register whose name does not say what it holds")
-        if set(pins) != {CLOCK, DATA, RESET, OUTPUT}:
-            raise NetlistError(f"{instance} ({cell}): pins {' '.join(sorted(pins))}, not a flip-flop with reset")
-        found.append({"instance": instance, "cell": cell, "name": ("x" + spice_name(match.group(1))).lower(),
-                      "clock": pins[CLOCK], "data": pins[DATA], "reset": pins[RESET], "q": pins[OUTPUT]})
+        if match:
+            name = match.group(1)
+        elif pins[OUTPUT] and not ANONYMOUS.match(pins[OUTPUT]):
+            name = pins[OUTPUT]
+        else:
+            name = instance
+        found.append({"instance": instance, "cell": cell, "name": ("x" + spice_name(name)).lower(),
+                      "clock": pins[CLOCK], "data": pins[DATA], "reset": pins.get(RESET), "q": pins[OUTPUT]})
     if not found:
         raise NetlistError("no register in the netlist")
+    names = [register["name"] for register in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise NetlistError(f"two registers named {' '.join(twice)}")
     return found
 
 
@@ -110,13 +120,17 @@ def generate(text, state, ports=PORTS, source="netlist", state_source="state"):
     for register in found:
         target = state[register["name"]]
         settle(needs, register["data"], target, f"D of {register['instance']}")
-        settle(needs, register["reset"], 1, f"RESET_B of {register['instance']}")
+        if register["reset"] is not None:
+            settle(needs, register["reset"], 1, f"RESET_B of {register['instance']}")
     clocks = sorted({register["clock"] for register in found})
     for clock in clocks:
         if clock in needs:
             raise NetlistError(f"clock {clock} is also a D or RESET_B")
+    for net, value in needs.items():
+        if net in CONSTANTS and int(net[-1]) != value:
+            raise NetlistError(f"{net} is tied where the skip state needs {value}")
     port_needs = {net: value for net, value in needs.items() if net in inputs}
-    forced = {net: value for net, value in needs.items() if net not in inputs}
+    forced = {net: value for net, value in needs.items() if net not in inputs and net not in CONSTANTS}
     for net in forced:
         if net in outputs:
             raise NetlistError(f"{net} is an output port and a register's D or reset")

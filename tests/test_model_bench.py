@@ -184,3 +184,27 @@ def test_environment_refuses_missing(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(MeasurementError):
         model_bench.environment()
+
+
+def test_fill_deck_root(tmp_path):
+    print("decks: an included file that names $ROOT is copied with it filled in and its image linked")
+    root = tmp_path / "root"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "Image").write_text("image")
+    (root / "netlist").mkdir()
+    (root / "netlist" / "logic.sp").write_text(
+        '.model img d_cosim simulation="ivlng" sim_args=["$ROOT/build/Image" "+skip"] delay=1p\n'
+        ".include ../bench/other.inc\n")
+    template = root / "bench" / "deck.sp"
+    template.parent.mkdir()
+    template.write_text("my deck\n.include ../netlist/logic.sp\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    copy = model_bench.fill_root(str(root / "netlist" / "logic.sp"), str(folder), str(root))
+    text = open(copy).read()
+    assert 'sim_args=["./cosim_image" "+skip"]' in text
+    assert f".include {root / 'bench' / 'other.inc'}" in text
+    assert os.path.realpath(folder / "cosim_image") == str(root / "build" / "Image")
+    (root / "build" / "Image").unlink()
+    with pytest.raises(MeasurementError, match="no co-simulation image"):
+        model_bench.fill_root(str(root / "netlist" / "logic.sp"), str(folder), str(root))
