@@ -96,6 +96,10 @@ vhold_3p0 hold_3p0 0 3.0
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for XSPICE devices, the co-simulation's
+* bridges: keep 7, as with kit cells, for the same figures in two thirds of
+* the time points
+set xtrtol=7
 save i(vout_0p3) i(vout_0p6) i(vout_1p0) i(vout_1p5) i(vout_2p0) i(vout_2p5) i(vout_2p85) i(vout_3p0)
 tran 0.2n $&tstop
 

@@ -32,6 +32,10 @@ ren enable_source en 1k
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for XSPICE devices, the co-simulation's
+* bridges: keep 7, as with kit cells, for the same figures in two thirds of
+* the time points
+set xtrtol=7
 run
 write stress.raw
 .endc
