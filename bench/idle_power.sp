@@ -2,6 +2,7 @@ purepump input power at no load
 .include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp

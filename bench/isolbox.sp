@@ -1,6 +1,7 @@
 purepump with the isolbox junctions, through start-up, disable and restart
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/divider.sp
 .include ../netlist/comparator.sp
@@ -9,7 +10,7 @@ purepump with the isolbox junctions, through start-up, disable and restart
 .param iload=40u
 
 * logic on kit cells
-.param logic_kit=1
+.param logic_kit=1 logic_skip=0
 
 * top cell with the isolbox core
 * The same as purepump, with the deep n-well substrate junctions on port BN.

@@ -2,6 +2,7 @@
 
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/comparator.sp
 
@@ -10,7 +11,7 @@
 * after EN rises (160 ns, and 460 ns after the restart); the plate edges are
 * measured in the second pulse after the restart.
 * logic on kit cells
-.param logic_kit=1
+.param logic_kit=1 logic_skip=0
 
 .param ten_on=40n tskip=190n tresume=240n ten_off=295n ten_back=315n
 .param tcycle=505n tend=560n

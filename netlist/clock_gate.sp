@@ -17,7 +17,8 @@ xclk_buf clk_b CLK VDD VSS sg13g2_buf_1
 * routed netlist co-simulated in Icarus (skip_ctrl_cosim), whose cells draw
 * no supply current, so kit cells wherever supply power is judged. signoff
 * writes a cell's subcircuit with its dot cards first, which would undo this
-* .if, so clock_gate is no cell of its own: the decks include it.
+* .if, so clock_gate is no cell of its own: the decks include it. ngspice
+* needs both subcircuits defined, the one left out too, and both parameters.
 .if (logic_kit)
 xlogic clk_b EN PUMP gclk_raw ENQ READY VDD VSS skip_ctrl
 .else

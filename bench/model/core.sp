@@ -1,8 +1,9 @@
 pump_core under its plate drivers with its output open
 .include ../../netlist/clock_gate.sp
+.include ../../netlist/skip_ctrl_cosim.sp
 
 * logic on kit cells
-.param logic_kit=1
+.param logic_kit=1 logic_skip=0
 
 * the open output settles from below within about 1.2 us: the highest level
 * in the last 0.2 us, and its rise between the last two tenths

@@ -1,8 +1,9 @@
 pump_core skip pulses from idle under its drivers, output held at 3.0 V
 .include ../../netlist/clock_gate.sp
+.include ../../netlist/skip_ctrl_cosim.sp
 
 * logic on kit cells
-.param logic_kit=1
+.param logic_kit=1 logic_skip=0
 
 * one gated pulse every five clock cycles; the third one is measured and the
 * five idle cycles before the first give the idle current of the clock gate

@@ -1,8 +1,9 @@
 pump_core cold start under its drivers into 200 pF and 40 uA
 .include ../../netlist/clock_gate.sp
+.include ../../netlist/skip_ctrl_cosim.sp
 
 * logic on kit cells
-.param logic_kit=1
+.param logic_kit=1 logic_skip=0
 
 * the clock gate asks for a pulse every cycle, as the comparator does while
 * VOUT is below its threshold; the divider loads the output as in the top
