@@ -106,3 +106,8 @@ clock tree, tie cells or port buffers, the flow beside the tests and the
 drawn core's sign-off beside the whole circuit's in CI. Still to try: a
 no-load snapshot taken nearer the burst, which would cut the 11 us no-load
 runs (19 in CI, the largest share) by up to 3 us.
+
+Later, where no row judges supply power, the whole-circuit decks run the
+same routed netlist co-simulated in Icarus (design note "Skip-control
+logic in the whole-circuit runs"): 216 s against 474 s for the no-load
+regulation run at tt, 81 s against 180 s at 40 uA.
