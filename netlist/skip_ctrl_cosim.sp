@@ -4,19 +4,17 @@
 * cell models, inside a top that sets its registers' state at t = 0
 * (scripts/cosim_top.py), compiled by make logic into
 * build/logic/skip_ctrl_cosim. The deck's parameter logic_skip picks the
-* state: 1 the skip-mode state of skip_registers.inc, 0 the
-* reset state, as with EN low. Same ports as the kit-cell
-* netlist skip_ctrl. The lgcp_1 clock gate is co-simulated with the rest: its
-* delay is in the bridges, and keeping it as a kit cell would take it out of
-* the routed netlist and add two bridges (GATE out, GCLK back in for ENQ's
-* flip-flop).
+* state: 1 the skip-mode state of skip_registers.inc, 0 the reset state, as
+* with EN low. Same ports as the kit-cell netlist skip_ctrl. The lgcp_1
+* clock gate is co-simulated with the rest: its delay is in the bridges, and
+* keeping it as a kit cell would cut it out of the routed netlist and add
+* two bridges (GATE out, GCLK back in for ENQ's flip-flop).
 .subckt skip_ctrl_cosim CLK EN PUMP GCLK ENQ READY VDD VSS
 
 * Co-simulation
-* Icarus finds no file at a path in capitals, since ngspice lowers the case
-* of sim_args; signoff links the image into the run's folder. The output
-* delay is the lgcp_1's falling delay below, the rest of the rising one is
-* in the input bridge.
+* ngspice lowers the case of sim_args, so signoff (and the model bench)
+* link the image into the run's folder. The output delay is the lgcp_1's
+* falling delay (below); the input bridge adds the rest of the rising one.
 .if (logic_skip)
 .model skip_ctrl_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/skip_ctrl_cosim" "+skip"] delay={vdd < 1.14 ? 135p : (vdd < 1.26 ? 84p : 51p)}
 .else
@@ -38,17 +36,17 @@ xpump_load3 pump_load3 PUMP VSS VSS VDD VSS sg13g2_o21ai_1
 xpump_load4 pump_load4 PUMP VDD VDD VSS sg13g2_and2_1
 
 * Bridges
-* Thresholds at VDD/2; in_low below in_high, since equal thresholds left every
-* output at 0. Delays from the lgcp_1's CLK to GCLK in the kit's Liberty
-* (typ 1.20 V, slow 1.08 V, fast 1.32 V, picked by VDD), for the clock buffer's
-* output edge (126 / 190 / 86 ps) into the GCLK buffer and ENQ's clock pin
-* (6.4 fF): rising 129.8 / 207.2 / 82.4 ps, falling 112.6 / 180.6 / 71.7 ps
-* at tt / slow / fast. Input bridge and co-simulation take the delay less half the output
-* edge; the output edge is the Liberty's
-* 20-80 % transition over 0.6 (41.5 / 64.6 / 27.6 ps rising, 32.9 / 52.9 /
-* 22.8 ps falling). The falling delay is the co-simulation's output delay,
-* since a shorter one made ngspice step back past the co-simulation's time
-* ("time reversal"); the input bridge adds the rest of the rising one.
+* Thresholds at VDD/2; in_low below in_high, since equal thresholds left
+* every output at 0. Delays from the lgcp_1's CLK to GCLK in the kit's
+* Liberty (typ 1.20 V, slow 1.08 V, fast 1.32 V, picked by VDD), for the
+* clock buffer's output edge (126 / 190 / 86 ps) into the GCLK buffer and
+* ENQ's clock pin (6.4 fF): rising 129.8 / 207.2 / 82.4 ps, falling 112.6 /
+* 180.6 / 71.7 ps at tt / slow / fast. Input bridge and co-simulation take
+* the delay less half the output edge, which is the Liberty's 20-80 %
+* transition over 0.6 (41.5 / 64.6 / 27.6 ps rising, 32.9 / 52.9 / 22.8 ps
+* falling). The co-simulation's output delay holds the falling delay: with
+* 1 ps there, ngspice stepped back past the co-simulation's time ("time
+* reversal").
 .model logic_in adc_bridge in_low={0.49*vdd} in_high={0.51*vdd}
 + rise_delay={vdd < 1.14 ? 18p : (vdd < 1.26 ? 11p : 8p)}
 + fall_delay=1p
