@@ -53,16 +53,19 @@ xpump_load4 pump_load4 PUMP VDD VDD VSS sg13g2_and2_1
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise={vdd < 1.14 ? 108p : (vdd < 1.26 ? 69p : 46p)}
 + t_fall={vdd < 1.14 ? 88p : (vdd < 1.26 ? 55p : 38p)}
-* ENQ and READY: the bridges hold every output low in the operating point,
-* so where the state holds them high they leave the co-simulation inverted
-* and this bridge inverts them back
-.model logic_held dac_bridge out_low={logic_skip ? vdd : 0} out_high={logic_skip ? 0 : vdd} out_undef={vdd/2}
-+ t_rise={vdd < 1.14 ? 108p : (vdd < 1.26 ? 69p : 46p)}
-+ t_fall={vdd < 1.14 ? 88p : (vdd < 1.26 ? 55p : 38p)}
 ain [CLK EN PUMP] [clk_d en_d pump_d] logic_in
 alogic [clk_d en_d pump_d] [gclk_d enq_d ready_d] skip_ctrl_image
 agclk [gclk_d] [GCLK] logic_out
-aheld [enq_d ready_d] [enq_a ready_a] logic_held
+* ENQ and READY: d_cosim holds every output low in the operating point, so
+* where the state holds them high they leave the co-simulation inverted and
+* the bridge's inputs invert them back. Swapping the bridge's levels instead
+* drove its output past 30 kV once READY fell (the dac_bridge ramps towards
+* out_high only from below).
+.if (logic_skip)
+aheld [~enq_d ~ready_d] [enq_a ready_a] logic_out
+.else
+aheld [enq_d ready_d] [enq_a ready_a] logic_out
+.endif
 
 * Drivers out of the logic
 * GCLK drives clock_gate's buf_2; ENQ and READY each through a buf_1, the

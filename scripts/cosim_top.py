@@ -158,8 +158,14 @@ def generate(text, state, ports=PORTS, source="netlist", state_source="state"):
     ]
     for port in inputs:
         lines.append(f"    reg {port}_set = 1'b0;")
+        lines.append(f"    reg {port}_level;")
+    lines.append("    // Inputs keep their last level while the bridge reads one between its")
+    lines.append("    // thresholds as unknown: a clock passing through x leaves a kit")
+    lines.append("    // flip-flop unknown where D differs from Q, on its falling edge too")
     for port in inputs:
-        lines.append(f"    wire {port}_in = hold ? {port}_set : {port};")
+        lines.append(f"    always @({port}) if ({port} === 1'b0 || {port} === 1'b1) {port}_level = {port};")
+    for port in inputs:
+        lines.append(f"    wire {port}_in = hold ? {port}_set : {port}_level;")
     for port in outputs:
         lines.append(f"    wire {port}_q;")
     connections = ", ".join(f".{port}({port}_in)" for port in inputs) + ", " + \
@@ -205,6 +211,9 @@ def generate(text, state, ports=PORTS, source="netlist", state_source="state"):
     lines.append("            #0.003;")
     lines.append("        end")
     lines.append("        #0.001;")
+    lines.append("        // the inputs as they stand, since a level held from t = 0 raises no event")
+    for port in inputs:
+        lines.append(f"        {port}_level = {port};")
     lines.append("        hold = 1'b0;")
     lines.append("        // each register must hold its state, or the run stops")
     for register in found:
