@@ -38,11 +38,14 @@ on transistors, so the analog blocks see real edges and drive real loads.
 | EN | into the logic | buf_16 as load: 17.0 fF against 18.1 fF of RESET_B and D pins | adc_bridge |
 | PUMP | into the logic | the four cell inputs it drives in the routed netlist: and2_1 A twice, inv_2 A, o21ai_1 A1, their other inputs at their skip-state levels | adc_bridge |
 | GCLK | out of the logic | clock_gate's buf_2 (xgclk_buf), as with the kit cells | dac_bridge `logic_out` |
-| ENQ | out of the logic | buf_1 into nov_gen | dac_bridge `logic_held` |
-| READY | out of the logic | buf_1 as the port's driver | dac_bridge `logic_held` |
+| ENQ | out of the logic | buf_1 into nov_gen | dac_bridge `logic_out` |
+| READY | out of the logic | buf_1 as the port's driver | dac_bridge `logic_out` |
 
 The bridges' levels are `{vdd}`; the input thresholds are 0.49 and 0.51
-VDD (equal thresholds left every output at 0). The input bridge and
+VDD (equal thresholds left every output at 0). Between them the input
+bridge gives an unknown, and a kit flip-flop whose clock passes through an
+unknown with D unlike Q turns unknown, on a falling edge too; so the top
+passes each input on at its last known level. The input bridge and
 d_cosim together delay GCLK by the integrated clock gate's (sg13g2_lgcp_1)
 CLK-to-GCLK delay in the kit's Liberty, for the clock buffer's edge into
 6.4 fF, less half the output bridge's edge, so that GCLK crosses VDD/2
@@ -93,10 +96,13 @@ and bench/skip_registers.inc) therefore:
 
 d_cosim holds its outputs at 0 in the operating point. ENQ and READY are
 high in the skip state, so with `+skip` they leave the co-simulation
-inverted, and `logic_held` swaps its levels by `logic_skip`: the operating
-point has ENQ and READY high, as the `.ic` of bench/skip_state.inc has
-them. `make logic` compiles the image with `-s skip_ctrl_cosim`: with the
-kit's unused cell modules as roots, ivlng took the ports of another one.
+inverted, and the output bridge's inputs invert them back (`~`, chosen by
+`logic_skip`): the operating point has ENQ and READY high, as the `.ic` of
+bench/skip_state.inc has them. (A bridge with its levels swapped instead
+ramped READY past 30 kV once READY fell: the dac_bridge ramps towards its
+high level from below only.) `make logic` compiles the image with
+`-s skip_ctrl_cosim`: with the kit's unused cell modules as roots, ivlng
+took the ports of another one.
 
 ## Kit cells against co-simulation
 
@@ -107,51 +113,63 @@ as the benches' post scripts print them.
 | run | logic | vout_mean_v | ripple_mv | other figures | deck to log | time points |
 |---|---|---|---|---|---|---|
 | regulation, tt, 0 uA | kit cells | 3.0112 | 57.345 | p_clock_uw 6.356, pin_uw 25.125 | 474 s | 63 407 |
-| | co-simulated | 3.0112 | 57.345 | p_clock_uw 3.714, pin_uw 22.456 | 216 s | 66 829 |
+| | co-simulated | 3.0112 | 57.345 | p_clock_uw 3.714, pin_uw 22.456 | 208 s | 66 829 |
 | regulation, tt, 40 uA | kit cells | 3.0069 | 68.283 | efficiency_pct 50.733, p_clock_uw 7.037 | 180 s | 24 503 |
-| | co-simulated | 3.0069 | 68.294 | efficiency_pct 51.412, p_clock_uw 3.919 | 81 s | 25 632 |
+| | co-simulated | 3.0069 | 68.294 | efficiency_pct 51.412, p_clock_uw 3.919 | 83 s | 25 632 |
 | startup, slow, 40 uA | kit cells | | | t_start_us 4.3234, vout_settled_v 3.0178 | 1291 s | 146 988 |
-| | co-simulated | | | t_start_us 4.3260, vout_settled_v 3.0179 | 535 s | 153 778 |
+| | co-simulated | | | t_start_us 4.3259, vout_settled_v 3.0179 | 557 s | 153 727 |
+| regulation, fast, 40 uA | kit cells | 3.0113 | 92.980 | efficiency_pct 43.788, p_clock_uw 12.395 | 203 s | 24 462 |
+| | co-simulated | 3.0113 | 92.983 | efficiency_pct 44.498, p_clock_uw 7.951 | 92 s | 25 697 |
 
 The means agree to 0.1 mV or better (within 1 mV), the ripple to
 0.011 mV (within 2 mV), the start-up time to 0.06 % (within 2 %). The
 co-simulated runs miss the logic's own supply power, 2.6 uW at no load and
-3.1 uW at 40 uA in p_clock_uw, and with it 0.68 points of efficiency:
-why the efficiency and idle_power rows keep the kit cells. With an XSPICE
-device in the circuit ngspice lowers trtol from 7 to 1; the co-simulating
-decks set it back (`set xtrtol=7`): the same no-load run at trtol 1 took
-308 s and 85 644 time points for 3.0112 V and 57.346 mV.
+3.1 uW at 40 uA at tt, 4.4 uW at fast, in p_clock_uw, and with it 0.68
+and 0.71 points of efficiency: why the efficiency and idle_power rows keep
+the kit cells. With an XSPICE device in the circuit ngspice lowers trtol
+from 7 to 1; the co-simulating decks set it back (`set xtrtol=7`): the
+same no-load run at trtol 1 took 308 s and 85 644 time points for
+3.0112 V and 57.346 mV.
 
-Runs: `signoff sim` of the scratch configuration below at commit
-2032ee2 (co-simulated) and 518e004 (kit cells; the decks differ from
-2032ee2 only in `set xtrtol`, which acts on XSPICE devices alone):
+Runs: `signoff sim` of the scratch configuration below, co-simulated at
+commit 3243827, kit cells at 518e004 (tt at 0 uA, start-up at slow),
+5ab5215 (tt at 40 uA) and 9b6514f (fast); the kit-cell branch of the
+decks is the same at all four, and `set xtrtol` acts on XSPICE devices
+alone:
 
 | run | command |
 |---|---|
 | regulation, 0 uA, kit cells | `signoff sim build/cmp/cmp.toml regulation_cmp --corner tt --at iload=0 --at logic_force=1 --samples 0` |
-| regulation, 0 uA, co-simulated | `signoff sim build/cmp/cmp.toml regulation_x --corner tt --at iload=0 --samples 0` |
-| regulation, 40 uA, kit cells | `signoff sim build/cmp/cmp.toml regulation_cmp --corner tt --at iload=40u --samples 0` |
-| regulation, 40 uA, co-simulated | `signoff sim build/cmp/cmp.toml regulation_cmp --corner tt --at iload=40u --at logic_force=0 --samples 0` |
+| regulation, 0 uA, co-simulated | `signoff sim build/cmp/cmp.toml regulation_cmp --corner tt --at iload=0 --samples 0` |
+| regulation, 40 uA, kit cells | `signoff sim build/cmp/cmp.toml regulation_cmp --corner tt --at iload=40u --samples 0` (fast: `signoff sim signoff/purepump.toml regulation --corner fast --at iload=40u --samples 0`) |
+| regulation, 40 uA, co-simulated | `signoff sim build/cmp/cmp.toml regulation_cmp --corner tt --at iload=40u --at logic_force=0 --samples 0` (and `--corner fast`) |
 | startup, kit cells | `signoff sim build/cmp/cmp.toml startup_cmp --corner slow --at logic_force=1 --samples 0` |
 | startup, co-simulated | `signoff sim build/cmp/cmp.toml startup_cmp --corner slow --samples 0` |
-
-The model bench at tt (`signoff sim signoff/purepump.toml model --corner
-tt --samples 0`, commit 1b5004d) runs its whole-circuit deck co-simulated
-in 79 s: vout_transistor_v 3.0069 V, ripple_transistor_mv 68.294,
-vout_error_mv 0.999 (model_agreement, at most 40).
 
 ENQ, P2 and P4 stay at VDD over the first 200 ns of the no-load runs, in
 both (largest difference between the two 0.0 mV; no gated pulse comes
 before the first skip burst, 2.5 us in). Had ENQ's register started in
 reset, ENQ would fall within the first nanosecond and hold P2 and P4 low.
 
+The other decks, each once at tt against the figures of the README's CI
+run of commit 1fc8a3e (kit cells), with `signoff sim signoff/purepump.toml
+BENCH --corner tt --samples 0`:
+
+| bench | logic | figure here | CI run, kit cells | deck to log | commit |
+|---|---|---|---|---|---|
+| stress (1.32 V) | co-simulated | hv_max_v 3.1738, nplus_min_v -0.1957, pplus_forward_max_v 1.0047 | 3.174, -0.196, 1.004 | 520 s | 3243827 |
+| core_iv | co-simulated | iout_min_ua 230.91 | 230.9 | 299 s | 3243827 |
+| regulation, 20 uA (`--at iload=20u`) | co-simulated | vout_mean_v 3.0093 | 3.009 | 94 s | 3243827 |
+| model | co-simulated whole circuit | vout_error_mv 0.999, vout_transistor_v 3.0069 | 1.00 | 93 s (circuit deck) | 3243827 |
+| idle_power | kit cells | pin_uw 25.198 | 25.2 | | 1b5004d |
+| nov | kit cells | sep_21_ns 0.2064 | 0.206 | | 1b5004d |
+
 The scratch configuration, build/cmp/cmp.toml, is written by hand under
 build/ and not committed. It includes signoff/purepump.toml and adds
 copies of the regulation and startup decks under build/cmp/, whose
-includes point back into the project: regulation_cmp and regulation_x
-save v(xdut.enq), v(xdut.p2) and v(xdut.p4) as well, regulation_x with
-`set xtrtol=7` (as the committed deck now has), and the copies take
-`logic_kit` from a parameter `logic_force` (-1 keeps the deck's choice),
+includes point back into the project: regulation_cmp saves v(xdut.enq),
+v(xdut.p2) and v(xdut.p4) as well, and both copies take `logic_kit` from
+a parameter `logic_force` (-1 keeps the deck's choice),
 since signoff refuses `--at logic_kit`: the decks use that parameter only
 in `.if`, without braces. The figures and times are those of each run
 folder (spec/BENCH/POINT/run.sp to run.log), several runs side by side
