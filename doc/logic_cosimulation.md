@@ -162,7 +162,7 @@ BENCH --corner tt --samples 0`:
 | regulation, 20 uA (`--at iload=20u`) | co-simulated | vout_mean_v 3.0093 | 3.009 | 94 s | 3243827 |
 | model | co-simulated whole circuit | vout_error_mv 0.999, vout_transistor_v 3.0069 | 1.00 | 93 s (circuit deck) | 3243827 |
 | idle_power | kit cells | pin_uw 25.198 | 25.2 | | 1b5004d |
-| nov | kit cells | sep_21_ns 0.2064 | 0.206 | | 1b5004d |
+| nov | kit cells | sep_21_ns 0.2064 | 0.206 | | 9b6514f |
 
 The scratch configuration, build/cmp/cmp.toml, is written by hand under
 build/ and not committed. It includes signoff/purepump.toml and adds
