@@ -151,7 +151,7 @@ both (largest difference between the two 0.0 mV; no gated pulse comes
 before the first skip burst, 2.5 us in). Had ENQ's register started in
 reset, ENQ would fall within the first nanosecond and hold P2 and P4 low.
 
-The other decks, each once at tt against the figures of the README's CI
+The other decks, each once at tt against the figures of the user guide's CI
 run of commit 1fc8a3e (kit cells), with `signoff sim signoff/purepump.toml
 BENCH --corner tt --samples 0`:
 
