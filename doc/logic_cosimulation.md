@@ -151,7 +151,7 @@ both (largest difference between the two 0.0 mV; no gated pulse comes
 before the first skip burst, 2.5 us in). Had ENQ's register started in
 reset, ENQ would fall within the first nanosecond and hold P2 and P4 low.
 
-The other decks, each once at tt against the figures of the user guide's CI
+The other decks, once at tt unless named, against the figures of the user guide's CI
 run of commit 1fc8a3e (kit cells), with `signoff sim signoff/purepump.toml
 BENCH --corner tt --samples 0`:
 
@@ -160,6 +160,8 @@ BENCH --corner tt --samples 0`:
 | stress (1.32 V) | co-simulated | hv_max_v 3.1738, nplus_min_v -0.1957, pplus_forward_max_v 1.0047 | 3.174, -0.196, 1.004 | 520 s | 3243827 |
 | core_iv | co-simulated | iout_min_ua 230.91 | 230.9 | 299 s | 3243827 |
 | regulation, 20 uA (`--at iload=20u`) | co-simulated | vout_mean_v 3.0093 | 3.009 | 94 s | 3243827 |
+| regulation, 0 uA, slow / fast (`--corner slow`, `fast`) | co-simulated | vout_mean_v 3.0074 / 3.0171 | 3.008 / 3.017 | 211 / 226 s | 3243827 |
+| regulation, 50 uA, slow | co-simulated | vout_mean_v 3.0008 (load_50u_stretch) | 3.001 | 85 s | 3243827 |
 | model | co-simulated whole circuit | vout_error_mv 0.999, vout_transistor_v 3.0069 | 1.00 | 93 s (circuit deck) | 3243827 |
 | idle_power | kit cells | pin_uw 25.198 | 25.2 | | 1b5004d |
 | nov | kit cells | sep_21_ns 0.2064 | 0.206 | | 9b6514f |
