@@ -1,6 +1,7 @@
 pump_core output current against a held output voltage
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 
@@ -9,6 +10,9 @@ pump_core output current against a held output voltage
 * a 2.51 us run of this bench at slow and at fast.
 .param tstart=0.51u tstop=1.01u
 .csparam tstart={tstart} tstop={tstop}
+
+* logic co-simulated, from the reset state
+.param logic_kit=0 logic_skip=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -92,6 +96,10 @@ vhold_3p0 hold_3p0 0 3.0
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for XSPICE devices, the co-simulation's
+* bridges: keep 7, as with kit cells, for the same figures in two thirds of
+* the time points
+set xtrtol=7
 save i(vout_0p3) i(vout_0p6) i(vout_1p0) i(vout_1p5) i(vout_2p0) i(vout_2p5) i(vout_2p85) i(vout_3p0)
 tran 0.2n $&tstop
 

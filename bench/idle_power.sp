@@ -2,14 +2,19 @@ purepump input power at no load
 .include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp
 .include ../netlist/comparator.sp
 .include fixture.inc
 .include skip_state.inc
+.include skip_registers.inc
 
 .param iload=0
+
+* logic on kit cells: this row judges supply power
+.param logic_kit=1 logic_skip=1
 
 * enable held high through 1 kOhm
 ven enable_source 0 {vdd}

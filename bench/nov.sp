@@ -2,6 +2,7 @@
 
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/comparator.sp
 
@@ -9,6 +10,9 @@
 * The EN synchroniser passes the first pulse at the third rising clock edge
 * after EN rises (160 ns, and 460 ns after the restart); the plate edges are
 * measured in the second pulse after the restart.
+* logic on kit cells
+.param logic_kit=1 logic_skip=0
+
 .param ten_on=40n tskip=190n tresume=240n ten_off=295n ten_back=315n
 .param tcycle=505n tend=560n
 .csparam ten_off={ten_off} ten_back={ten_back} tcycle={tcycle} tend={tend} vsup={vdd}

@@ -2,6 +2,7 @@ purepump start-up from a discharged output at 40 uA
 .include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
+.include ../netlist/skip_ctrl_cosim.sp
 .include ../netlist/nov_gen.sp
 .include ../netlist/pump_core.sp
 .include ../netlist/divider.sp
@@ -9,6 +10,9 @@ purepump start-up from a discharged output at 40 uA
 .include fixture.inc
 
 .param iload=40u clock_delay=10n
+
+* logic co-simulated, from the reset state
+.param logic_kit=0 logic_skip=0
 
 * enable, low for the first 2 ns
 * EN low clears the skip-control registers, as at power-on, so the run
@@ -25,6 +29,10 @@ ren enable_source en 1k
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for XSPICE devices, the co-simulation's
+* bridges: keep 7, as with kit cells, for the same figures in two thirds of
+* the time points
+set xtrtol=7
 run
 write startup.raw
 .endc

@@ -1,9 +1,15 @@
 purepump on transistors at 40 uA in skip mode
+.include ../../netlist/clock_gate.sp
+.include ../../netlist/skip_ctrl_cosim.sp
 .include ../stimulus.inc
 .include ../supply_split.inc
 .include ../skip_state.inc
 
 .param iload=40u
+
+* logic co-simulated from the skip-mode state: no figure of this deck is a
+* supply power
+.param logic_kit=0 logic_skip=1
 
 * enable held high through 1 kOhm
 ven enable_source 0 {vdd}
@@ -22,6 +28,10 @@ ren enable_source en 1k
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for XSPICE devices, the co-simulation's
+* bridges: keep 7, as with kit cells, for the same figures in two thirds of
+* the time points
+set xtrtol=7
 run
 write circuit.raw
 .endc
