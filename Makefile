@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots clean
+.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots clean
 
 all: test layout logic signoff
 
@@ -98,6 +98,14 @@ tables:
 # generated inputs
 savelist: logic
 	python3 -m purepump.savelist bench/stress.sp > bench/stress_save.inc
+
+# skip-state snapshot: a long no-load run at each corner from the current
+# state, then the analog .ic lines of bench/skip_state.inc from the last
+# whole skip period of each (margin above the burst level in volts)
+ORBIT = build/skip_orbit/$(1)/spec/skip_orbit/$(1)/skip_orbit.raw
+skip-state: logic
+	for corner in tt slow fast; do signoff sim $(CONFIG) skip_orbit --corner $$corner --samples 0 --out build/skip_orbit/$$corner || exit 1; done
+	python3 -m purepump.snapshot bench/skip_state.inc slow=$(call ORBIT,slow):0.005 tt=$(call ORBIT,tt):0.02 fast=$(call ORBIT,fast):0.005
 
 cases:
 	python3 tests/cases/make_cases.py

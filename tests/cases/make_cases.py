@@ -71,6 +71,51 @@ def skip_mode(duration, supply_pulse):
     return time, vout, gclk, idd
 
 
+# No-load skip orbit for the snapshot generator: one-pulse bursts every
+# ORBIT_PERIOD from ORBIT_FIRST, each lifting VOUT by ORBIT_STEP in 10 ns
+# from ORBIT_LEVEL, then a linear droop back to it; a free-running
+# comparator clock whose falling edges cross VDD/2 at 30.5 ns + n x 50 ns;
+# every other node linear in time, node k at 1 + 0.1 k + 1e4 t V
+ORBIT_FIRST = 0.5e-6
+ORBIT_PERIOD = 1e-6
+ORBIT_BURSTS = 5
+ORBIT_LEVEL = 3.0
+ORBIT_STEP = 0.02
+ORBIT_NODES = [
+    "v(vref)", "v(xdut.vfb)", "v(xdut.xdivider.t1)", "v(xdut.xdivider.t2)", "v(xdut.xdivider.t3)",
+    "v(xdut.xcore.n1)", "v(xdut.xcore.n2)", "v(xdut.xcore.n3)", "v(xdut.xcore.n4)",
+    "v(xdut.xcore.w3)", "v(xdut.xcore.wo)", "v(xdut.xcore.wr)", "v(xdut.xcore.g1)",
+    "v(xdut.xcore.g2)", "v(xdut.xcore.g3)", "v(xdut.xcore.go)", "v(xdut.xcore.m3)",
+]
+
+
+def skip_orbit():
+    stop = ORBIT_FIRST + (ORBIT_BURSTS - 1) * ORBIT_PERIOD + 0.2e-6
+    bursts = ORBIT_FIRST + ORBIT_PERIOD * np.arange(ORBIT_BURSTS)
+    # clock pulses of the bursts, 1 ns edges, 24 ns high
+    gclk_points = [(0.0, 0.0)]
+    vout_points = [(0.0, ORBIT_LEVEL + ORBIT_STEP * (1 - (ORBIT_FIRST + 10e-9) / ORBIT_PERIOD))]
+    for burst in bursts:
+        gclk_points += [(burst - 0.5e-9, 0.0), (burst + 0.5e-9, 1.2), (burst + 24.5e-9, 1.2), (burst + 25.5e-9, 0.0)]
+        vout_points += [(burst, ORBIT_LEVEL), (burst + 10e-9, ORBIT_LEVEL + ORBIT_STEP)]
+    gclk_points.append((stop, 0.0))
+    vout_points.append((stop, ORBIT_LEVEL + ORBIT_STEP * (1 - (stop - bursts[-1] - 10e-9) / (ORBIT_PERIOD - 10e-9))))
+    # comparator clock high from 5 ns to 30 ns of each 50 ns
+    cmp_points = []
+    for start in np.arange(0.0, stop - 50e-9, 50e-9):
+        cmp_points += [(start + 4.5e-9, 0.0), (start + 5.5e-9, 1.2), (start + 30e-9, 1.2), (start + 31e-9, 0.0)]
+    times = sorted({round(t, 13) for t, _ in gclk_points + vout_points + cmp_points} | {0.0, stop})
+    time = np.array(times)
+    columns = {"time": time}
+    columns["v(vout)"] = np.interp(time, *zip(*vout_points))
+    columns["v(xdut.gclk)"] = np.interp(time, *zip(*gclk_points))
+    columns["v(xdut.cmpclk)"] = np.interp(time, *zip(*cmp_points))
+    columns["v(vdd_core)"] = np.full_like(time, 1.2)
+    for index, node in enumerate(ORBIT_NODES):
+        columns[node] = 1.0 + 0.1 * index + 1e4 * time
+    return columns
+
+
 def main():
     # Sawtooth ripple: 80 mV peak to peak around 3.00 V
     time, vout, gclk, _ = skip_mode(10e-6, 0.0)
@@ -122,6 +167,9 @@ def main():
         split[f"v(vdd_{source})"] = np.full_like(time, 1.2)
         split[f"i(vdd_{source})"] = -current
     write_raw("skip_split.raw", split, binary=True)
+
+    # No-load skip orbit for the skip-state snapshot
+    write_raw("skip_orbit.raw", skip_orbit(), binary=True)
 
     # Bad input
     with open(os.path.join(HERE, "empty.txt"), "w") as handle:
