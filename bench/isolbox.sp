@@ -49,9 +49,9 @@ cready ready 0 5f
 * discharged output, supply already up
 .ic v(vout)=0
 
-* operating point
-* 1 GOhm from every node to ground: the core's switch gates and wells float in DC
-.options rshunt=1e9
+* operating point: the core's floating gates and wells, and no other node,
+* as in the whole-circuit benches (design review R3)
+.include shunts.inc
 
 .control
 set num_threads=1

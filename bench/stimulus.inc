@@ -16,7 +16,5 @@ iload sink 0 {iload}
 * READY into a logic input and its wire
 cready ready 0 5f
 
-* operating point
-* 1 GOhm from every node to ground, at most 4 nA a node: the core's switch
-* gates and wells float in DC, and the op fails without a shunt.
-.options rshunt=1e9
+* operating point: the core's floating gates and wells, and no other node
+.include shunts.inc

@@ -333,7 +333,7 @@ def main():
 
     # divider and comparator
     text = simulate("loop")
-    loop_dc = read_figures(text, ["ratio", "r_divider_mohm", "ratio_shunt"], "loop")
+    loop_dc = read_figures(text, ["ratio", "r_divider_mohm"], "loop")
     loop = loop_figures(read_raw(os.path.join(folder, "loop.raw")), vdd, 2e-6, 2.8e-6, 0.7e-6, loop_dc["ratio"])
 
     core_fit = core_parameters(vdd, core["voc_v"], PULSE_VOUT, pulse["q_out"], vso, cap)
@@ -366,7 +366,6 @@ def main():
         "q_loss_pc": parameters["q_loss"] * 1e12,
         "tau_ns": pulse["tau"] * 1e9,
         "ratio": loop_dc["ratio"],
-        "ratio_shunt": loop_dc["ratio_shunt"],
         "r_divider_mohm": loop_dc["r_divider_mohm"],
         "trip_down_v": loop["trip_down"],
         "trip_up_v": loop["trip_up"],

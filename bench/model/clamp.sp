@@ -5,8 +5,16 @@ vdd vdd 0 {vdd}
 xcore vdd 0 0 0 0 0 out pump_core
 iload out 0 40u
 
-* 1 GOhm from every node to ground: the core's switch gates and wells float in DC
-.options rshunt=1e9
+* 1 GOhm from each of the core's switch gates and wells to ground, which
+* float in DC, and from no other node, as in the whole-circuit benches
+rshunt_g1 xcore.g1 0 1e12
+rshunt_g2 xcore.g2 0 1e12
+rshunt_g3 xcore.g3 0 1e12
+rshunt_go xcore.go 0 1e12
+rshunt_m3 xcore.m3 0 1e12
+rshunt_w3 xcore.w3 0 1e12
+rshunt_wo xcore.wo 0 1e12
+rshunt_wr xcore.wr 0 1e12
 
 .control
 set num_threads=1

@@ -53,19 +53,13 @@ let r_divider_mohm = v(vout)/i(vout)/1e6
 echo ratio = $&ratio
 echo r_divider_mohm = $&r_divider_mohm
 
-* the trip runs under the 1 GOhm node shunts of the whole-circuit fixture,
-* which load the divider's nodes and lower its tap; levels about the ratio
-* that the divider has there
-option rshunt=1e9
-op
-let ratio_shunt = v(vout)/v(vfb)
-echo ratio_shunt = $&ratio_shunt
-let vcenter = 0.6 * ratio_shunt
-let vtap = (vcenter + 0.07) / ratio_shunt
+* levels about the divider's own threshold: no node shunt here, as in the
+* whole-circuit benches, so OFFSET is the comparator's and the loop's
+let vcenter = 0.6 * ratio
+let vtap = (vcenter + 0.07) / ratio
 alterparam vcenter = $&vcenter
 alterparam vtap = $&vtap
 reset
-option rshunt=1e9
 
 save cmpclk pump vout vfb vref
 tran 0.1n $&tend 0 0.5n

@@ -52,7 +52,16 @@ vhold hold 0 {vhold}
 .ic v(enq)={vdd} v(ready)={vdd}
 .ic v(xcore.n1)={vdd} v(xcore.n2)={vhold-vdd/2} v(xcore.n3)={vhold-vdd/2} v(xcore.n4)={vhold+vdd}
 
-.options rshunt=1e9
+* 1 GOhm from each of the core's switch gates and wells to ground, which
+* float in DC, and from no other node, as in the whole-circuit benches
+rshunt_g1 xcore.g1 0 1e12
+rshunt_g2 xcore.g2 0 1e12
+rshunt_g3 xcore.g3 0 1e12
+rshunt_go xcore.go 0 1e12
+rshunt_m3 xcore.m3 0 1e12
+rshunt_w3 xcore.w3 0 1e12
+rshunt_wo xcore.wo 0 1e12
+rshunt_wr xcore.wr 0 1e12
 .options method=gear
 
 .control

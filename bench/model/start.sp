@@ -31,8 +31,17 @@ xdivider vout vfb 0 divider
 
 .ic v(vout)=0
 
-* 1 GOhm from every node to ground: the core's switch gates and wells float in DC
-.options rshunt=1e9
+* 1 GOhm from each of the core's switch gates and wells to ground, which
+* float in DC, and from no other node: the divider loads the output as in
+* the top cell (design review R3)
+rshunt_g1 xcore.g1 0 1e12
+rshunt_g2 xcore.g2 0 1e12
+rshunt_g3 xcore.g3 0 1e12
+rshunt_go xcore.go 0 1e12
+rshunt_m3 xcore.m3 0 1e12
+rshunt_w3 xcore.w3 0 1e12
+rshunt_wo xcore.wo 0 1e12
+rshunt_wr xcore.wr 0 1e12
 .options method=gear
 
 .control
