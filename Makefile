@@ -105,7 +105,7 @@ savelist: logic
 ORBIT = build/skip_orbit/$(1)/spec/skip_orbit/$(1)/skip_orbit.raw
 skip-state: logic
 	for corner in tt slow fast; do signoff sim $(CONFIG) skip_orbit --corner $$corner --samples 0 --out build/skip_orbit/$$corner || exit 1; done
-	python3 -m purepump.snapshot bench/skip_state.inc slow=$(call ORBIT,slow):0.005 tt=$(call ORBIT,tt):0.02 fast=$(call ORBIT,fast):0.005
+	python3 -m purepump.snapshot bench/skip_state.inc slow=$(call ORBIT,slow):0.01 tt=$(call ORBIT,tt):0.02 fast=$(call ORBIT,fast):0.01
 
 cases:
 	python3 tests/cases/make_cases.py

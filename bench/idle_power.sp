@@ -16,9 +16,9 @@ ven enable_source 0 {vdd}
 ren enable_source en 1k
 
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
-* the first whole skip period from the skip-state .ic, about 5.6 us long
-* at tt, after 2.5 us of idling
-.tran 0.2n 11u
+* the first whole skip period from the skip-state .ic, 6.95 us long at tt
+* after 2.1 us of idling; the next burst at 9.06 us (bench/regulation.sp)
+.tran 0.2n 9.5u
 
 .control
 set num_threads=1

@@ -13,10 +13,15 @@ purepump regulation in skip mode
 ven enable_source 0 {vdd}
 ren enable_source en 1k
 
-* at no load the window is the first whole skip period, 4.9 to 5.6 us long
-* after 1.5 to 3.6 us of idling from the skip-state .ic; at load it holds
-* ten or more after 0.5 us
-.param tstop={iload < 1u ? 11u : 4u}
+* At no load the window is the first whole skip period from the skip-state
+* .ic, which stands 10 / 20 / 10 mV above the burst level at slow / tt /
+* fast: 6.6 / 6.95 / 5.6 us after 1.5 / 2.1 / 0.6 us of idling, the next
+* burst at 8.11 / 9.06 / 6.21 us (362 / 445 / 299 s a run). At 5 mV the
+* first decision came below VREF, whose kickback relaxes while the clock
+* waits, and the output pumped at once. tt keeps 20 mV and 11 us for the 16
+* seeds, whose thresholds spread either way. At load the window holds ten
+* or more periods after 0.5 us.
+.param tstop={iload < 1u ? (vdd < 1.14 ? 8.7u : (vdd < 1.26 ? 11u : 6.8u)) : 4u}
 
 .save v(vout) i(vsense) v(xdut.gclk) i(vdivider) v(xdut.vfb) v(vref) v(xdut.pump)
 .save v(vdd_drivers) i(vdd_drivers) v(vdd_core) i(vdd_core)

@@ -18,7 +18,7 @@ ren enable_source en 1k
 * The regulation bench at no load, run on until the skip periods have
 * settled: python3 -m purepump.snapshot reads the last whole period and
 * writes the analog .ic lines of skip_state.inc.
-.param tstop=36u
+.param tstop=40u
 
 * every node that holds charge: the core's labelled nets, the divider's
 * string and tap, VREF and its decoupling, the output

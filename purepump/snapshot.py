@@ -21,11 +21,12 @@ from purepump.waveform import MeasurementError, read_raw
 
 CLOCK_PERIOD = 50e-9
 BEFORE_FALL = 2e-9
-# periods that must agree before the snapshot is taken from the last one
-SETTLED_PERIODS = 2
+# the last two whole skip periods must agree this well: the snapshot is
+# taken before the burst that ends the last one
+SETTLED_PERIODS = 1
 SETTLED_PERIOD_REL = 0.02
-SETTLED_MEAN = 0.5e-3
-SETTLED_RIPPLE = 0.5e-3
+SETTLED_MEAN = 0.3e-3
+SETTLED_RIPPLE = 0.3e-3
 
 # node in the bench, column in the run; in the order of the file
 NODES = [

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 xcore vdd 0 0 0 0 0 out pump_core
 iload out 0 40u
 
-* 1 GOhm from each of the core's switch gates and wells to ground, which
+* 1 TOhm from each of the core's switch gates and wells to ground, which
 * float in DC, and from no other node, as in the whole-circuit benches
 rshunt_g1 xcore.g1 0 1e12
 rshunt_g2 xcore.g2 0 1e12

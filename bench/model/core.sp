@@ -29,7 +29,7 @@ xcap out 0 cap_cmim w=40u l=40u
 * through leakage
 .ic v(out)={3*vdd} v(xcore.n1)={vdd} v(xcore.n2)={2*vdd} v(xcore.n3)={2*vdd} v(xcore.n4)={4*vdd}
 
-* 1 GOhm from each of the core's switch gates and wells to ground, which
+* 1 TOhm from each of the core's switch gates and wells to ground, which
 * float in DC, and from no other node, as in the whole-circuit benches
 rshunt_g1 xcore.g1 0 1e12
 rshunt_g2 xcore.g2 0 1e12

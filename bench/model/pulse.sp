@@ -52,7 +52,7 @@ vhold hold 0 {vhold}
 .ic v(enq)={vdd} v(ready)={vdd}
 .ic v(xcore.n1)={vdd} v(xcore.n2)={vhold-vdd/2} v(xcore.n3)={vhold-vdd/2} v(xcore.n4)={vhold+vdd}
 
-* 1 GOhm from each of the core's switch gates and wells to ground, which
+* 1 TOhm from each of the core's switch gates and wells to ground, which
 * float in DC, and from no other node, as in the whole-circuit benches
 rshunt_g1 xcore.g1 0 1e12
 rshunt_g2 xcore.g2 0 1e12

@@ -31,7 +31,7 @@ xdivider vout vfb 0 divider
 
 .ic v(vout)=0
 
-* 1 GOhm from each of the core's switch gates and wells to ground, which
+* 1 TOhm from each of the core's switch gates and wells to ground, which
 * float in DC, and from no other node: the divider loads the output as in
 * the top cell (design review R3)
 rshunt_g1 xcore.g1 0 1e12
