@@ -89,10 +89,11 @@ costs margin on a row; *low* costs CPU time or a later step.
        2/0.5 um; rhigh 1.5 um wide in five equal 300 kOhm units and a short
        fixed 3.8 kOhm unit. Nothing is trimmed. Own rows hold the two
        sigmas and the nominal offset and ratio (below).
-     - Window budget below: 50.0 + 18.8 + 58.1 = 126.9 mV at the worst
-       corner and load (fast, no load), within 150 mV; with the own rows'
-       limits 131.1 mV. `regulation` at tt with 16 seeds at 0 and 40 uA:
-       2.997 to 3.019 V, all 32 runs (row vout_mean_mismatch met). Met.
+     - Window budget below: 50.0 + 18.8 + 56.5 = 125.3 mV at the worst
+       corner and load (fast, no load, without the bench shunts of R3),
+       within 150 mV; with the own rows' limits 129.5 mV. `regulation` at
+       tt with 16 seeds at 0 and 40 uA, with the shunts: 2.997 to 3.019 V,
+       all 32 runs (row vout_mean_mismatch met). Met.
    * - D8
      - Falling plates take n2 and n3 below ground at start-up and at each EN
        restart, and PMOS drains rise above their wells while the stage
@@ -246,11 +247,17 @@ costs margin on a row; *low* costs CPU time or a later step.
        sits 3.0 mV low at tt, so every printed mean is about 15 / 23 / 9 mV
        above that of the circuit without the shunts.
      - medium
-     - None in the circuit, which has no such shunt. The model's offset is
-       read under the same shunts, so the model follows the benches it is
-       judged against, and the datasheet names the shift.
-     - model bench at commit eb0cf3f: divider ratio 4.9484 without the
-       shunts, 4.9742 with them (tt). Open.
+     - None in the circuit, which has no such shunt. The benches shunt only
+       the core's eight floating gate and well nets, 1 TOhm each
+       (bench/shunts.inc, explicit in the model bench's core decks); the
+       model's loop deck has none, so its offset is the comparator's and
+       the loop's. The skip-state snapshot is read again without the
+       shunts (doc/failures/bench_node_shunts.md).
+     - `regulation --corner C --at iload=0|40u` at commit c310700, each
+       against the same run with `--at rshunt_core=5e11`: no mean or ripple
+       moves by 0.01 mV at any corner. Means without the shunts 2.981 to
+       3.012 V, against 3.004 to 3.017 V before; the fixed unit stays
+       4.1 um (D7). Fixed.
 
 Review of the skip-control logic and the model
 ----------------------------------------------
@@ -366,7 +373,39 @@ comparator's, the divider's fixed ratio and the skip step). Each term is
 taken at VOUT. The comparator term is 5 sigma times the divider ratio 4.95,
 and the divider term 3 sigma of the ratio error times 3.0 V. Ripple and
 mean are taken together at each corner and load of the regulation runs,
-and the worst pair counts. All figures are from the CI run named above.
+and the worst pair counts. The two sigmas are from the CI run named
+above; ripple and mean from the regulation runs without the bench shunts
+at commit c310700 (R3; `signoff sim signoff/purepump.toml regulation
+--corner C --at iload=I --samples 0`; fast at 20 uA stopped there with
+"timestep too small" at VREF and is from the same deck with trtol = 1,
+which the deck now sets), whose six means at no load and 40 uA span 2.981
+to 3.012 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - 0 uA: mean, ripple
+     - 20 uA
+     - 40 uA
+   * - tt
+     - 3.0005 V, 66.7 mV
+     - 2.9961 V, 68.6 mV
+     - 2.9913 V, 71.5 mV
+   * - slow
+     - 2.9890 V, 44.9 mV
+     - 2.9845 V, 46.7 mV
+     - 2.9810 V, 50.0 mV
+   * - fast
+     - 3.0118 V, 89.4 mV
+     - 3.0067 V, 90.0 mV (trtol = 1)
+     - 3.0010 V, 91.3 mV
+
+The ratio moves every mean alike: a fixed unit of about 3.6 um (ratio
++0.12 %) would centre the six on 3.0 V, 3.6 mV up, and add as much to the
+worst term below, so the unit stays 4.1 um (the regulation runs of a
+3.37 um unit are in doc/failures/bench_node_shunts.md).
 
 .. list-table::
    :header-rows: 1
@@ -385,14 +424,14 @@ and the worst pair counts. All figures are from the CI run named above.
      - 0.22 %: 19.8 mV
      - `divider` at tt, 16 seeds (row divider_ratio_sigma)
    * - ripple / 2 + abs(mean - 3.0 V), worst corner and load
-     - 81.6 mV and 3.017 V: 40.8 + 17.3 = 58.1 mV
+     - 89.4 mV and 3.0118 V: 44.7 + 11.8 = 56.5 mV
      -
-     - `regulation` at fast and no load; next are fast at 20 uA (44.0 +
-       14.0 mV) and at 40 uA (46.5 + 11.4 mV); at tt the worst is 40 uA
-       (34.1 + 6.9 mV)
+     - `regulation` at fast and no load; next are fast at 20 uA (45.0 + 6.7 mV)
+       and at 40 uA (45.6 + 1.0 mV); at tt the worst is 40 uA (35.8 +
+       8.7 mV)
    * - sum
-     - 126.9 mV
-     - 131.1 mV
+     - 125.3 mV
+     - 129.5 mV
      - at most 150 mV
 
 In the CI run of commit f119c69 the budget's worst case was tt at no load,

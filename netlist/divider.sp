@@ -19,7 +19,12 @@ XRT4 t3 VFB VSS rhigh w=1.5u l=322u b=0
 * bottom string, 1 unit and the short unit
 XRB1 VFB b1 VSS rhigh w=1.5u l=322u b=0
 * 3.8 kohm, 1.25 % of the bottom string: a fixed part of the ratio, never
-* trimmed. Its head resistance does not cancel as the equal units' does
+* trimmed. Its head resistance does not cancel as the equal units' does.
+* Length from the regulation means at no load and 40 uA at the three
+* corners, which the ratio moves alike, without bench shunts on the
+* divider (design review R3): 2.981 to 3.012 V, 3.6 mV below centre on
+* 3.0 V. About 3.6 um (ratio +0.12 %) would centre them, and add the same
+* 3.6 mV to the window's worst term, fast at no load (D7)
 XRB2 b1 VSS VSS rhigh w=1.5u l=4.1u b=0
 
 * speed-up pair, Ctop/Cbot = 1/4 against Rbot/Rtop = 1/3.95, units of 3.75 pF;

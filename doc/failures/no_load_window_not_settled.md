@@ -48,3 +48,17 @@ then pumped at the first clock edge from below its own threshold and gave
 seed idled first and the figures agreed within 1 mV, but one seed (sample
 3) stopped at 5.4 us with "timestep too small" at the comparator's supply,
 so the 25 mV snapshot, whose runs had finished in two CI runs, is kept.
+
+Later the bench shunts left the divider (doc/failures/bench_node_shunts.md),
+the orbit changed (ripple 66.8 / 44.9 / 89.5 mV, periods 6.95 / 6.6 /
+5.6 us at tt / slow / fast), and the snapshot is now generated:
+`make skip-state` runs the skip_orbit bench (the no-load regulation deck,
+40 us, every node that holds charge saved) at each corner, and
+`python3 -m purepump.snapshot` writes the analog .ic lines of
+bench/skip_state.inc from the last whole period of each, once the last two
+agree within 0.3 mV in mean and ripple. It stands 20 mV above the burst
+level at tt, for the seeds, and 10 mV at slow and fast. At 5 mV the first
+decision at slow and fast came below VREF, which relaxes from its kickback
+while the bench's clock waits 110 ns, and the first period gave 2.9908 V
+and 48.2 mV at slow and 3.0127 V and 91.9 mV at fast, 1.6 and 0.9 mV off.
+The old snapshot, with the new circuit, gave 3.0021 V at tt, 1.5 mV off.

@@ -106,3 +106,10 @@ clock tree, tie cells or port buffers, the flow beside the tests and the
 drawn core's sign-off beside the whole circuit's in CI. Still to try: a
 no-load snapshot taken nearer the burst, which would cut the 11 us no-load
 runs (19 in CI, the largest share) by up to 3 us.
+
+Later the no-load snapshot was taken nearer the burst (10 mV above it at
+slow and fast, 20 mV at tt, doc/failures/no_load_window_not_settled.md):
+the no-load runs are 8.7 / 11 / 6.8 us at slow / tt / fast (362 / 445 /
+299 s at commit c310700, three side by side), and idle_power 9.5 us. Without the
+bench shunts the tt no-load period grew from 5.6 to 6.95 us, so tt, whose
+16 seeds need the wider margin, keeps 11 us.
