@@ -79,4 +79,9 @@ small" at VREF (doc/failures/transient_timestep_too_small.md), which the
 1 GOhm option had damped; with trtol = 1 it finished in 259 s (3.00670 V,
 90.04 mV), with reltol = 1e-4 in 271 s (3.00669 V, 90.04 mV). The
 regulation deck sets trtol = 1; the other runs above are without it.
+Checked with it at commit 642c9fc: slow at no load 2.98901 V, 44.92 mV;
+fast at no load 3.01184 V, 89.42 mV; tt at 40 uA 2.99126 V, 71.49 mV,
+51.38 %; within 0.05 mV and 0.03 points. Those runs took 360 to 420 s,
+278 s at load, beside other runs; the cost of trtol = 1 is not yet timed
+on a quiet machine.
 `idle_power` at tt: 22.02 uW (25.2 uW in CI) in 470 s for 9.5 us.
