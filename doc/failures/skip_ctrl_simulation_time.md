@@ -110,4 +110,10 @@ runs (19 in CI, the largest share) by up to 3 us.
 Later, where no row judges supply power, the whole-circuit decks run the
 same routed netlist co-simulated in Icarus (design note "Skip-control
 logic in the whole-circuit runs"): 216 s against 474 s for the no-load
-regulation run at tt, 81 s against 180 s at 40 uA.
+regulation run at tt, 81 s against 180 s at 40 uA. The no-load snapshot
+was then taken nearer the burst (10 mV above it at slow and fast, 20 mV
+at tt, doc/failures/no_load_window_not_settled.md): the no-load runs are
+8.7 / 11 / 6.8 us at slow / tt / fast (362 / 445 / 299 s with the kit
+cells at commit c310700, three side by side), and idle_power 9.5 us.
+Without the bench shunts the tt no-load period grew from 5.6 to 6.95 us,
+so tt, whose 16 seeds need the wider margin, keeps 11 us.
