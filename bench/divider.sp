@@ -4,7 +4,7 @@
 .include ../netlist/comparator.sp
 
 .param vout0=3.0 vstep=0.05
-.csparam vout0=3.0 vstep=0.05 ratio_nominal=4.95
+.csparam vout0=3.0 vstep=0.05 ratio_nominal=4.956
 
 * supplies
 vdd vdd 0 {vdd}

@@ -43,10 +43,12 @@ ren enable_source en 1k
 * under 0.1 mV and 0.1 % where compared; under Gear integration only, since
 * trapezoidal start-up runs at fast stopped with "timestep too small"
 * (doc/failures/skip_ctrl_simulation_time.md)
-* trtol = 1: without the 1 GOhm shunt on every node, the run at fast and
-* 20 uA stopped at 2.69 us with "timestep too small" at VREF; with trtol = 1
-* it finished in 259 s (doc/failures/bench_node_shunts.md)
-.options method=gear reltol=5e-4 trtol=1
+* Without the 1 GOhm shunt on every node, the kit-cell run at fast and
+* 20 uA stopped at 2.69 us with "timestep too small" at VREF under trtol 7,
+* and finished with trtol = 1; that run now co-simulates its logic and
+* finished under trtol 7 in 73 s. trtol = 1 on every run would take a
+* third longer (doc/failures/bench_node_shunts.md)
+.options method=gear reltol=5e-4
 .tran 0.2n {tstop}
 
 .control

@@ -2,10 +2,10 @@
 
 .subckt divider VOUT VFB VSS
 
-* ratio 4.95 from five equal units and a short fixed unit, so 0.6 V at the
-* tap is 2.97 V at VOUT: the skip-mode mean sits about half a step above the
-* threshold, and with ratio 5 it was 3.014 to 3.048 V over the corners and
-* up to 3.097 V over 16 seeds (regulation runs of 2026-12-23)
+* ratio 4.956 from five equal units and a short fixed unit, so 0.6 V at the
+* tap is 2.974 V at VOUT: the skip-mode mean sits about half a step above
+* the threshold, and with ratio 5 it was 3.014 to 3.048 V over the corners
+* and up to 3.097 V over 16 seeds (regulation runs of 2026-12-23)
 * 5 units of 300 kohm, 1.5 Mohm and 2.0 uA at 3 V (D9)
 * equal units: the per-instance head resistance cancels in the ratio (D7)
 * 1.5 um wide, 322 um long: 483 um2 a unit, about the area of the 84 short
@@ -18,14 +18,13 @@ XRT4 t3 VFB VSS rhigh w=1.5u l=322u b=0
 
 * bottom string, 1 unit and the short unit
 XRB1 VFB b1 VSS rhigh w=1.5u l=322u b=0
-* 3.8 kohm, 1.25 % of the bottom string: a fixed part of the ratio, never
+* 3.34 kohm, 1.1 % of the bottom string: a fixed part of the ratio, never
 * trimmed. Its head resistance does not cancel as the equal units' does.
-* Length from the regulation means at no load and 40 uA at the three
-* corners, which the ratio moves alike, without bench shunts on the
-* divider (design review R3): 2.981 to 3.012 V, 3.6 mV below centre on
-* 3.0 V. About 3.6 um (ratio +0.12 %) would centre them, and add the same
-* 3.6 mV to the window's worst term, fast at no load (D7)
-XRB2 b1 VSS VSS rhigh w=1.5u l=4.1u b=0
+* Length centres the regulation means at no load and 40 uA over the three
+* corners on 3.0 V, without bench shunts on the divider (design review R3):
+* at 4.1 um they were 2.981 to 3.012 V, and 0.5 um less raises the ratio
+* by 0.122 % (divider bench at tt, 4.9484 against 4.9544)
+XRB2 b1 VSS VSS rhigh w=1.5u l=3.6u b=0
 
 * speed-up pair, Ctop/Cbot = 1/4 against Rbot/Rtop = 1/3.95, units of 3.75 pF;
 * the strings' own capacitance to substrate adds to the bottom side, so no

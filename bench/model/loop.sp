@@ -5,7 +5,7 @@ divider and comparator of the regulation loop, trip points and decision time
 * cycle) for the trip points, then a ramp down at the droop of 40 uA on
 * 200 pF (10 mV a cycle) for the decision time; levels 70 mV either side of
 * the divider's threshold, set after the op
-.param vcenter=2.97 vhigh={vcenter+0.07} vlow={vcenter-0.07} vtap={vhigh/4.95}
+.param vcenter=2.974 vhigh={vcenter+0.07} vlow={vcenter-0.07} vtap={vhigh/4.956}
 .param tsettle=2u tslow=2.8u tfast=0.7u
 .csparam tsettle={tsettle} tslow={tslow} tfast={tfast}
 .csparam tend={tsettle+2*tslow+0.6u+tfast+0.3u}

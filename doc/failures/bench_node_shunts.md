@@ -77,8 +77,12 @@ At 20 uA the means are 2.9961 / 2.9845 / 3.0067 V and the ripple 68.6 /
 46.7 / 90.0 mV. The run at fast stopped at 2.69 us with "timestep too
 small" at VREF (doc/failures/transient_timestep_too_small.md), which the
 1 GOhm option had damped; with trtol = 1 it finished in 259 s (3.00670 V,
-90.04 mV), with reltol = 1e-4 in 271 s (3.00669 V, 90.04 mV). The
-regulation deck sets trtol = 1; the other runs above are without it.
+90.04 mV), with reltol = 1e-4 in 271 s (3.00669 V, 90.04 mV). Once
+the logic was co-simulated at that load, the same run finished under
+trtol 7 in 73 s (3.00836 V, 91.06 mV, with the 3.6 um fixed unit and a
+2.35 us window at commit 68e9705), and the deck went back to trtol 7,
+which the co-simulation keeps with `set xtrtol=7`: a `.options trtol=1`
+holds every run at 1, since ngspice raises it to xtrtol only from above 1.
 Checked with it at commit 642c9fc: slow at no load 2.98901 V, 44.92 mV;
 fast at no load 3.01184 V, 89.42 mV; tt at 40 uA 2.99126 V, 71.49 mV,
 51.38 %; within 0.05 mV and 0.03 points. Those runs took 360 to 420 s,
