@@ -80,7 +80,7 @@ small" at VREF (doc/failures/transient_timestep_too_small.md), which the
 90.04 mV), with reltol = 1e-4 in 271 s (3.00669 V, 90.04 mV). Once
 the logic was co-simulated at that load, the same run finished under
 trtol 7 in 73 s (3.00836 V, 91.06 mV, with the 3.6 um fixed unit and a
-2.35 us window at commit 68e9705), and the deck went back to trtol 7,
+2.35 us window, the divider of commit a2d99a2), and the deck went back to trtol 7,
 which the co-simulation keeps with `set xtrtol=7`: a `.options trtol=1`
 holds every run at 1, since ngspice raises it to xtrtol only from above 1.
 Checked with it at commit 642c9fc: slow at no load 2.98901 V, 44.92 mV;
