@@ -182,13 +182,16 @@ def header(sources):
 
 def rewrite(template, sources):
     """The skip-state file with a new header and analog .ic lines; every
-    other line of the template is kept. The analog lines go where the
+    other line of the template after its header (the leading comment
+    lines up to the first blank line) is kept. The analog lines go where the
     template's last analog line stood."""
     lines = template.splitlines()
     first_ic = next((index for index, line in enumerate(lines) if line.lower().startswith(".ic")), None)
     if first_ic is None:
         raise MeasurementError("the template has no .ic line")
-    body = lines[first_ic:]
+    # keep what follows the header: from its first blank line, or the first .ic
+    first_blank = next((index for index, line in enumerate(lines[:first_ic]) if not line.strip()), first_ic)
+    body = lines[first_blank:]
     places = [index for index, line in enumerate(body) if analog_line(line)]
     if not places:
         raise MeasurementError("the template has no analog .ic line to replace")

@@ -67,6 +67,17 @@ def test_rewrite_keeps_register_lines():
     assert lines.index(analog[0]) > lines.index(".ic v(xdut.pump)=0 v(xdut.xcompare.outb)={vdd}")
 
 
+def test_rewrite_keeps_comments_after_the_header():
+    state = {node: 1.0 for node, _ in snapshot.NODES}
+    info = {"state": state, "instant": 4e-6, "burst": 4.5e-6}
+    sources = {corner: ("run.raw", 0.01, info) for corner in snapshot.CORNER_VDD}
+    template = TEMPLATE.replace("* old words\n", "* old words\n\n* outputs set\n")
+    lines = snapshot.rewrite(template, sources).splitlines()
+    assert "* old words" not in lines
+    assert "* outputs set" in lines
+    assert lines.index("* outputs set") < lines.index(".ic v(xdut.enq)={vdd} v(ready)={vdd}")
+
+
 def test_ic_lines_pick_corner_by_vdd():
     states = {corner: {node: value for node, _ in snapshot.NODES}
               for corner, value in (("slow", 1.0), ("tt", 2.0), ("fast", 3.0))}
