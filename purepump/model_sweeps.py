@@ -36,7 +36,7 @@ CORNER_ORDER = ("tt", "slow", "fast")
 # figures that the model bench and the model_start bench print
 BENCH_FIGURES = [
     "voc_v", "q_pulse_pc", "r_out_kohm", "c_pf", "cs_pf", "vsw_v", "vso_v", "tau_ns", "q_pulse_supply_pc",
-    "q_loss_pc", "i_fixed_ua", "i_clock_ua", "i_comparator_ua", "v_clamp_v", "ratio", "ratio_shunt",
+    "q_loss_pc", "i_fixed_ua", "i_clock_ua", "i_comparator_ua", "v_clamp_v", "ratio",
     "r_divider_mohm", "trip_down_v", "trip_up_v", "offset_mv", "t_cmpclk_ns", "t_decide_ns",
     "vout_mean_v", "vout_transistor_v", "vout_error_mv", "efficiency_pct", "efficiency_transistor_pct",
     "ripple_mv", "ripple_transistor_mv",

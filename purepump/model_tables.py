@@ -34,7 +34,6 @@ PARAM_ROWS = [
     ("q_loss_pc", "q_loss_pc", "{:.2f}"),
     ("v_clamp_v", "v_clamp_v", "{:.3f}"),
     ("ratio", "ratio", "{:.4f}"),
-    ("ratio_shunt", "ratio_shunt", "{:.4f}"),
     ("r_divider_mohm", "r_divider_mohm", "{:.3f}"),
     ("offset_mv", "offset_mv", "{:.2f}"),
     ("t_cmpclk_ns", "t_cmpclk_ns", "{:.2f}"),

@@ -36,17 +36,12 @@ xdivider vout vfb 0 divider
 
 .ic v(vout)=0
 
-* 1 TOhm from each of the core's switch gates and wells to ground, which
-* float in DC, and from no other node: the divider loads the output as in
-* the top cell (design review R3)
-rshunt_g1 xcore.g1 0 1e12
-rshunt_g2 xcore.g2 0 1e12
-rshunt_g3 xcore.g3 0 1e12
-rshunt_go xcore.go 0 1e12
-rshunt_m3 xcore.m3 0 1e12
-rshunt_w3 xcore.w3 0 1e12
-rshunt_wo xcore.wo 0 1e12
-rshunt_wr xcore.wr 0 1e12
+* 1 GOhm from every node to ground: with shunts on the core's floating
+* gates and wells alone, the operating point at slow failed (timestep too
+* small at the initial time point, node en). This deck reads the core's
+* current, which the shunts' nanoamperes do not move; the divider here is a
+* load, not a ratio
+.options rshunt=1e9
 .options method=gear
 
 .control

@@ -84,20 +84,19 @@ the table the tt figures of the model runs of commits eb0cf3f and c3e555e.
 | T_CMPCLK | CLK falling at the pin to the comparator clock rising | pulse.sp |
 | V_CLAMP | Vin − VOUT with the plates low and 40 uA of load | clamp.sp (operating point) |
 | RATIO, R_DIV | divider ratio and resistance at 3.04 V | loop.sp (operating point, no node shunts) |
-| OFFSET | VREF − trip/RATIO, the trip the mean of the trip points on ramps of 2.5 mV a cycle down and up | loop.sp: divider and comparator, VREF through 10 kOhm, comparator clock through an inv_1, with the whole-circuit fixture's 1 GOhm node shunts |
+| OFFSET | VREF − trip/RATIO, the trip the mean of the trip points on ramps of 2.5 mV a cycle down and up | loop.sp: divider and comparator, VREF through 10 kOhm, comparator clock through an inv_1, no node shunts |
 | T_DECIDE | comparator clock to decision on a ramp of 10 mV a cycle (40 uA on 200 pF) | loop.sp |
 
 I_FIXED is read from whatever netlist/clock_gate.sp holds, the skip-control
 logic's cells included, so a change of the logic reaches the model through
 the next model bench run.
 
-OFFSET holds the comparator's own offset and kickback and the shift of the
-tap by the fixture's `.options rshunt=1e9`: 1 GOhm from every node of the
-1.5 MOhm divider (its rhigh models' inner nodes too) to ground lowers the
-tap by 3.0 mV at tt, so every whole-circuit run regulates about 15 mV higher
-than the divider alone would (doc/failures/model_divider_tap_offset.md).
-ratio_shunt below is the divider's ratio at its operating point with the
-shunts.
+OFFSET holds the comparator's own offset and kickback. The loop deck runs
+its trip ramps with no shunt on the divider, as every whole-circuit bench
+now does (bench/shunts.inc shunts only the core's floating gates and wells,
+1 TOhm each), so OFFSET no longer carries the 1 GOhm shunts' shift of the
+tap that it held before (doc/failures/model_divider_tap_offset.md,
+doc/failures/bench_node_shunts.md).
 
 The bench's figures, one run a corner, as `make model-params` runs them:
 `signoff sim signoff/purepump.toml model --corner C --samples 0 --out
