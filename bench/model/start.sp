@@ -38,9 +38,9 @@ xdivider vout vfb 0 divider
 
 * 1 GOhm from every node to ground: with shunts on the core's floating
 * gates and wells alone, the operating point at slow failed (timestep too
-* small at the initial time point, node en). This deck reads the core's
-* current, which the shunts' nanoamperes do not move; the divider here is a
-* load, not a ratio
+* small at the initial time point, node en). At tt and fast, where both
+* ran, the table's currents moved by at most 1.6 % and the core's time to
+* 2.85 V by 1.2 % between the two; the divider here is a load, not a ratio
 .options rshunt=1e9
 .options method=gear
 

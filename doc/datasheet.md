@@ -178,13 +178,13 @@ their definitions, the load sweep and the 2 us EN record):
 | figure | condition | unit | tt | slow | fast |
 |---|---|---|---|---|---|
 | cold start to 2.85 V | from 0 V, 40 uA, 200 pF | us | 2.59 | 4.22 | 1.90 |
-| undershoot | load 0 to 40 uA | mV | 45.6 | 32.1 | 60.9 |
-| overshoot | load 40 to 0 uA | mV | 47.2 | 34.3 | 58.6 |
+| undershoot | load 0 to 40 uA | mV | 50.1 | 38.9 | 59.7 |
+| overshoot | load 40 to 0 uA | mV | 46.9 | 35.9 | 59.0 |
 | recovery into the settled span | load 0 to 40 uA | us | 0.00 | 0.00 | 0.00 |
-| EN high to 2.85 V | after 10 us low, 40 uA | us | 1.96 | 2.74 | 1.65 |
-| EN high to READY | after 10 us low, 40 uA | us | 2.23 | 3.17 | 1.88 |
+| EN high to 2.85 V | after 10 us low, 40 uA | us | 1.97 | 2.75 | 1.63 |
+| EN high to READY | after 10 us low, 40 uA | us | 2.27 | 3.08 | 1.82 |
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 8d43f93; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 3a79ac3; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps datasheet -->
 
 The undershoot and overshoot are the skip-mode ripple at the new load: the

@@ -111,29 +111,28 @@ marks by hand.
 <!-- model_sweeps params -->
 | figure | tt | slow | fast |
 |---|---|---|---|
-| voc_v | 4.626 | 4.130 | 5.115 |
-| q_pulse_pc, into 3.0 V | 13.60 | 8.84 | 18.17 |
-| r_out_kohm | 5.98 | 6.39 | 5.82 |
+| voc_v | 4.630 | 4.134 | 5.120 |
+| q_pulse_pc, into 3.0 V | 13.71 | 8.97 | 18.27 |
+| r_out_kohm | 5.94 | 6.32 | 5.80 |
 | c_pf | 24.60 | 22.14 | 27.06 |
-| cs_pf | 0.480 | 1.323 | -1.291 |
-| vsw_v | 0.0285 | -0.0001 | 0.0984 |
-| vso_v | 0.0194 | 0.0074 | 0.0678 |
-| tau_ns | 5.99 | 5.45 | 7.14 |
-| q_pulse_supply_pc | 59.97 | 40.53 | 81.17 |
-| q_loss_pc | 5.59 | 5.18 | 8.48 |
-| i_fixed_ua (clock gate + comparator) | 9.95 (5.23 + 4.72) | 7.75 (4.06 + 3.69) | 15.35 (8.57 + 6.78) |
+| cs_pf | 0.639 | 1.598 | -1.206 |
+| vsw_v | 0.0196 | -0.0138 | 0.0918 |
+| vso_v | 0.0200 | 0.0094 | 0.0696 |
+| tau_ns | 6.02 | 5.68 | 7.16 |
+| q_pulse_supply_pc | 59.89 | 40.45 | 81.04 |
+| q_loss_pc | 5.04 | 4.57 | 7.97 |
+| i_fixed_ua (clock gate + comparator) | 9.68 (4.98 + 4.70) | 7.51 (3.83 + 3.67) | 15.05 (8.30 + 6.76) |
 | v_clamp_v | 0.841 | 0.893 | 0.778 |
-| ratio | 4.9484 | 4.9487 | 4.9479 |
-| ratio_shunt | 4.9742 | 4.9863 | 4.9633 |
-| r_divider_mohm | 1.547 | 2.249 | 0.922 |
-| trip_down_v / trip_up_v | 2.9836 / 2.9830 | 2.9883 / 2.9902 | 2.9770 / 2.9790 |
-| offset_mv | -2.88 | -4.05 | -1.87 |
-| t_cmpclk_ns | 9.25 | 11.47 | 6.64 |
+| ratio | 4.9544 | 4.9547 | 4.9540 |
+| r_divider_mohm | 1.546 | 2.248 | 0.922 |
+| trip_down_v / trip_up_v | 2.9717 / 2.9712 | 2.9693 / 2.9713 | 2.9714 / 2.9734 |
+| offset_mv | 0.25 | 0.50 | -0.00 |
+| t_cmpclk_ns | 9.26 | 11.49 | 6.64 |
 | t_decide_ns | 1.16 | 1.43 | 1.14 |
 | i_0v3 … i_3v0 (uA), model_start | 267.5, 201.0, 230.8, 257.0, 263.9, 248.3, 226.3, 217.3 | 121.7, 149.6, 177.1, 195.7, 198.1, 182.8, 160.3, 145.6 | 449.1, 302.2, 284.6, 308.0, 312.9, 290.9, 284.7, 278.3 |
 | t_core_start_us (core alone to 2.85 V), model_start | 2.814 | 4.323 | 2.114 |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 8d43f93 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 3a79ac3 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps params -->
 
 Cs and Vsw are the equation's effective values at each corner, not device
@@ -165,15 +164,15 @@ skip-state .ic, whole skip periods after 0.5 us). Same runs as above:
 <!-- model_sweeps agreement -->
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vout_mean_v, model | 3.0079 | 3.0027 | 3.0134 |
-| vout_transistor_v | 3.0069 | 3.0036 | 3.0113 |
-| vout_error_mv (model_agreement, at most 40) | 1.00 | 0.80 | 2.09 |
-| efficiency_pct, model | 52.0 | 56.8 | 43.9 |
-| efficiency_transistor_pct | 50.7 | 55.3 | 43.8 |
-| ripple_mv, model | 72.4 | 49.8 | 94.8 |
-| ripple_transistor_mv | 68.3 | 48.6 | 93.0 |
+| vout_mean_v, model | 2.9969 | 2.9837 | 3.0080 |
+| vout_transistor_v | 2.9944 | 2.9848 | 3.0051 |
+| vout_error_mv (model_agreement, at most 40) | 2.51 | 1.11 | 2.89 |
+| efficiency_pct, model | 51.9 | 57.6 | 43.5 |
+| efficiency_transistor_pct | 52.1 | 56.6 | 45.0 |
+| ripple_mv, model | 73.6 | 51.0 | 95.4 |
+| ripple_transistor_mv | 71.2 | 49.9 | 94.3 |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 8d43f93 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 3a79ac3 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps agreement -->
 
 Before the loop deck ran under the node shunts (commit bd81aff) the model
@@ -188,15 +187,15 @@ runs above):
 <!-- model_sweeps time -->
 | part | tt | slow | fast |
 |---|---|---|---|
-| core, open (1.51 us) | 130.6 s | 133.4 s | 115.7 s |
-| pulse (1.06 us) | 70.8 s | 68.2 s | 76.7 s |
-| clamp (op) | 0.4 s | 0.4 s | 0.3 s |
-| loop (9.4 us of divider and comparator) | 23.0 s | 18.1 s | 24.3 s |
-| model in Icarus | 0.6 s | 0.4 s | 0.4 s |
-| whole circuit at 40 uA (4 us) | 189.0 s | 198.7 s | 209.5 s |
-| model_start, outside CI | 283.6 s | 423.9 s | 193.1 s |
+| core, open (1.51 us) | 127.9 s | 146.1 s | 123.6 s |
+| pulse (1.06 us) | 70.7 s | 80.3 s | 70.9 s |
+| clamp (op) | 0.4 s | 0.8 s | 0.5 s |
+| loop (9.4 us of divider and comparator) | 19.6 s | 25.4 s | 21.1 s |
+| model in Icarus | 0.4 s | 0.4 s | 0.6 s |
+| whole circuit at 40 uA (4 us) | 94.0 s | 94.9 s | 100.0 s |
+| model_start, outside CI | 238.1 s | 393.8 s | 173.6 s |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 8d43f93 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 3a79ac3 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps time -->
 
 The whole model command took 417 / 422 / 429 s of wall time and model_start
@@ -223,21 +222,21 @@ after 10 us.
 <!-- model_sweeps load -->
 | load (uA) | tt mean (V) | tt efficiency (%) | slow mean (V) | slow efficiency (%) | fast mean (V) | fast efficiency (%) |
 |---|---|---|---|---|---|---|
-| 0 | 3.0170 |  | 3.0112 |  | 3.0231 |  |
-| 5 | 3.0160 | 31.0 | 3.0102 | 38.8 | 3.0218 | 21.2 |
-| 10 | 3.0158 | 40.1 | 3.0091 | 46.7 | 3.0205 | 30.0 |
-| 15 | 3.0136 | 44.5 | 3.0077 | 50.1 | 3.0194 | 36.1 |
-| 20 | 3.0126 | 46.6 | 3.0068 | 52.8 | 3.0179 | 38.4 |
-| 25 | 3.0115 | 48.3 | 3.0058 | 54.2 | 3.0186 | 40.4 |
-| 30 | 3.0102 | 49.5 | 3.0047 | 55.2 | 3.0160 | 41.5 |
-| 35 | 3.0088 | 51.2 | 3.0032 | 56.2 | 3.0142 | 42.6 |
-| 40 | 3.0079 | 51.8 | 3.0028 | 56.7 | 3.0134 | 43.8 |
-| 45 | 3.0063 | 52.3 | 3.0013 | 56.9 | 3.0117 | 44.5 |
-| 50 | 3.0053 | 52.5 | 3.0024 | 57.1 | 3.0102 | 45.4 |
+| 0 | 3.0057 |  | 2.9930 |  | 3.0177 |  |
+| 5 | 3.0047 | 31.3 | 2.9920 | 39.5 | 3.0165 | 21.4 |
+| 10 | 3.0035 | 41.4 | 2.9909 | 47.4 | 3.0150 | 30.2 |
+| 15 | 3.0029 | 44.9 | 2.9897 | 51.3 | 3.0141 | 35.7 |
+| 20 | 3.0016 | 46.9 | 2.9883 | 53.9 | 3.0125 | 38.7 |
+| 25 | 3.0000 | 49.1 | 2.9890 | 55.3 | 3.0117 | 41.2 |
+| 30 | 2.9989 | 50.8 | 2.9863 | 56.0 | 3.0102 | 42.6 |
+| 35 | 2.9979 | 51.6 | 2.9855 | 56.4 | 3.0091 | 43.2 |
+| 40 | 2.9968 | 51.9 | 2.9837 | 57.0 | 3.0078 | 44.5 |
+| 45 | 2.9902 | 52.3 | 2.9846 | 57.9 | 3.0068 | 44.8 |
+| 50 | 2.9945 | 52.9 | 2.9821 | 58.2 | 3.0021 | 45.6 |
 
-At no load the model takes 20.8 / 14.1 / 39.6 uW from the supply (tt / slow / fast).
+At no load the model takes 21.8 / 14.6 / 39.0 uW from the supply (tt / slow / fast).
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 8d43f93; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 3a79ac3; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps load -->
 
 The transistors' idle_power row gives 25.2 uW at tt at no load (CI run of
@@ -262,26 +261,26 @@ sweep fails if READY is high while EN is low.
 <!-- model_sweeps records -->
 | record | figure | tt | slow | fast |
 |---|---|---|---|---|
-| step | mean at no load before the step (V) | 3.0154 | 3.0085 | 3.0246 |
-| step | lowest within 10 us of 0 to 40 uA (V) | 2.9698 | 2.9764 | 2.9637 |
-| step | undershoot below the mean before the step (mV) | 45.6 | 32.1 | 60.9 |
+| step | mean at no load before the step (V) | 3.0081 | 2.9964 | 3.0179 |
+| step | lowest within 10 us of 0 to 40 uA (V) | 2.9580 | 2.9574 | 2.9582 |
+| step | undershoot below the mean before the step (mV) | 50.1 | 38.9 | 59.7 |
 | step | recovery into the settled span at 40 uA (us) | 0.00 | 0.00 | 0.00 |
-| step | mean at 40 uA (V) | 3.0039 | 2.9990 | 3.0097 |
-| step | highest within 10 us of 40 to 0 uA (V) | 3.0511 | 3.0333 | 3.0683 |
-| step | overshoot above the mean at 40 uA (mV) | 47.2 | 34.3 | 58.6 |
+| step | mean at 40 uA (V) | 2.9933 | 2.9799 | 3.0044 |
+| step | highest within 10 us of 40 to 0 uA (V) | 3.0402 | 3.0158 | 3.0634 |
+| step | overshoot above the mean at 40 uA (mV) | 46.9 | 35.9 | 59.0 |
 | step | recovery into the settled span at no load (us) | 0.00 | 0.00 | 0.00 |
-| step | mean at no load, last 10 us (V) | 3.0117 | 3.0080 | 3.0246 |
+| step | mean at no load, last 10 us (V) | 3.0041 | 2.9967 | 3.0208 |
 | startup | cold start to 2.85 V (us) | 2.595 | 4.217 | 1.900 |
-| startup | highest after 2.85 V (V) | 3.0381 | 3.0210 | 3.0553 |
-| startup | settled mean from 3 us after 2.85 V (V) | 3.0041 | 2.9990 | 3.0099 |
-| enable | lowest output, EN low 10 us (V) | 0.947 | 0.956 | 0.888 |
-| enable | EN high to 2.85 V after 10 us low (us) | 1.962 | 2.744 | 1.651 |
-| enable | EN high to READY after 10 us low (us) | 2.225 | 3.175 | 1.875 |
-| enable | lowest output, EN low 2 us (V) | 2.596 | 2.583 | 2.634 |
-| enable | EN high to 2.85 V after 2 us low (us) | 0.393 | 0.561 | 0.303 |
+| startup | highest after 2.85 V (V) | 3.0277 | 3.0035 | 3.0504 |
+| startup | settled mean from 3 us after 2.85 V (V) | 2.9931 | 2.9799 | 3.0041 |
+| enable | lowest output, EN low 10 us (V) | 0.943 | 0.950 | 0.921 |
+| enable | EN high to 2.85 V after 10 us low (us) | 1.967 | 2.753 | 1.625 |
+| enable | EN high to READY after 10 us low (us) | 2.275 | 3.075 | 1.825 |
+| enable | lowest output, EN low 2 us (V) | 2.596 | 2.600 | 2.628 |
+| enable | EN high to 2.85 V after 2 us low (us) | 0.393 | 0.536 | 0.308 |
 | enable | EN high to READY after 2 us low (us) | 0.625 | 0.925 | 0.525 |
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 8d43f93; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 3a79ac3; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps records -->
 
 The undershoot and overshoot are the skip-mode ripple of the new load:
