@@ -101,9 +101,10 @@ doc/failures/bench_node_shunts.md).
 The bench's figures, one run a corner, as `make model-params` runs them:
 `signoff sim signoff/purepump.toml model --corner C --samples 0 --out
 build/model/C` and `signoff sim signoff/purepump.toml model_start --corner
-C --samples 0 --out build/model_start/C` at commit 4be6de5, two at a time
-(no bench, deck, netlist or model source differs between that commit and
-the sweeps' commit below). `make model-sweeps` copies them into
+C --samples 0 --out build/model_start/C`, the three model runs at commit
+aa11f16 and the three model_start runs at commit 3a79ac3, three at a time
+(between the two commits only the model_start deck changed, which the
+model bench does not read). `make model-sweeps` copies them into
 doc/model/params.csv and writes the tables of this document and of the
 datasheet from doc/model/; do not edit the tables between the model_sweeps
 marks by hand.
