@@ -28,6 +28,11 @@ ren enable_source en 1k
 * discharged output, supply already up
 .ic v(vout)=0
 
+* 1 TOhm from every node to ground as well as the core's shunts: at slow
+* and 1.32 V the operating point failed without it (timestep too small at
+* the initial time point, every node nan), and held with it. This bench
+* prints no mean, and 1 TOhm draws picoamperes
+.options rshunt=1e12
 .tran 0.2n 18u
 
 .control
