@@ -4,7 +4,8 @@ purepump design review
 The plan was reviewed by reading before any design work. The findings D1 to
 D12 come from the review of the architecture, D13 to D17 from the review of
 the corner, layout, model and logic plans, R1 to R3 from cases met while
-building, and L1 to L10 from a review of the built logic and model. The
+building, L1 to L10 from a review of the built logic and model, and D18 to
+D21 from the review of the second level and the co-simulated logic. The
 tables keep, for each, the failing case, its severity, the fix that the
 circuit now carries, and the run that shows it with its figure. Every
 figure of D1 to R3 is from one run unless the row names another: `.ci/run`
@@ -75,8 +76,8 @@ costs margin on a row; *low* costs CPU time or a later step.
      - The skip step is C(Voc - VOUT)/N with the corner's C; the fast ripple
        was underestimated.
      - medium
-     - C = 24.6 pF a stage; the threshold is 2.97 V (divider ratio 4.95),
-       so the mean sits near 3.0 V with the step above it.
+     - C = 24.6 pF a stage; the threshold is 2.974 V (divider ratio
+       4.956), so the mean sits near 3.0 V with the step above it.
      - `regulation` at 40 uA: ripple_mv = 81.1 / 60.7 / 94.1 mV (at most 150);
        vout_mean_v at 0, 20 and 40 uA from 2.985 to 3.027 V over the
        corners. Met.
@@ -87,13 +88,12 @@ costs margin on a row; *low* costs CPU time or a later step.
      - high
      - Input pair 20/1 um in two fingers (20 um2 a device), latch NMOS
        2/0.5 um; rhigh 1.5 um wide in five equal 300 kOhm units and a short
-       fixed 3.8 kOhm unit. Nothing is trimmed. Own rows hold the two
+       fixed 3.34 kOhm unit. Nothing is trimmed. Own rows hold the two
        sigmas and the nominal offset and ratio (below).
-     - Window budget below: 50.0 + 18.8 + 56.5 = 125.3 mV at the worst
+     - Window budget below: 49.6 + 18.8 + 60.5 = 128.9 mV at the worst
        corner and load (fast, no load, without the bench shunts of R3),
-       within 150 mV; with the own rows' limits 129.5 mV. `regulation` at
-       tt with 16 seeds at 0 and 40 uA, with the shunts: 2.997 to 3.019 V,
-       all 32 runs (row vout_mean_mismatch met). Met.
+       within 150 mV. `regulation` at tt with 16 seeds at 0 and 40 uA:
+       2.977 to 3.019 V, all 32 runs (row vout_mean_mismatch met). Met.
    * - D8
      - Falling plates take n2 and n3 below ground at start-up and at each EN
        restart, and PMOS drains rise above their wells while the stage
@@ -256,8 +256,9 @@ costs margin on a row; *low* costs CPU time or a later step.
      - `regulation --corner C --at iload=0|40u` at commit c310700, each
        against the same run with `--at rshunt_core=5e11`: no mean or ripple
        moves by 0.01 mV at any corner. Means without the shunts 2.981 to
-       3.012 V, against 3.004 to 3.017 V before; the fixed unit stays
-       4.1 um (D7). Fixed.
+       3.012 V, against 3.004 to 3.017 V before; the fixed unit then went
+       from 4.1 to 3.6 um to centre them, and the CI run of commit 5e7cca6
+       gives 2.985 to 3.016 V at 0 and 40 uA (D7). Fixed.
 
 Review of the skip-control logic and the model
 ----------------------------------------------
@@ -325,11 +326,13 @@ b8f7cd8.
      - The model read 7 to 23 mV low, which was put down to the kickback's
        DC shift of the divider tap and VREF.
      - medium
-     - The shift comes from the whole-circuit fixture's 1 GOhm node shunts
-       on the divider (R3); the model's trip ramps now run under the same
-       shunts (doc/failures/model_divider_tap_offset.md).
-     - model: error 1.05 / 0.73 / 1.72 mV at commit eb0cf3f (at most 40);
-       the CI figures are in the README. Met.
+     - The shift came from the whole-circuit fixture's 1 GOhm node shunts
+       on the divider (R3); the shunts are now off the divider in the
+       whole-circuit decks and in the model's trip ramps alike
+       (doc/failures/model_divider_tap_offset.md,
+       doc/failures/bench_node_shunts.md).
+     - model: error 1.05 / 0.73 / 1.72 mV at commit eb0cf3f; 2.51 / 1.11 /
+       2.89 mV in the CI run of commit 5e7cca6 (at most 40). Met.
    * - L7
      - The model's start-up was 2.3 times too fast: one output resistance
        read near 3 V overstates the core's current at low output.
@@ -338,8 +341,9 @@ b8f7cd8.
        table of the core's current from a cold start at that corner
        (model_start, outside CI); skip pulses from idle keep the equation
        (doc/failures/model_startup_current.md).
-     - doc/model.md: cold start 2.604 / 4.224 / 1.917 us against the
-       transistors' 2.77 / 4.31 / 2.07 us (-6.0 / -2.0 / -7.4 %). Met.
+     - doc/model.md: cold start 2.595 / 4.217 / 1.900 us (sweeps at commit
+       3a79ac3) against the transistors' 2.78 / 4.22 / 2.11 us in the CI
+       run of commit 5e7cca6 (-6.7 / 0.0 / -10.1 %). Met.
    * - L8
      - The reset test never drove PUMP unknown, and never ran on the routed
        netlist.
@@ -362,6 +366,76 @@ b8f7cd8.
      - None needed; the model's fixed current comes from its own block run.
      - idle_power and efficiency in the README's results.
 
+Review of the second level and the co-simulated logic
+-----------------------------------------------------
+
+A reviewer with no part in them read the plans for the second output level
+and for the co-simulated logic against the built design, and recomputed
+their estimates. D18 belongs to the second level, which is not built yet;
+D19 to D21 are closed or measured by the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 28 36
+
+   * - id
+     - failing case
+     - sev.
+     - fix in the circuit
+     - run and figure (tt / slow / fast)
+   * - D18
+     - Switching only the divider's bottom resistor for 3.3 V leaves the
+       speed-up pair at Cb/Ct = 4.0: at the higher ratio it over-compensates
+       by 9 %, and on a level change it holds the tap, so VOUT follows the
+       divider's time constant and READY never sees four decisions below.
+     - high
+     - Planned with the level select: about 1.9 pF of cmim switched onto
+       the tap with the same switch, its free plate at the tap while the
+       lower level is selected.
+     - Not built: the level select and its rows are listed in
+       signoff/pending. Open.
+   * - D19
+     - The co-simulated registers would start unknown or in reset, since
+       the skip-state .ic reaches only the kit cells' latch nodes; with ENQ
+       low, P2 and P4 would be held low against the .ic (31 to 38 pC, two
+       to four extra pulses at no load).
+     - high
+     - A Verilog top around the routed netlist (scripts/cosim_top.py,
+       compiled by `make logic`) forces each register's D and reset nets
+       and gives it one clock edge at t = 0, so the kit's UDP flip-flops
+       take the skip-mode state of bench/skip_registers.inc, or holds EN
+       low for the reset state; it stops on a register that does not hold
+       its state and does not compile without one it needs
+       (tests/test_cosim_top.py runs both in Icarus).
+     - regulation at tt and no load, kit cells against co-simulation from
+       the same .ic (doc/logic_cosimulation.md): ENQ, P2 and P4 at VDD over
+       the first 200 ns in both, 0.0 mV apart; mean 3.0112 V and ripple
+       57.345 mV in both. Fixed.
+   * - D20
+     - Co-simulated cells draw no supply current and load nothing, so an
+       efficiency row judged with them would lose the logic's power.
+     - medium
+     - Kit cells wherever a row judges supply power: regulation at 40 uA
+       (its corners and 16 seeds, picked by the load with .if) and
+       idle_power. Into the co-simulation clk_b and EN drive kit-cell
+       inputs of the same capacitance and PUMP the four cell inputs that it
+       drives in the routed netlist; out of it GCLK, ENQ and READY pass kit
+       buffers.
+     - regulation at fast and 40 uA (doc/logic_cosimulation.md):
+       efficiency 43.79 % and p_clock_uw 12.40 with kit cells, 44.50 % and
+       7.95 co-simulated. Fixed by keeping kit cells there.
+   * - D21
+     - With co-simulation CI was estimated at about 38 minutes, not 30.
+     - low
+     - The logic co-simulated where no row judges power (about 0.44 of a
+       kit-cell run), trtol held at 7 with the XSPICE bridges, a no-load
+       snapshot nearer the burst (runs of 8.7 / 11 / 6.8 us), the
+       snapshot's long runs co-simulated.
+     - `.ci/run` on a clean clone of commit 5e7cca6: 1816 s (30.3
+       minutes) on 8 cores, 13 240 s of runs, against 3787 s and 27 479 s
+       in that of commit 1fc8a3e. Open: just over the 30 minutes aimed at,
+       listed in signoff/pending.
+
 Regulation window (D7)
 ----------------------
 
@@ -370,16 +444,12 @@ specification budgets the window as the comparator offset times five, the
 divider mismatch and half the ripple; the budget below adds the distance
 of the nominal mean from 3.0 V, which carries every systematic offset (the
 comparator's, the divider's fixed ratio and the skip step). Each term is
-taken at VOUT. The comparator term is 5 sigma times the divider ratio 4.95,
+taken at VOUT. The comparator term is 5 sigma times the divider ratio 4.956,
 and the divider term 3 sigma of the ratio error times 3.0 V. Ripple and
 mean are taken together at each corner and load of the regulation runs,
-and the worst pair counts. The two sigmas are from the CI run named
-above; ripple and mean from the regulation runs without the bench shunts
-at commit c310700 (R3; `signoff sim signoff/purepump.toml regulation
---corner C --at iload=I --samples 0`; fast at 20 uA stopped there with
-"timestep too small" at VREF and is from the same deck with trtol = 1,
-which the deck now sets), whose six means at no load and 40 uA span 2.981
-to 3.012 V:
+and the worst pair counts. Every figure is from `.ci/run` on a clean
+clone of commit 5e7cca6 (2026-12-25), without the bench shunts of R3,
+whose six means at no load and 40 uA span 2.985 to 3.016 V:
 
 .. list-table::
    :header-rows: 1
@@ -390,22 +460,23 @@ to 3.012 V:
      - 20 uA
      - 40 uA
    * - tt
-     - 3.0005 V, 66.7 mV
-     - 2.9961 V, 68.6 mV
-     - 2.9913 V, 71.5 mV
+     - 3.0034 V, 66.6 mV
+     - 2.9988 V, 69.8 mV
+     - 2.9944 V, 71.2 mV
    * - slow
-     - 2.9890 V, 44.9 mV
-     - 2.9845 V, 46.7 mV
-     - 2.9810 V, 50.0 mV
+     - 2.9926 V, 44.8 mV
+     - 2.9889 V, 46.6 mV
+     - 2.9848 V, 49.9 mV
    * - fast
-     - 3.0118 V, 89.4 mV
-     - 3.0067 V, 90.0 mV (trtol = 1)
-     - 3.0010 V, 91.3 mV
+     - 3.0158 V, 89.6 mV
+     - 3.0097 V, 90.2 mV
+     - 3.0051 V, 94.3 mV
 
-The ratio moves every mean alike: a fixed unit of about 3.6 um (ratio
-+0.12 %) would centre the six on 3.0 V, 3.6 mV up, and add as much to the
-worst term below, so the unit stays 4.1 um (the regulation runs of a
-3.37 um unit are in doc/failures/bench_node_shunts.md).
+Without the shunts the means at 4.1 um spanned 2.981 to 3.012 V (runs of
+commit c310700, doc/failures/bench_node_shunts.md). The ratio moves every
+mean alike, so the fixed unit went to 3.6 um (ratio 4.956, +0.12 % on the
+divider bench at tt), which centres the span on 3.0 V and adds 3.6 mV to
+the worst term below.
 
 .. list-table::
    :header-rows: 1
@@ -415,23 +486,23 @@ worst term below, so the unit stays 4.1 um (the regulation runs of a
      - figure
      - own row's limit
      - run
-   * - 5 x comparator sigma x 4.95
-     - 2.02 mV: 50.0 mV
-     - 2.15 mV: 53.2 mV
+   * - 5 x comparator sigma x 4.956
+     - 2.00 mV: 49.6 mV
+     - 2.15 mV: 53.3 mV
      - `comparator` at tt, 16 seeds (row comparator_offset_sigma)
    * - 3 x divider sigma x 3.0 V
      - 0.209 %: 18.8 mV
      - 0.22 %: 19.8 mV
      - `divider` at tt, 16 seeds (row divider_ratio_sigma)
    * - ripple / 2 + abs(mean - 3.0 V), worst corner and load
-     - 89.4 mV and 3.0118 V: 44.7 + 11.8 = 56.5 mV
+     - 89.6 mV and 3.0158 V: 44.8 + 15.8 = 60.5 mV
      -
-     - `regulation` at fast and no load; next are fast at 20 uA (45.0 + 6.7 mV)
-       and at 40 uA (45.6 + 1.0 mV); at tt the worst is 40 uA (35.8 +
-       8.7 mV)
+     - `regulation` at fast and no load; next are fast at 20 uA (45.1 +
+       9.7 mV) and at 40 uA (47.2 + 5.1 mV); at tt the worst is 40 uA
+       (35.6 + 5.6 mV)
    * - sum
-     - 125.3 mV
-     - 129.5 mV
+     - 128.9 mV
+     - 133.6 mV
      - at most 150 mV
 
 In the CI run of commit f119c69 the budget's worst case was tt at no load,
@@ -448,13 +519,13 @@ period gives 57.3 mV and 3.011 V, which 40 us runs confirm
 
 The nominal rows guard the systematic part: comparator_offset (at most
 6 mV either way, no mismatch) and divider_ratio (at most 0.3 % either
-way). The comparator's nominal offset is -0.49 / -0.04 / -1.94 mV at tt /
-slow / fast, and its rising and falling trip points lie hyst_mv =
--0.47 / 0.17 / -2.07 mV apart. The
-divider's ratio error is -0.032 / -0.027 / -0.042 % at tt / slow / fast
-(threshold 2.969 V). The equal units' head resistance cancels in the
-ratio; that of the short fixed 3.8 kOhm unit does not, and it is a fixed
-part of the ratio, never trimmed.
+way). In the CI run of commit 5e7cca6 the comparator's nominal offset is
+-0.56 / 0.06 / -1.84 mV at tt / slow / fast (-0.49 / -0.04 / -1.94 mV in
+that of commit e9e5917, under the 1 GOhm node shunts), and the divider's
+ratio error against 4.956 is -0.031 / -0.026 / -0.041 % (threshold
+2.973 V at tt). The equal units' head resistance cancels in the ratio;
+that of the short fixed 3.34 kOhm unit does not, and it is a fixed part of
+the ratio, never trimmed.
 
 The planted fault comparator_pair_width (tests/faults/) makes one input
 device 16 um wide against 20 um; the comparator bench then gives 10.05 /

@@ -23,70 +23,73 @@ transistors with the kit's models in ngspice.
 |---|---|---|
 | pump_core | netlist/pump_core.sp | NCP-2 stages 1-2, PMOS stage 3 with its gate pulled to the P1 plate (D1, D13), output PMOS MO with a bootstrapped gate inverter (D2, D3), clamps (D8), well selectors, switches on isolated p-wells tied to their input-side nodes (D13); drawn in layout/ |
 | nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P2 and P4 held low while ENQ is low |
-| clock_gate | netlist/clock_gate.sp | clock buffer, the skip-control logic, GCLK buffer, RC comparator clock delay squared by a starved inverter |
-| skip_ctrl | rtl/skip_ctrl.sv | EN through a two-flop synchroniser into the kit clock gate sg13g2_lgcp_1 with the comparator's decision, ENQ, READY; through the stock OpenROAD flow (flow/), its netlist written as SPICE into build/logic/skip_ctrl.sp by `make logic` |
+| clock_gate | netlist/clock_gate.sp | clock buffer, the skip-control logic (kit cells, or co-simulated where the deck picks it), GCLK buffer, RC comparator clock delay squared by a starved inverter |
+| skip_ctrl | rtl/skip_ctrl.sv | EN through a two-flop synchroniser into the kit clock gate sg13g2_lgcp_1 with the comparator's decision, ENQ, READY; through the stock OpenROAD flow (flow/), its netlist written as SPICE into build/logic/skip_ctrl.sp by `make logic`, and compiled with the kit's Verilog cell models for co-simulation (netlist/skip_ctrl_cosim.sp, doc/logic_cosimulation.md) |
 | comparator | netlist/comparator.sp | StrongARM with a 20/1 um input pair, SR latch, 18 pF VREF decoupling |
-| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed unit (ratio 4.95, threshold 2.97 V, 2 uA), cmim speed-up pair |
+| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed 3.34 kOhm unit (ratio 4.956, threshold 2.974 V, 2 uA), cmim speed-up pair |
 | purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT READY |
 | model | model/purepump.sv | real-number model of the whole pump around the RTL (doc/model.md) |
 
 ## Results
 
 The whole circuit with the pump core extracted from its layout
-(capacitance only), the skip-control logic as the stock flow's netlist of
-kit cells, and every other block as its schematic. The figures below are
-from `.ci/run` on a clean clone of commit 1fc8a3e on 2026-12-24 (`signoff
-run` of signoff/purepump.toml and signoff/pump_core.toml, exit 0 in 3787 s
-on 8 cores: SIGNOFF OPEN for purepump with nwell_junction, which is
-pending, its only open row and its faults check passed, SIGNOFF PASS for
-pump_core), read from its spec/values.csv. The run of commit 343e435 before
-it gave the same figure for every row except model_agreement, whose bench
-could not run its block decks there. The datasheet (doc/datasheet.md) has
-the same figures as an electrical table with min, typ and max, the curves
-and the noise estimate. Corners of the locked limits: tt (1.2 V, 27 C),
-slow (ss, 1.08 V, -40 C, low cmim), fast (ff, 1.32 V, 125 C, high cmim).
+(capacitance only), the skip-control logic as the stock flow's routed
+netlist (kit cells on transistors where a row judges supply power,
+co-simulated in Icarus elsewhere, doc/logic_cosimulation.md), and every
+other block as its schematic. The figures below are from `.ci/run` on a
+clean clone of commit 5e7cca6 on 2026-12-25 (`signoff run` of
+signoff/purepump.toml and signoff/pump_core.toml, exit 0 in 1816 s on 8
+cores: SIGNOFF OPEN for purepump with nwell_junction, which is pending, its
+only open row and its faults check passed, SIGNOFF PASS for pump_core),
+read from its spec/values.csv. The datasheet (doc/datasheet.md) has the
+same figures as an electrical table with min, typ and max, the curves and
+the noise estimate. Corners of the locked limits: tt (1.2 V, 27 C), slow
+(ss, 1.08 V, -40 C, low cmim), fast (ff, 1.32 V, 125 C, high cmim).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.016 | 3.018 | 3.016 | startup |
-| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 2.81 | 4.32 | 2.11 | startup |
-| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.011 / 3.009 / 3.007 | 3.008 / 3.007 / 3.004 | 3.017 / 3.014 / 3.011 | regulation |
-| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.992 to 3.022 at 0 uA, 2.987 to 3.018 at 40 uA | | | regulation |
-| ripple at 40 uA | at most 150 mV | 68.3 | 48.6 | 93.0 | regulation |
-| efficiency at 40 uA | at least 40 % | 50.7 | 55.3 | 43.8 | regulation |
-| idle_power | at most 40 uW | 25.2 | | | idle_power |
-| hv_stress at 1.32 V | at most 3.6 V | 3.174 | 3.192 | 3.154 | stress |
-| model_agreement: model against transistors at 40 uA | at most 40 mV | 1.00 | 0.80 | 2.09 | model |
+| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.007 | 3.002 | 3.011 | startup |
+| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 2.78 | 4.22 | 2.11 | startup |
+| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.003 / 2.999 / 2.994 | 2.993 / 2.989 / 2.985 | 3.016 / 3.010 / 3.005 | regulation |
+| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.990 to 3.019 at 0 uA, 2.977 to 3.011 at 40 uA | | | regulation |
+| ripple at 40 uA | at most 150 mV | 71.2 | 49.9 | 94.3 | regulation |
+| efficiency at 40 uA | at least 40 % | 51.5 | 56.0 | 44.4 | regulation |
+| idle_power | at most 40 uW | 22.1 | | | idle_power |
+| hv_stress at 1.32 V | at most 3.6 V | 3.175 | 3.290 | 3.156 | stress |
+| model_agreement: model against transistors at 40 uA | at most 40 mV | 2.51 | 1.11 | 2.89 | model |
 | logic_bench, logic_reset: failures, unknowns after reset | 0 | 0, 0 | | | logic_bench |
 | logic_route: router violations | 0 | 0 | | | logic_flow |
 | logic slack, setup / hold, 5 % derate | at least 0 ns | | 4.007 / 0.229 | 4.470 / 0.069 | logic_flow |
-| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.196 | -0.172 | -0.230 | stress |
-| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.004** | **1.051** | **0.918** | stress |
+| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.172 | -0.156 | -0.225 | stress |
+| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.005** | **1.034** | **0.918** | stress |
 | core_current (own row, D13) | at least 69 uA | 230.9 | 140.0 | 312.8 | core_iv |
 | mo_reverse_charge (own row, D2, D3) | at most 10 % | 1.05 | 2.44 | 0.43 | pulse |
 | plate_edge_separation (own row, D5) | at most 0.5 ns | 0.206 | 0.244 | 0.188 | nov |
-| comparator_offset (own row, D7) | within 6 mV | -0.49 | -0.04 | -1.94 | comparator |
-| comparator_offset_sigma, 16 seeds (own row, D7) | at most 2.15 mV | 2.02 | | | comparator |
-| divider_ratio (own row, D7) | within 0.3 % | -0.032 | -0.027 | -0.042 | divider |
+| comparator_offset (own row, D7) | within 6 mV | -0.56 | 0.06 | -1.84 | comparator |
+| comparator_offset_sigma, 16 seeds (own row, D7) | at most 2.15 mV | 2.00 | | | comparator |
+| divider_ratio against 4.956 (own row, D7) | within 0.3 % | -0.031 | -0.026 | -0.041 | divider |
 | divider_ratio_sigma, 16 seeds (own row, D7) | at most 0.22 % | 0.209 | | | divider |
-| efficiency_stretch at 40 uA (stretch) | at least 55 % | **50.7** | | | regulation |
-| load_50u_stretch (stretch) | at least 2.85 V | | 3.001 | | regulation |
+| efficiency_stretch at 40 uA (stretch) | at least 55 % | **51.5** | | | regulation |
+| load_50u_stretch (stretch) | at least 2.85 V | | 2.982 | | regulation |
 | faults: comparator_pair_width, divider_unit_length, gate_from_first_sync_flop, ready_never_cleared | caught | all four | | | faults check |
 | pump_core drc, lvs, pex, faults | no marker, match | pass (SIGNOFF PASS) | | | signoff/pump_core.toml |
 
-Figures in bold are unmet. Against the CI run of commit e9e5917, before
-the skip-control logic joined the circuit, the logic's cells take 3.7 /
-2.8 / 6.4 uW more at 40 uA (efficiency 51.5 / 56.0 / 44.8 % then) and
-3.3 uW more at no load (21.9 uW then); the synchroniser delays the first
-gated pulse by two clock cycles (start-up 2.77 / 4.31 / 2.07 us then); the
-regulated means are unchanged to 0.1 mV, and the lowest mismatch mean at
-40 uA fell from 2.997 to 2.987 V. Every printed mean sits about 15 / 23 /
-9 mV above that of the circuit itself, because the testbenches' 1 GOhm node
-shunts load the divider (design review R3). What is not met or not built
-stands in `signoff/pending`, which CI prints. The design review findings
-are in doc/design_review.rst, the crossings of the ranges in
-doc/crossings.md, the model in doc/model.md, and each design failure met
-on the way has a note in doc/failures/.
+Figures in bold are unmet. The benches now shunt only the core's eight
+floating gate and well nets (1 TOhm each, bench/shunts.inc; the stress
+deck also 1 TOhm from every node for its operating point at slow), so the
+printed means are the circuit's own: against the CI run of commit 1fc8a3e,
+which had 1 GOhm from every node, they fell by 5 to 19 mV, and the
+divider's fixed unit went from 4.1 to 3.6 um (ratio 4.95 to 4.956) to
+centre the six means at 0 and 40 uA on 3.0 V (2.985 to 3.016 V). Without
+the shunts draining the pump nodes in each idle gap, the no-load ripple
+grew by 8 to 9 mV and the idle power fell from 25.2 to 22.1 uW; the
+largest hv terminal voltage at slow rose from 3.192 to 3.290 V (a vds of
+one core device through disable and restart), still 0.31 V inside the
+limit. What is not met or not built stands in `signoff/pending`, which CI
+prints. The design review findings are in doc/design_review.rst, the
+crossings of the ranges in doc/crossings.md, the model in doc/model.md, the
+logic's co-simulation in doc/logic_cosimulation.md, and each design failure
+met on the way has a note in doc/failures/.
 
 ## Layout
 
@@ -142,22 +145,22 @@ cell's five instances in bench/supply_split.inc, each VDD pin on its own
 source of the same voltage and the divider's top on VOUT through a 0 V
 source; tests/test_supply_split.py holds them to netlist/purepump.sp). Its
 post prints the mean power of each part over whole skip periods. Figures at
-40 uA from the regulation runs of the CI run of commit 343e435 (its
-values are those of the 1fc8a3e run), in uW:
+40 uA (kit-cell logic) from the regulation runs of the CI run of commit
+5e7cca6, in uW:
 
 | part | figure | tt | slow | fast |
 |---|---|---|---|---|
-| plate drivers (nov_gen) | p_drivers_uw | 172.1 | 161.9 | 194.7 |
-| core input (pump_core VDD) | p_core_uw | 52.0 | 46.2 | 58.4 |
-| clock input, skip-control logic and comparator clock | p_clock_uw | 7.0 | 5.1 | 12.4 |
-| comparator | p_comparator_uw | 5.9 | 4.1 | 9.6 |
-| divider, from VOUT | p_divider_uw | 5.9 | 4.1 | 9.9 |
-| load | p_load_uw | 120.3 | 120.2 | 120.5 |
-| supply, all parts | pin_uw | 237.1 | 217.3 | 275.1 |
-| efficiency | efficiency_pct | 50.7 % | 55.3 % | 43.8 % |
+| plate drivers (nov_gen) | p_drivers_uw | 169.0 | 158.8 | 192.0 |
+| core input (pump_core VDD) | p_core_uw | 51.1 | 45.5 | 57.5 |
+| clock input, skip-control logic and comparator clock | p_clock_uw | 6.7 | 4.8 | 12.0 |
+| comparator | p_comparator_uw | 5.9 | 4.1 | 9.5 |
+| divider, from VOUT | p_divider_uw | 5.8 | 4.0 | 9.8 |
+| load | p_load_uw | 119.8 | 119.4 | 120.2 |
+| supply, all parts | pin_uw | 232.7 | 213.2 | 271.0 |
+| efficiency | efficiency_pct | 51.5 % | 56.0 % | 44.4 % |
 
-The core and plates take what reaches VOUT plus p_pump_loss_uw (97.9 /
-83.9 / 122.8 uW), most of it the skip-mode loss of a pump whose
+The core and plates take what reaches VOUT plus p_pump_loss_uw (94.5 /
+81.0 / 119.4 uW), most of it the skip-mode loss of a pump whose
 open-circuit level is near 4 VDD; the rest is the charge that the pump
 nodes' parasitic capacitance and the switches' gates and reverse
 conduction take each cycle. The skip-control logic's seven flip-flops,
@@ -183,7 +186,7 @@ gate of the CI run of commit e9e5917 to the figures above.
     make regulation      # the whole pump at tt and 40 uA: prints vout_mean_v, ripple_mv, efficiency_pct and the power of each block
     make core_iv         # the core alone under its drivers, output held from 0.3 to 3.0 V: output current at each level
     make layout          # draws the core into build/gds/pump_core.gds and prints LU.b and the wide-line spaces
-    make logic           # the skip-control RTL through the stock flow, then its netlist as SPICE (build/logic/skip_ctrl.sp)
+    make logic           # the skip-control RTL through the stock flow, then its netlist as SPICE (build/logic/skip_ctrl.sp) and compiled for co-simulation (build/logic/skip_ctrl_cosim)
     make logic_bench     # the self-checking testbench of the logic around the model, in Icarus
     make model           # the model's block runs, the model and the transistors at 40 uA, one corner
     make test            # the measurement, generator and model code's tests
@@ -193,7 +196,13 @@ whole-circuit target runs `make logic` first. `make logic_gates` runs the
 logic testbench on the flow's routed netlist. `make model-params` and `make
 model-sweeps` run the model bench and the core's cold-start table at every
 corner, then the model's load sweep, load steps, cold start-up and EN
-toggles into doc/model/ (doc/model.md). `make noise` is the comparator and
+toggles: the traces into build/model_sweeps/ (not committed), the load
+sweep and the traces' figures, a row a corner with their command and
+commit, into doc/model/, and their tables into doc/model.md and the
+datasheet. `make datasheet-plots RUN=...` redraws the datasheet's curves
+from a sign-off run's folder and those traces. `make skip-state` runs the
+40 us no-load orbit at every corner and writes the analog .ic lines of
+bench/skip_state.inc from its last whole skip period. `make noise` is the comparator and
 divider noise estimate. `make layout-png` redraws doc/pump_core_layout.png,
 and `make isolbox` runs the whole circuit with the kit's isolbox at each
 isolated p-well at every corner (outside CI, design review D14).
@@ -206,33 +215,34 @@ and prints `signoff/pending`.
 ## Time budget
 
 One ngspice run a thread, eight side by side, as `signoff run` does. Times
-of single runs in the CI run of commit 1fc8a3e (from each run folder's deck
-to its log), with the extracted core and the skip-control logic's 278
-transistors in every whole-circuit deck:
+of single runs in the CI run of commit 5e7cca6 (from the first to the last
+file of each run folder), with the extracted core, the kit-cell logic in
+the regulation runs at 40 uA and idle_power, and the co-simulated logic in
+the other whole-circuit runs:
 
 | bench | simulated | one run | runs in CI | CPU in all |
 |---|---|---|---|---|
-| regulation at load | 4 us from the skip-mode .ic, reltol 5e-4 | 186 to 245 s | 7 at the corners, 16 seeds at tt | |
-| regulation at no load | 11 us from the settled no-load .ic, reltol 5e-4 | 473 to 588 s | 3 at the corners, 16 seeds at tt | 14 804 s with the above |
-| startup | 20 us from 0 V | 1249 to 1372 s | 3 | 3915 s |
-| stress | 18 us: start-up, disable, restart | 1175 to 1297 s | 3 | 3669 s |
-| idle_power | 11 us from the settled no-load .ic | 618 s | 1 | 618 s |
-| core_iv | 1 us, eight cores under their drivers, one clock gate | 374 to 437 s | 3 | 1220 s |
-| comparator | 6 us of settling, 15 us of ramps, then 3 us | 61 to 82 s | 3 at the corners, 16 seeds at tt | 1342 s |
-| divider, pulse, nov | block benches | 10 to 57 s | 3 each, 16 seeds of divider at tt | 457 s |
-| model | block runs, the model, the whole circuit at 40 uA | 477 to 489 s | 3 | 1451 s |
-| logic_bench, logic_flow | Icarus; OpenSTA on the routed logic | 4 s, under 1 s | 1 each | |
+| regulation at 40 uA, kit-cell logic | 4 us from the skip-mode .ic, reltol 5e-4 | 158 to 234 s | 3 at the corners, 16 seeds at tt | 3289 s |
+| regulation at no load, co-simulated | 8.7 / 11 / 6.8 us (slow / tt / fast) from the no-load .ic | 138 to 240 s | 3 at the corners, 16 seeds at tt | 3552 s |
+| regulation at 20 and 50 uA, co-simulated | 4 us | 72 to 105 s | 4 | 350 s |
+| startup, co-simulated | 20 us from 0 V | 474 to 546 s | 3 | 1554 s |
+| stress, co-simulated | 18 us: start-up, disable, restart | 369 to 403 s | 3 | 1155 s |
+| idle_power, kit-cell logic | 9.5 us from the no-load .ic | 425 s | 1 | 425 s |
+| core_iv, co-simulated clock gate | 1 us, eight cores under their drivers | 218 to 242 s | 3 | 683 s |
+| comparator | 6 us of settling, 15 us of ramps, then 3 us | 48 to 60 s | 3 at the corners, 16 seeds at tt | 1017 s |
+| divider, pulse, nov | block benches | 9 to 49 s | 3 each, 16 seeds of divider at tt | 376 s |
+| model | block runs, the model, the whole circuit at 40 uA co-simulated | 264 to 307 s | 3 | 839 s |
+| logic_bench, logic_flow | Icarus; OpenSTA on the routed logic | a few seconds | 1 each | |
 
-Before `signoff run`, `make logic` runs the stock flow (about 90 s on
-several threads) beside `make test` and `make layout`. The runs of that CI
-run add up to 27 479 s of one core (23 259 s in the run of commit 343e435,
-whose model runs stopped early), against 12 407 s in the CI run of commit
-e9e5917 before the logic, and the whole `.ci/run` took 3787 s (63 minutes)
-on 8 cores, against the 30 minutes aimed at (design review D17,
-listed in signoff/pending). The logic's kit cells double every
-whole-circuit run: a 1 us regulation deck took 28.5 s without the logic and
-72.5 s with it (doc/failures/skip_ctrl_simulation_time.md). `make
-regulation` is one regulation run at load.
+Before `signoff run`, `make logic` runs the stock flow and compiles the
+co-simulation (about 90 s on several threads) beside `make test` and `make
+layout`. The runs add up to 13 240 s of one core, the faults aside (27 479 s in the CI
+run of commit 1fc8a3e, with the kit-cell logic in every whole-circuit run),
+the spec check took 1662 s, its faults 100 s, and the whole `.ci/run` took
+1816 s (30.3 minutes) on 8 cores, just over the 30 minutes aimed at
+(listed in signoff/pending). The stress runs start only after the 42
+regulation runs, since signoff starts runs in about the order of the rows.
+`make regulation` is one regulation run at load.
 
 ## Files
 
@@ -241,13 +251,17 @@ flow's configuration, constraints and run script, and logic_flow.py, which
 times the routed result), tb/ (the logic's self-checking testbench and its
 runner), model/ (the real-number model and its testbenches), bench/
 (ngspice decks; fixture.inc is the whole-circuit bench around the top cell;
-stress_save.inc is generated by `make savelist`; bench/model/ holds the
-model bench's block decks), purepump/ (measurement code: waveform reading,
+shunts.inc the 1 TOhm shunts on the core's floating nets; skip_state.inc is
+generated by `make skip-state` and skip_registers.inc holds the kit-cell
+registers' state; stress_save.inc is generated by `make savelist`;
+bench/model/ holds the model bench's block decks), purepump/ (measurement code: waveform reading,
 mean, ripple, efficiency, start-up time, skip windows, device stress, the
-benches' post scripts, the model bench and sweeps), tests/ (pytest; cases/
+benches' post scripts, the model bench, sweeps and tables, the skip-state
+snapshot), tests/ (pytest; cases/
 written by tests/cases/make_cases.py, faults/ planted bugs), layout/ (the
 core's layout script, its rule figures and picture), scripts/ (gm/ID and
 delay tables made in ngspice, in scripts/tables/; the gate-level Verilog to
-SPICE generator; the datasheet's curves), signoff/ (configuration, locked
-limits, pending), doc/ (datasheet.md, model.md, design_review.rst,
-failures/).
+SPICE generator; the co-simulation's Verilog top; the datasheet's
+curves), signoff/ (configuration, locked
+limits, pending), doc/ (datasheet.md, model.md, logic_cosimulation.md,
+design_review.rst, failures/).

@@ -62,70 +62,65 @@ source column says what was simulated: *extracted* is the whole circuit with
 the pump core extracted from its layout (capacitance only) and every other
 block, the skip-control logic included, as its schematic or netlist;
 *schematic* is a block bench on schematics; *model* is the real-number
-model. Every figure of the table is from `.ci/run` on a clean clone of commit 1fc8a3e on
-2026-12-24 (`signoff run`); the run of commit 343e435 before it gave the
-same figures, apart from the model's, and the curves below are drawn from
-its raw files.
+model. Every figure of the table is from `.ci/run` on a clean clone of
+commit 5e7cca6 on 2026-12-25 (`signoff run`), and the curves below are
+drawn from its raw files.
 
 | parameter | condition | min | typ (tt) | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
 | supply VDD | | 1.08 | 1.2 | 1.32 | V | | |
 | temperature | | -40 | 27 | 125 | C | | |
-| mean output | no load | 3.008 (slow) | 3.011 | 3.017 (fast) | V | 2.85 to 3.15 | extracted |
-| mean output | 20 uA | 3.007 (slow) | 3.009 | 3.014 (fast) | V | 2.85 to 3.15 | extracted |
-| mean output | 40 uA | 3.004 (slow) | 3.007 | 3.011 (fast) | V | 2.85 to 3.15 | extracted |
-| mean output, 16 mismatch seeds | tt, no load | 2.992 | | 3.022 | V | 2.85 to 3.15 | extracted |
-| mean output, 16 mismatch seeds | tt, 40 uA | 2.987 | | 3.018 | V | 2.85 to 3.15 | extracted |
-| mean output | 50 uA, slow | | | 3.001 | V | at least 2.85 (stretch) | extracted |
-| ripple, peak to peak | 40 uA, 200 pF | 48.6 (slow) | 68.3 | 93.0 (fast) | mV | at most 150 | extracted |
-| start-up time to 2.85 V | from 0 V, 40 uA, 200 pF | 2.11 (fast) | 2.81 | 4.32 (slow) | us | at most 20 | extracted |
-| settled output after start-up | 40 uA | 3.016 (fast) | 3.016 | 3.018 (slow) | V | 2.85 to 3.15 | extracted |
-| efficiency | 40 uA | 43.8 (fast) | 50.7 | 55.3 (slow) | % | at least 40 (55 at tt, stretch) | extracted |
-| input power | no load, 1.2 V, 27 C | | 25.2 | | uW | at most 40 | extracted |
-| largest sg13_hv terminal voltage | VDD 1.32 V, start-up, disable, restart | 3.154 (fast) | 3.174 | 3.192 (slow) | V | at most 3.6 | extracted |
-| PMOS junction forward bias | VDD 1.32 V, start and restart | 0.918 (fast) | 1.004 | 1.051 (slow) | V | at most 0.5 (own row, unmet) | extracted |
-| lowest n region in the substrate | VDD 1.32 V | -0.230 (fast) | -0.196 | -0.172 (slow) | V | at least -0.5 (own row) | extracted |
+| mean output | no load | 2.993 (slow) | 3.003 | 3.016 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output | 20 uA | 2.989 (slow) | 2.999 | 3.010 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output | 40 uA | 2.985 (slow) | 2.994 | 3.005 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output, 16 mismatch seeds | tt, no load | 2.990 | | 3.019 | V | 2.85 to 3.15 | extracted |
+| mean output, 16 mismatch seeds | tt, 40 uA | 2.977 | | 3.011 | V | 2.85 to 3.15 | extracted |
+| mean output | 50 uA, slow | | | 2.982 | V | at least 2.85 (stretch) | extracted |
+| ripple, peak to peak | 40 uA, 200 pF | 49.9 (slow) | 71.2 | 94.3 (fast) | mV | at most 150 | extracted |
+| start-up time to 2.85 V | from 0 V, 40 uA, 200 pF | 2.11 (fast) | 2.78 | 4.22 (slow) | us | at most 20 | extracted |
+| settled output after start-up | 40 uA | 3.002 (slow) | 3.007 | 3.011 (fast) | V | 2.85 to 3.15 | extracted |
+| efficiency | 40 uA | 44.4 (fast) | 51.5 | 56.0 (slow) | % | at least 40 (55 at tt, stretch) | extracted |
+| input power | no load, 1.2 V, 27 C | | 22.1 | | uW | at most 40 | extracted |
+| largest sg13_hv terminal voltage | VDD 1.32 V, start-up, disable, restart | 3.156 (fast) | 3.175 | 3.290 (slow) | V | at most 3.6 | extracted |
+| PMOS junction forward bias | VDD 1.32 V, start and restart | 0.918 (fast) | 1.005 | 1.034 (slow) | V | at most 0.5 (own row, unmet) | extracted |
+| lowest n region in the substrate | VDD 1.32 V | -0.225 (fast) | -0.172 | -0.156 (slow) | V | at least -0.5 (own row) | extracted |
 | core output current | output held 0.3 to 2.85 V | 140.0 (slow) | 230.9 | 312.8 (fast) | uA | at least 69 (own row) | schematic drivers, extracted core |
-| comparator offset | no mismatch | -1.94 (fast) | -0.49 | -0.04 (slow) | mV | within 6 (own row) | schematic |
-| comparator offset sigma | 16 seeds, tt | | 2.02 | | mV | at most 2.15 (own row) | schematic |
-| divider ratio error against 4.95 | no mismatch | -0.042 (fast) | -0.032 | -0.027 (slow) | % | within 0.3 (own row) | schematic |
+| comparator offset | no mismatch | -1.84 (fast) | -0.56 | 0.06 (slow) | mV | within 6 (own row) | schematic |
+| comparator offset sigma | 16 seeds, tt | | 2.00 | | mV | at most 2.15 (own row) | schematic |
+| divider ratio error against 4.956 | no mismatch | -0.041 (fast) | -0.031 | -0.026 (slow) | % | within 0.3 (own row) | schematic |
 | divider ratio sigma | 16 seeds, tt | | 0.209 | | % | at most 0.22 (own row) | schematic |
 | READY set | after VOUT crosses its threshold | | 2 | | decisions (CLK cycles) | | model and RTL |
 | READY cleared | VOUT below threshold | | 4 | | decisions (CLK cycles) | | model and RTL |
 | first gated pulse after EN rises | | | 3rd | | rising edge of CLK | | RTL |
-| model mean output against transistors | 40 uA | 0.80 (slow) | 1.00 | 2.09 (fast) | mV | at most 40 | model |
+| model mean output against transistors | 40 uA | 1.11 (slow) | 2.51 | 2.89 (fast) | mV | at most 40 | model |
 | logic slack, setup / hold | slow library corner, 5 % derate | | 4.007 / 0.229 | | ns | at least 0 | stock flow, routed |
 | logic slack, setup / hold | fast library corner, 5 % derate | | 4.470 / 0.069 | | ns | at least 0 | stock flow, routed |
 
-Supply power at 40 uA by block, from the regulation runs of the 343e435 run
-(uW, tt / slow / fast): plate drivers 172.1 / 161.9 / 194.7, core input
-52.0 / 46.2 / 58.4, clock input, skip-control logic and comparator clock
-7.0 / 5.1 / 12.4, comparator 5.9 / 4.1 / 9.6, divider (from VOUT) 5.9 / 4.1 /
-9.9, against 120.3 / 120.2 / 120.5 delivered to the load.
+Supply power at 40 uA by block, from the regulation runs of the same run
+(uW, tt / slow / fast): plate drivers 169.0 / 158.8 / 192.0, core input
+51.1 / 45.5 / 57.5, clock input, skip-control logic and comparator clock
+6.7 / 4.8 / 12.0, comparator 5.9 / 4.1 / 9.5, divider (from VOUT) 5.8 / 4.0 /
+9.8, against 119.8 / 119.4 / 120.2 delivered to the load.
 
 ## Typical curves
 
 Output and efficiency against load at the three corners: lines from the
-model (`make model-sweeps` at commit 757bc53), points from the transistors
-of the CI runs named above. The model's parameters of those sweeps were
-read before the skip-control logic joined clock_gate, so its fixed supply
-current is 7.3 uA at tt where the model bench now reads 9.95 uA, and its
-efficiency at 40 uA lies about a point above that of the newer sweeps
-(51.8 / 56.7 / 43.8 % at tt / slow / fast, against the transistors' 50.7 /
-55.3 / 43.8 %; Real-number model, section Sweeps). `make datasheet-plots RUN=...` draws these curves again from a
-sign-off run's folder and the model's load tables and traces (`make
-model-sweeps` first).
+model (`make model-sweeps` at commit 3a79ac3, with the parameters of the
+model runs of commits aa11f16 and 3a79ac3), points from the transistors of
+the CI run named above. `make datasheet-plots RUN=...` draws these curves
+again from a sign-off run's folder and the model's load tables and traces
+(`make model-sweeps` first).
 
 ![output and efficiency against load](datasheet/load.png)
 
 Cold start-up from a discharged 200 pF output at 40 uA: solid lines from
-the transistors of the 343e435 run (startup bench), dotted lines from the
-model's sweeps at commit 757bc53.
+the transistors of the same CI run (startup bench), dotted lines from the
+model's sweeps at commit 3a79ac3.
 
 ![cold start-up](datasheet/startup.png)
 
 Skip-mode output at 40 uA, the last 1.5 us of the regulation runs of the
-343e435 run.
+same CI run.
 
 ![skip-mode ripple](datasheet/ripple.png)
 
@@ -166,10 +161,10 @@ offset takes in the same budget (design review D7).
 model/purepump.sv is a real-number SystemVerilog model of the whole pump
 around the skip-control RTL, with parameters from block runs at each corner
 (Real-number model, section Parameters and where they come from). Its mean
-output at 40 uA agrees with the transistors' within 0.80 to 2.09 mV (at
-most 40, model_agreement; CI run of commit 1fc8a3e, and the model runs of
-commit 4be6de5), and its cold start to 2.85 V comes 2.4 to 10.0 % before
-the transistors' startup bench of that CI run. The model's records at 40 uA
+output at 40 uA agrees with the transistors' within 1.11 to 2.89 mV (at
+most 40, model_agreement; CI run of commit 5e7cca6), and its cold start to
+2.85 V comes up to 10 % before the transistors' startup bench of that CI
+run (at tt and fast; the same to 0.01 us at slow). The model's records at 40 uA
 on 200 pF, from the same model runs (load step 0 to 40 uA at 20 us and back
 at 60 us; EN low for 10 us; the Real-number model, section Sweeps, has
 their definitions, the load sweep and the 2 us EN record):
@@ -194,14 +189,17 @@ a cycle, and the output never leaves the span that it keeps at the new load
 
 ## Limits of these figures
 
-- The whole-circuit testbenches put 1 GOhm from every node to ground so that
-  the operating point converges. On the divider's nodes that lowers the tap
-  by about 3 mV, so the printed means sit about 15 / 23 / 9 mV (tt / slow /
-  fast) above those of the circuit without the shunts
-  (doc/failures/model_divider_tap_offset.md).
-- The PMOS junctions of the pump core are forward-biased by 0.92 to 1.05 V
+- The whole-circuit testbenches put 1 TOhm from the core's eight floating
+  gate and well nets to ground so that the operating point converges, and
+  the stress bench 1 TOhm from every node as well; no shunt loads the
+  divider, so the printed means are the circuit's own
+  (doc/failures/bench_node_shunts.md).
+- The PMOS junctions of the pump core are forward-biased by 0.92 to 1.03 V
   on the first plate edges after a start or a restart and while EN is low
   (own row nwell_junction, unmet, listed in signoff/pending).
-- The skip-control logic is the stock flow's routed netlist as kit cells,
-  simulated without its wiring parasitics; its timing with them is in the
+- The skip-control logic is the stock flow's routed netlist, simulated
+  without its wiring parasitics: as kit cells where a row judges supply
+  power, and on the kit's Verilog cell models in Icarus elsewhere, where
+  its own supply current (3 to 4 uW) is not counted
+  (doc/logic_cosimulation.md); its timing with parasitics is in the
   logic_flow figures.

@@ -240,8 +240,8 @@ At no load the model takes 21.8 / 14.6 / 39.0 uW from the supply (tt / slow / fa
 From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 3a79ac3; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps load -->
 
-The transistors' idle_power row gives 25.2 uW at tt at no load (CI run of
-commit 1fc8a3e).
+The transistors' idle_power row gives 22.1 uW at tt at no load (CI run of
+commit 5e7cca6).
 
 ### Load steps, cold start and EN
 
@@ -296,10 +296,10 @@ Time to 2.85 V from a discharged output at 40 uA, us:
 
 | | tt | slow | fast |
 |---|---|---|---|
-| transistors, startup bench (CI run of commit 1fc8a3e) | 2.81 | 4.32 | 2.11 |
+| transistors, startup bench (CI run of commit 5e7cca6) | 2.78 | 4.22 | 2.11 |
 | core alone under its drivers (model_start, above) | 2.814 | 4.323 | 2.114 |
 | model, cold-start table (records above) | 2.595 | 4.217 | 1.900 |
-| model against the transistors | −7.7 % | −2.4 % | −10.0 % |
+| model against the transistors | −6.7 % | 0.0 % | −10.1 % |
 | model with the equation for every pulse (sweeps at bd81aff) | 1.24 | 1.72 | 0.98 |
 
 The transistor row is from the CI run, not from `make model-params

@@ -89,3 +89,20 @@ fast at no load 3.01184 V, 89.42 mV; tt at 40 uA 2.99126 V, 71.49 mV,
 278 s at load, beside other runs; the cost of trtol = 1 is not yet timed
 on a quiet machine.
 `idle_power` at tt: 22.02 uW (25.2 uW in CI) in 470 s for 9.5 us.
+
+## Operating point at slow without the node shunt option
+
+In `.ci/run` on a clean clone of commit 6fa53ea, the stress run at slow
+and 1.32 V gave no value: its operating point failed ("Transient op
+failed, timestep too small", every node nan after gmin and source
+stepping), and hv_stress, substrate_junction and nwell_junction had no
+figure at that corner, so the sign-off failed. The same deck cut to 30 ns
+(`signoff sim` of a scratch configuration, `--corner slow --at vdd=1.32`)
+failed the same way with kit-cell and with co-simulated logic, and passed
+with `.options rshunt=1e9` and with `.options rshunt=1e12`. The model
+bench's cold-start deck failed the same way at slow (node en). The stress
+deck now sets 1 TOhm from every node, which moves the divider's tap by
+about a thousandth of the 1 GOhm option's shift, and the cold-start deck
+keeps its 1 GOhm option. The regulation, start-up and idle decks kept the
+shunts on the core's eight floating nets alone, and their operating points
+held at every corner in that run.

@@ -62,3 +62,12 @@ decision at slow and fast came below VREF, which relaxes from its kickback
 while the bench's clock waits 110 ns, and the first period gave 2.9908 V
 and 48.2 mV at slow and 3.0127 V and 91.9 mV at fast, 1.6 and 0.9 mV off.
 The old snapshot, with the new circuit, gave 3.0021 V at tt, 1.5 mV off.
+
+With the 3.6 um fixed unit the snapshot was taken again from 40 us
+no-load runs with the logic co-simulated (`make skip-state` at commit
+a2d99a2, run as three side-by-side `signoff sim ... skip_orbit` runs of
+621 to 684 s). Their last whole periods give 3.00351 / 2.99264 /
+3.01534 V and 66.6 / 44.8 / 89.3 mV at tt / slow / fast; the short
+no-load runs from the new snapshot in the CI run of commit 5e7cca6 give
+3.00342 / 2.99259 / 3.01576 V and 66.59 / 44.78 / 89.56 mV, within
+0.09 / 0.05 / 0.42 mV of them.

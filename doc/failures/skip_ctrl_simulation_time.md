@@ -117,3 +117,10 @@ at tt, doc/failures/no_load_window_not_settled.md): the no-load runs are
 cells at commit c310700, three side by side), and idle_power 9.5 us.
 Without the bench shunts the tt no-load period grew from 5.6 to 6.95 us,
 so tt, whose 16 seeds need the wider margin, keeps 11 us.
+
+The CI run on a clean clone of commit 5e7cca6, with the co-simulated
+logic, the nearer snapshot and the regulation deck at trtol 7, took
+1816 s on 8 cores (13 240 s of runs), against 3787 s (27 479 s) for
+commit 1fc8a3e: still 16 s over the 30 minutes aimed at. The stress runs
+start after the 42 regulation runs, and signoff has no key to start them
+first.
