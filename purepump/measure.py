@@ -83,6 +83,13 @@ def charge(time, current, start, stop):
     return forward, reverse
 
 
+def burst_begins(time, edges, period):
+    """Which clock edges begin a burst: those whose edge before them, even
+    one before a window, or else the record's first point, lies more than
+    1.5 clock periods back."""
+    return np.diff(np.concatenate(([time[0]], edges))) > 1.5 * period
+
+
 def skip_window(time, clock, level, period, start, least=2):
     """Window of whole skip periods after start.
 
@@ -93,10 +100,7 @@ def skip_window(time, clock, level, period, start, least=2):
     every = rising_edges(time, clock, level)
     if every.size == 0:
         raise MeasurementError("no clock edge")
-    # an edge begins a burst when the edge before it, even one before start,
-    # or else the record's first point, lies more than 1.5 periods back
-    gaps_before = np.diff(np.concatenate(([time[0]], every)))
-    begins = gaps_before > 1.5 * period
+    begins = burst_begins(time, every, period)
     after = every >= start
     edges = every[after]
     if edges.size < 2:

@@ -64,8 +64,7 @@ def burst_starts(time, clock, level, period=CLOCK_PERIOD):
     edges = measure.rising_edges(time, clock, level)
     if edges.size == 0:
         raise MeasurementError("no clock edge")
-    gaps = np.diff(np.concatenate(([time[0]], edges)))
-    return edges[gaps > 1.5 * period]
+    return edges[measure.burst_begins(time, edges, period)]
 
 
 def falling_edges(time, values, level):
