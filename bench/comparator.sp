@@ -35,7 +35,8 @@ xrref ref inp vss rhigh w=1u l=6.64u b=0
 vbase src1 0 pwl(0 {va} 1.02u {va} 1.021u {vb} 2.02u {vb} 2.021u {va})
 vramp src src1 pwl(0 0 {tset} 0 {tset+tramp} {ramp} {tset+2*tramp} 0)
 xrs src vout vss rhigh w=10u l=0.6u b=0
-xdiv vout inn vss divider
+* SEL low, 3.0 V
+xdiv vout inn vss vss divider
 
 xdut clk inp inn out vddc vss comparator
 

@@ -6,4 +6,4 @@
 vdd vdd 0 {vdd}
 
 * circuit
-xdut vdd 0 clk en vref vout ready purepump
+xdut vdd 0 clk en sel vref vout ready purepump

@@ -20,6 +20,12 @@ purepump input power at no load
 ven enable_source 0 {vdd}
 ren enable_source en 1k
 
+* level select, a parameter of every whole-circuit deck: sel = 0 selects
+* 3.0 V (the locked rows), 1 selects 3.3 V; through 1 kOhm like EN
+.param sel=0
+vsel sel_source 0 {sel*vdd}
+rsel sel_source sel 1k
+
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
 * the first whole skip period from the skip-state .ic, 6.95 us long at tt
 * after 2.1 us of idling; the next burst at 9.06 us (bench/regulation.sp)

@@ -14,11 +14,12 @@ purepump with the isolbox junctions, through start-up, disable and restart
 
 * top cell with the isolbox core
 * The same as purepump, with the deep n-well substrate junctions on port BN.
-.subckt purepump_isolbox VDD VSS CLK EN VREF VOUT READY BN
+.subckt purepump_isolbox VDD VSS CLK EN SEL VREF VOUT READY BN
+xsel sel_b SEL VDD VSS sg13g2_buf_1
 xclock CLK EN pump gclk enq cmpclk READY VDD VSS clock_gate
 xphase gclk enq p1 p2 p3 p4 VDD VSS nov_gen
 xcore VDD VSS p1 p2 p3 p4 VOUT BN pump_core_isolbox
-xdivider VOUT vfb VSS divider
+xdivider VOUT vfb sel_b VSS divider
 xcompare cmpclk VREF vfb pump VDD VSS comparator
 .ends
 
@@ -40,7 +41,8 @@ ven enable_source 0 pwl(0 0 2n 0 2.1n {vdd} 10u {vdd} 10.001u 0 24u 0 24.001u {v
 ren enable_source en 1k
 
 * circuit, substrate of the deep n-wells through an ammeter
-xdut vdd 0 clk en vref vout ready bn purepump_isolbox
+* SEL low: 3.0 V, the level of the stress rows that this run follows
+xdut vdd 0 clk en 0 vref vout ready bn purepump_isolbox
 vsub bn 0 0
 
 * 200 pF output load and current sink

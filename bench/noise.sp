@@ -34,8 +34,9 @@ xclocked clk refc refc outc vdd 0 comparator
 * divider tap from a quiet source, and a copy with 1 uA into the tap for
 * its Thevenin resistance
 vout vout 0 dc 2.97 ac 1
-xdiv vout tap 0 divider
-xdivr vout tapr 0 divider
+* SEL low, 3.0 V
+xdiv vout tap 0 0 divider
+xdivr vout tapr 0 0 divider
 itest 0 tapr 1u
 
 vdd vdd 0 {vdd}

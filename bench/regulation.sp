@@ -23,6 +23,12 @@ purepump regulation in skip mode
 ven enable_source 0 {vdd}
 ren enable_source en 1k
 
+* level select, a parameter of every whole-circuit deck: sel = 0 selects
+* 3.0 V (the locked rows), 1 selects 3.3 V; through 1 kOhm like EN
+.param sel=0
+vsel sel_source 0 {sel*vdd}
+rsel sel_source sel 1k
+
 * At no load the window is the first whole skip period from the skip-state
 * .ic, which stands 10 / 20 / 10 mV above the burst level at slow / tt /
 * fast: 6.6 / 6.95 / 5.6 us after 1.5 / 2.1 / 0.6 us of idling, the next

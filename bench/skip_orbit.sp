@@ -20,6 +20,12 @@ purepump no-load skip orbit, the skip-state snapshot's source
 ven enable_source 0 {vdd}
 ren enable_source en 1k
 
+* level select, a parameter of every whole-circuit deck: sel = 0 selects
+* 3.0 V (the locked rows), 1 selects 3.3 V; through 1 kOhm like EN
+.param sel=0
+vsel sel_source 0 {sel*vdd}
+rsel sel_source sel 1k
+
 * The regulation bench at no load, run on until the skip periods have
 * settled: python3 -m purepump.snapshot reads the last whole period and
 * writes the analog .ic lines of skip_state.inc.

@@ -21,6 +21,12 @@ purepump start-up from a discharged output at 40 uA
 ven enable_source 0 pwl(0 0 2n 0 2.1n {vdd})
 ren enable_source en 1k
 
+* level select, a parameter of every whole-circuit deck: sel = 0 selects
+* 3.0 V (the locked rows), 1 selects 3.3 V; through 1 kOhm like EN
+.param sel=0
+vsel sel_source 0 {sel*vdd}
+rsel sel_source sel 1k
+
 * discharged output, supply already up
 .ic v(vout)=0
 

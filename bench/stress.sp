@@ -25,6 +25,11 @@ purepump device stress through start-up, disable and restart
 ven enable_source 0 pwl(0 0 2n 0 2.1n {vdd} 6u {vdd} 6.001u 0 14u 0 14.001u {vdd})
 ren enable_source en 1k
 
+* level select, held low here for now
+.param sel=0
+vsel sel_source 0 {sel*vdd}
+rsel sel_source sel 1k
+
 * discharged output, supply already up
 .ic v(vout)=0
 

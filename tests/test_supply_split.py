@@ -31,7 +31,7 @@ def test_split_top_holds_the_top_cells_instances():
     split, _ = read_netlist([SPLIT])
     print(f"comparing {TOP} with {SPLIT}")
     expected = instances(top["purepump"], {})
-    assert len(expected) == 5
+    assert len(expected) == 6
     assert instances(split["purepump_split"], JOINED) == expected
 
 

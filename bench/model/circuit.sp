@@ -15,6 +15,12 @@ purepump on transistors at 40 uA in skip mode
 ven enable_source 0 {vdd}
 ren enable_source en 1k
 
+* level select, a parameter of every whole-circuit deck: sel = 0 selects
+* 3.0 V (the locked rows), 1 selects 3.3 V; through 1 kOhm like EN
+.param sel=0
+vsel sel_source 0 {sel*vdd}
+rsel sel_source sel 1k
+
 .save v(vout) i(vsense) v(xdut.gclk) i(vdivider)
 .save v(vdd_drivers) i(vdd_drivers) v(vdd_core) i(vdd_core)
 .save v(vdd_clock) i(vdd_clock) v(vdd_compare) i(vdd_compare)

@@ -33,7 +33,8 @@ vout vsource vout 0
 
 * loop: divider into the comparator, whose output drives an and2 input as in
 * the clock gate
-xdivider vout vfb 0 divider
+* SEL low, 3.0 V
+xdivider vout vfb 0 0 divider
 xcompare cmpclk vref vfb pump vdd_compare 0 comparator
 xload gate pump vdd_clock vdd_clock 0 sg13g2_and2_1
 

@@ -32,7 +32,8 @@ vsense core_out vout 0
 * load of the start-up bench: 200 pF, 40 uA and the divider
 cload vout 0 200p
 iload vout 0 40u
-xdivider vout vfb 0 divider
+* SEL low, 3.0 V
+xdivider vout vfb 0 0 divider
 
 .ic v(vout)=0
 
