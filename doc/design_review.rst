@@ -436,6 +436,80 @@ D19 to D21 are closed or measured by the runs named in each row.
        in that of commit 1fc8a3e. Open: just over the 30 minutes aimed at,
        listed in signoff/pending.
 
+CPU plan of the second level (D21)
+----------------------------------
+
+Written before the second level's whole-circuit runs were built, from the
+single runs of the CI run of commit 5e7cca6 (first to last file of each
+run folder, eight runs side by side): a kit-cell run at 40 uA takes 40 to
+59 s a simulated microsecond, a co-simulated one 18 to 26 s (no load 20 to
+22 s, start-up 24 to 27 s, stress 21 to 22 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 22 10 12
+
+   * - run
+     - logic
+     - simulated
+     - runs
+     - CPU, estimate
+   * - divider bench at SEL high, in the same run as SEL low
+     - none
+     - two ops, a sweep, 7.1 us of transient
+     - 3 + 16 seeds
+     - +190 s
+   * - regulation, SEL high, no load
+     - co-simulated
+     - 7 to 11 us from the SEL-high snapshot
+     - 3
+     - 600 s
+   * - regulation, SEL high, 40 uA
+     - kit cells (D20)
+     - 4 us
+     - 3
+     - 650 s
+   * - startup, SEL high
+     - co-simulated
+     - 12 us from 0 V (20 us at SEL low)
+     - 3
+     - 940 s
+   * - level change, 40 uA
+     - co-simulated
+     - about 12.5 us
+     - 3
+     - 870 s
+   * - stress through both levels, in place of today's
+     - co-simulated
+     - about 24 us in place of 18 us
+     - 3
+     - +400 s
+   * - model bench, SEL high in the same run a corner
+     - co-simulated
+     - 4 us more of the whole circuit, the model
+     - 3
+     - +300 s
+   * - in CI
+     -
+     -
+     - 18 more
+     - about 3950 s
+   * - regulation, SEL high, 40 uA, 16 seeds
+     - kit cells (D20)
+     - 4 us
+     - 16
+     - 3450 s: a make target
+
+CI took 13 240 s of runs and 1816 s on 8 cores, already just past the 30
+minutes aimed at, so the second level adds about 8 minutes whatever is
+kept: about 17 200 s and 37 to 40 minutes are expected. The rows that show
+the level working at each corner on the extracted core (mean, ripple,
+efficiency, start-up, the level change, the stress at both levels, the
+model's agreement) and the level-select fault stay in CI; the mismatch
+seeds at 3.3 V, the largest single item, become the recorded make target
+`make mismatch-sel1`, listed on signoff/pending as such. ci_time stays on
+signoff/pending with its figure.
+
 Regulation window (D7)
 ----------------------
 
