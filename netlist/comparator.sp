@@ -7,11 +7,16 @@
 XM0 tail CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * input pair
-* 20 um2 a device, 0.87 mV sigma each (kit: 3.9 mV um); wide and short for a
-* high gm/ID, which divides the latch's offset as referred to the inputs.
-* Over 16 seeds: 12 um gave 2.41 mV, 16 um 2.16 mV, 20 um 1.98 mV
-XM1 dp INP tail VSS sg13_lv_nmos w=20u l=1u ng=2
-XM2 dn INN tail VSS sg13_lv_nmos w=20u l=1u ng=2
+* 40 um2 a device, 2 um long: the pair's mismatch is most of the offset.
+* Over one set of 16 seeds: 20/1 um gave 2.34 mV (1.98 to 2.02 mV over an
+* earlier set), 30/1 um 1.96 mV, 28/1.5 um 1.75 mV, 40/1 um 1.72 mV, 20/2 um
+* 1.75 mV; larger latch devices gave 13 mV of systematic offset. 20/2 um
+* keeps the 20 um of drain junction and overlap on dp/dn, so the least
+* supply power of the three at 1.7 mV: 9.5 uW at tt against 5.6 uW, and
+* 9 mV of kickback at the inputs against 4.7 mV (comparator bench at tt,
+* doc/failures/comparator_offset_mismatch.md)
+XM1 dp INP tail VSS sg13_lv_nmos w=20u l=2u ng=2
+XM2 dn INN tail VSS sg13_lv_nmos w=20u l=2u ng=2
 
 * latch nmos
 * 1 um2, first latch pair to conduct, so the larger share of latch offset

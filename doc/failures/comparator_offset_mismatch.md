@@ -59,3 +59,37 @@ stays at about 1.1 mV, so the wider latch PMOS gained almost nothing. The
 side at the same slope, which gives 2.02 mV over the same seeds (1.78 mV
 at slow, 2.20 mV at fast) and -0.49 / -0.04 / -1.94 mV of systematic
 offset at tt / slow / fast.
+
+## A new draw of the seeds (second output level)
+
+The second level added devices to the divider, which sits before the
+comparator in the comparator bench, so the same 16 seeds drew other values
+for the comparator's devices. With the 20/1 um pair the bench then gave
+2.34 mV (`signoff sim signoff/purepump.toml comparator --corner tt
+--samples 16`, commit cdafa56, 2026-12-25) against the 2.15 mV that the
+window allows: the 2.02 mV of the earlier set was one draw of a figure
+whose 16-seed estimate spreads by about 18 %, and the true sigma sits near
+the limit. The pair stays most of it: on the new set a 30/1 um pair gave
+1.96 mV, so the pair is about 2.2 mV of the 2.34 and the rest about 0.75 mV.
+
+Over that new set, at tt (power, kickback at the inputs):
+
+| input pair | latch NMOS | latch PMOS | sigma (mV) | nominal offset (mV) | power (uW) | kickback (mV) |
+|---|---|---|---|---|---|---|
+| 20/1 um | 2/0.5 um | 1/0.5 um | 2.34 | -0.60 | 5.6 | 4.7 |
+| 20/1 um | 4/1 um | 2/1 um | 1.77 | -12.9 | 8.2 | 4.7 |
+| 20/1 um | 4/1 um | 1/0.5 um | 1.84 | -12.9 | 7.5 | 4.7 |
+| 30/1 um | 2/0.5 um | 1/0.5 um | 1.96 | -0.06 | 8.0 | 7.2 |
+| 40/1 um, 4 fingers | 2/0.5 um | 1/0.5 um | 1.72 | 0.02 | 9.8 | 9.1 |
+| 28/1.5 um | 2/0.5 um | 1/0.5 um | 1.75 | 0.02 | 10.3 | 9.8 |
+| 20/2 um | 2/0.5 um | 1/0.5 um | 1.75 | -0.08 | 9.5 | 9.0 |
+
+The longer latch NMOS left a systematic offset of 13 mV, and was dropped
+unexamined. The 20/2 um pair is kept: the least power of the three near
+1.7 mV. At slow and fast its nominal offset is 0.08 and -0.28 mV (-1.84 mV
+with the 20/1 um pair at fast), its power 6.7 and 14.4 uW (3.9 and 9.2
+uW), about 0.8 of a point of efficiency at fast and 40 uA. The bench's
+1 mV decision-time step no longer decides within its 3 us, since the
+larger kickback's mean shift of the tap has not settled (the bench prints
+a note and leaves t_decide_ns out, as it was written to); the model bench
+measures the decision time in its own loop deck.
