@@ -435,6 +435,19 @@ D19 to D21 are closed or measured by the runs named in each row.
        minutes) on 8 cores, 13 240 s of runs, against 3787 s and 27 479 s
        in that of commit 1fc8a3e. Open: just over the 30 minutes aimed at,
        listed in signoff/pending.
+   * - D22
+     - Found while building the level select, not by the review: the plan's
+       lv NMOS switch leaks from the tap through the 8-unit string when
+       off. At fast and 125 C a 2/0.5 um device took the ratio at SEL low
+       1.47 % high (limit 0.3 %), since subthreshold current of tens of
+       nanoamperes flows at VGS = 0.
+     - high
+     - An hv NMOS, 2/0.45 um, gate at VDD from the kit buffer on SEL
+       (doc/failures/divider_switch_leakage.md): 0.12 nA off at fast, 2.5
+       kOhm on at slow.
+     - divider bench at tt / slow / fast (2026-12-25, before commit
+       cdafa56): leak_error_pct 0.000003 / 0.00000004 / 0.0029 %,
+       sel1_ron_error_pct 0.008 / 0.006 / 0.015 %. Fixed.
 
 CPU plan of the second level (D21)
 ----------------------------------
