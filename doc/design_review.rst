@@ -445,8 +445,8 @@ D19 to D21 are closed or measured by the runs named in each row.
      - An hv NMOS, 2/0.45 um, gate at VDD from the kit buffer on SEL
        (doc/failures/divider_switch_leakage.md): 0.12 nA off at fast, 2.5
        kOhm on at slow.
-     - divider bench at tt / slow / fast (2026-12-25, before commit
-       cdafa56): leak_error_pct 0.000003 / 0.00000004 / 0.0029 %,
+     - divider bench at tt / slow / fast (2026-12-25, the divider of commit
+       cdafa56): leak_error_pct 0.0000027 / 0.00000004 / 0.0029 %,
        sel1_ron_error_pct 0.008 / 0.006 / 0.015 %. Fixed.
 
 CPU plan of the second level (D21)
