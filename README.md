@@ -16,7 +16,8 @@ transistors with the kit's models in ngspice.
                  │     READY) ─► READY                                                    │
                  │       ▲ PUMP                                                           │
                  └─► RC delay ─► CMPCLK ─► comparator ◄── VFB ◄── divider (rhigh, cmim) ◄─┘
- VREF ──────────────────────────────────────► comparator
+ VREF ──────────────────────────────────────► comparator             ▲
+ SEL ─► buf_1 ───────────────────────────────────────────────────────┘ (switch: ratio 4.956 or 5.456)
 ```
 
 | block | file | what it is |
@@ -25,9 +26,9 @@ transistors with the kit's models in ngspice.
 | nov_gen | netlist/nov_gen.sp | cross-coupled NAND non-overlap, tapered sg13_lv plate drivers, P2 and P4 held low while ENQ is low |
 | clock_gate | netlist/clock_gate.sp | clock buffer, the skip-control logic (kit cells, or co-simulated where the deck picks it), GCLK buffer, RC comparator clock delay squared by a starved inverter |
 | skip_ctrl | rtl/skip_ctrl.sv | EN through a two-flop synchroniser into the kit clock gate sg13g2_lgcp_1 with the comparator's decision, ENQ, READY; through the stock OpenROAD flow (flow/), its netlist written as SPICE into build/logic/skip_ctrl.sp by `make logic`, and compiled with the kit's Verilog cell models for co-simulation (netlist/skip_ctrl_cosim.sp, doc/logic_cosimulation.md) |
-| comparator | netlist/comparator.sp | StrongARM with a 20/1 um input pair, SR latch, 18 pF VREF decoupling |
-| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed 3.34 kOhm unit (ratio 4.956, threshold 2.974 V, 2 uA), cmim speed-up pair |
-| purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN VREF VOUT READY |
+| comparator | netlist/comparator.sp | StrongARM with a 20/2 um input pair, SR latch, 18 pF VREF decoupling |
+| divider | netlist/divider.sp | five equal 300 kOhm rhigh units and a short fixed 3.3 kOhm unit (ratio 4.956, threshold 2.974 V, 2 uA), cmim speed-up pair; at SEL high eight more units and 1.88 pF of cmim from the tap through an hv NMOS switch to VSS (ratio 5.456, threshold 3.274 V) |
+| purepump | netlist/purepump.sp | top cell: VDD VSS CLK EN SEL VREF VOUT READY; SEL through a kit buf_1 onto the divider's switch |
 | model | model/purepump.sv | real-number model of the whole pump around the RTL (doc/model.md) |
 
 ## Results

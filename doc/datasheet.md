@@ -17,7 +17,8 @@ its threshold (skip mode). The output is not trimmed.
                  │     READY) ─► READY                                                    │
                  │       ▲ PUMP                                                           │
                  └─► RC delay ─► CMPCLK ─► comparator ◄── VFB ◄── divider (rhigh, cmim) ◄─┘
- VREF ──────────────────────────────────────► comparator
+ VREF ──────────────────────────────────────► comparator             ▲
+ SEL ─► buf_1 ───────────────────────────────────────────────────────┘ (switch: ratio 4.956 or 5.456)
 ```
 
 ## Ports
@@ -28,8 +29,9 @@ its threshold (skip mode). The output is not trimmed.
 | VSS | supply | 0 V | ground and substrate |
 | CLK | input | 0 to VDD, 20 MHz | pump clock; the testbenches drive it with 1 ns edges through 1 kOhm |
 | EN | input | 0 to VDD, asynchronous | enable; low stops the pump and clears READY at once, high starts the pump through a two-flop synchroniser |
+| SEL | input | 0 to VDD, static or changed while running | output level: low 3.0 V, high 3.3 V; a kit buf_1 input (a few fF); no synchroniser, since it moves the divider's tap and the comparator's next decision follows. Changed while EN is low, it sets the level that the next start aims at |
 | VREF | input | 0.6 V | reference, from 10 kOhm in the testbenches; decoupled on chip by 18.2 pF |
-| VOUT | output | 3.0 V | regulated output for a 200 pF load and up to 40 uA |
+| VOUT | output | 3.0 V or 3.3 V | regulated output for a 200 pF load and up to 40 uA |
 | READY | output | 0 to VDD | high after two decisions in a row that VOUT is above its threshold; low after four in a row below it, or at once when EN is low |
 
 ## Operation
