@@ -34,14 +34,19 @@ XRB1 VFB b1 VSS rhigh w=2u l=432u b=0
 * 4.2 um 4.9605: divider bench at tt)
 XRB2 b1 VSS VSS rhigh w=2u l=4.85u b=0
 
-* speed-up pair, Ctop/Cbot = 1/4 against Rbot/Rtop = 1/3.95, units of 3.75 pF;
-* the strings' own capacitance to substrate adds to the bottom side, so no
-* short unit here. Divider bench: 100 ns after a 50 mV step at VOUT the tap is
-* within 5.1 to 5.5 % of its step (0.55 mV) at the three corners, 4 % with
-* the narrower units, and reaches 1 % only after about 3 us
-* top plates on VFB, away from substrate; 18.8 pF at the tap keeps the
+* speed-up pair: Ctop 51 um square (3.9 pF) over Cbot four 50 um squares
+* (15 pF, 3.75 pF a unit). The strings' own capacitance to substrate adds
+* to the bottom side: with a 50 um Ctop the wider units and the third string
+* left the tap 5.1 to 5.5 % short of a 50 mV step 100 ns after it (2.4 to
+* 2.6 % before them), and a start-up at slow and 1.32 V overshot to 3.23 V
+* (3.11 V before; stress bench). 51 um gives 2.2 / 2.3 / 2.6 % short at
+* slow / tt / fast at SEL low and 0.9 to 1.0 % short at SEL high; 51.5 um
+* is 0.3 % over at SEL high, and an over-compensated tap runs ahead of
+* VOUT (divider bench, 2026-12-25). The tap reaches 1 % of the step only
+* after about 3 us.
+* top plates on VFB, away from substrate; 18.9 pF at the tap keeps the
 * comparator kickback under a millivolt
-XCT1 VFB VOUT cap_cmim w=50u l=50u
+XCT1 VFB VOUT cap_cmim w=51u l=51u
 XCB1 VFB VSS cap_cmim w=50u l=50u
 XCB2 VFB VSS cap_cmim w=50u l=50u
 XCB3 VFB VSS cap_cmim w=50u l=50u
@@ -61,9 +66,10 @@ XRP5 p4 p5 VSS rhigh w=2u l=432u b=0
 XRP6 p5 p6 VSS rhigh w=2u l=432u b=0
 XRP7 p6 p7 VSS rhigh w=2u l=432u b=0
 XRP8 p7 sw VSS rhigh w=2u l=432u b=0
-* Switched speed-up capacitor, half a unit (1.88 pF, 35.4 um square): Cb/Ct
-* 4.5 at SEL high against Rt/Rb 4.456, short by 1 % as the pair is at SEL
-* low. Top plate on the tap. While SEL is low its bottom plate follows the
+* Switched speed-up capacitor, half a unit (1.88 pF, 35.4 um square): with
+* the strings' capacitance it leaves the tap's fast part 0.9 to 1.0 % short
+* at SEL high against Rt/Rb 4.456, as the pair is short at SEL low. Top
+* plate on the tap. While SEL is low its bottom plate follows the
 * tap through the string, so it holds no charge; SEL rising pulls that plate
 * to VSS and shares the tap down at once, 0.6 V to about 0.545 V, the tap's
 * level at 3.0 V out under the new ratio (D18).
