@@ -1,4 +1,4 @@
-purepump device stress through start-up, disable and restart
+purepump device stress through start-up, a level change, disable and restart
 .include ../netlist/purepump.sp
 .include ../netlist/clock_gate.sp
 .include ../build/logic/skip_ctrl.sp
@@ -15,19 +15,23 @@ purepump device stress through start-up, disable and restart
 * logic co-simulated, from the reset state
 .param logic_kit=0 logic_skip=0
 
-* enable: start-up, disable at 6 us, held low while the 40 uA load takes the
-* output down to about 1.5 V, restart at 14 us
-* The largest stresses of a 28 us run (restart from 0.5 V) came in the first
-* 4.2 us and the first plate edges after the restart; the output's fall
-* with EN low set none of them.
+* Sequence: start-up at SEL low, SEL high at 4 us once regulating at
+* 3.0 V, disable at 6.5 us once regulating at 3.3 V, restart at 8 us at
+* SEL high. At SEL low every junction extreme came in the first microsecond
+* and the largest terminal voltages by 3.6 us. At SEL high the largest came
+* on the level step, and a restart after 1.5 us with EN low gave the same
+* figures as one after 8 us, from a 1.3 V lower output, so EN stays low
+* 1.5 us, by which the pump nodes sit at their disabled levels
+.param t_sel=4u t_off=6.5u t_on=8u tstop=10.5u
+
+* enable
 * EN is low for the first 2 ns, before the first clock edge, to clear the
 * skip-control registers.
-ven enable_source 0 pwl(0 0 2n 0 2.1n {vdd} 6u {vdd} 6.001u 0 14u 0 14.001u {vdd})
+ven enable_source 0 pwl(0 0 2n 0 2.1n {vdd} {t_off} {vdd} {t_off + 1n} 0 {t_on} 0 {t_on + 1n} {vdd})
 ren enable_source en 1k
 
-* level select, held low here for now
-.param sel=0
-vsel sel_source 0 {sel*vdd}
+* level select through 1 kOhm, 1 ns edge
+vsel sel_source 0 pwl(0 0 {t_sel} 0 {t_sel + 1n} {vdd})
 rsel sel_source sel 1k
 
 * discharged output, supply already up
@@ -38,7 +42,7 @@ rsel sel_source sel 1k
 * the initial time point, every node nan), and held with it. This bench
 * prints no mean, and 1 TOhm draws picoamperes
 .options rshunt=1e12
-.tran 0.2n 18u
+.tran 0.2n {tstop}
 
 .control
 set num_threads=1

@@ -76,6 +76,11 @@ def rising_edges(time, values, level):
     return time[indices] + fraction * (time[indices + 1] - time[indices])
 
 
+def falling_edges(time, values, level):
+    """Times at which values fall through level, interpolated."""
+    return rising_edges(time, -np.asarray(values), -level)
+
+
 def charge(time, current, start, stop):
     """Forward and reverse charge of a current over a window, both positive."""
     forward = integral(time, np.clip(current, 0.0, None), start, stop)

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from purepump import measure, netlist, stress
+from purepump import level, measure, netlist, stress
 from purepump.waveform import MeasurementError, read_raw
 
 CLOCK_PERIOD = 50e-9
@@ -108,16 +108,36 @@ def idle_power(wave, run_dir):
     return {"pin_uw": figures["pin_uw"], "vout_mean_v": figures["vout_mean_v"]}
 
 
+def level_select_rise(wave):
+    """The one rising edge of SEL at VDD/2 in a run where it never falls."""
+    vdd = float(np.median(wave[f"v({SUPPLY['supply']})"]))
+    rises = measure.rising_edges(wave.time, wave["v(sel)"], vdd / 2)
+    falls = measure.falling_edges(wave.time, wave["v(sel)"], vdd / 2)
+    if rises.size != 1 or falls.size != 0:
+        raise MeasurementError(f"SEL rises {rises.size} and falls {falls.size} times, not once and never")
+    return float(rises[0])
+
+
 def stress_figures(wave, run_dir):
     files = sorted(glob.glob(os.path.join(run_dir, "*.sp")) + glob.glob(os.path.join(run_dir, "*.spice")))
     found = netlist.devices(files, prefix="sg13_hv_")
     worst = stress.terminal_stress(wave, found)
-    print(f"worst device: {worst[0][1]} v{worst[0][2]} of {len(found)} high-voltage devices")
+    print(f"worst device: {worst[0][1]} v{worst[0][2]} at {1e6 * worst[0][3]:.3f} us of {len(found)} high-voltage devices")
+
+    # largest terminal voltage at each level: SEL low before its edge, high after
+    rise = level_select_rise(wave)
+    levels = {}
+    for name, window in (("sel0", {"stop": rise}), ("sel1", {"start": rise})):
+        top = stress.terminal_stress(wave, found, **window)[0]
+        print(f"worst device at {name}: {top[1]} v{top[2]} {top[0]:.4f} V at {1e6 * top[3]:.3f} us")
+        levels[f"hv_max_{name}_v"] = top[0]
+
     every = netlist.devices(files, prefix="sg13_")
     nplus, pplus, isolated = stress.junction_bias(wave, every)
     print(f"lowest n region in the substrate: {nplus[1]}, largest p+ forward bias: {pplus[1]}")
     figures = {
         "hv_max_v": worst[0][0],
+        **levels,
         "hv_devices": len(found),
         "mos_devices": len(every),
         "nplus_min_v": nplus[0],
@@ -129,11 +149,17 @@ def stress_figures(wave, run_dir):
     return figures
 
 
+def level_change(wave, run_dir):
+    vdd = float(np.median(wave["v(vdd)"]))
+    return level.level_change(wave.time, wave["v(vout)"], wave["v(sel)"], wave["v(ready)"], vdd)
+
+
 BENCHES = {
     "startup": startup,
     "regulation": regulation,
     "idle_power": idle_power,
     "stress": stress_figures,
+    "level_change": level_change,
 }
 
 

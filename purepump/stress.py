@@ -12,17 +12,21 @@ def node_voltage(wave, net):
 
 
 def terminal_stress(wave, found, start=None, stop=None):
-    """Largest |Vgs|, |Vgd| and |Vds| of each device: (voltage, device, pair), worst first."""
+    """Largest |Vgs|, |Vgd| and |Vds| of each device over the window:
+    (voltage, device, pair, time), worst first."""
     if not found:
         raise MeasurementError("no high-voltage device in the netlist")
     mask = _mask(wave, start, stop)
+    time = wave.time[mask]
     results = []
     for path, cell, nets in found:
         if len(nets) != 4:
             raise MeasurementError(f"{path}: {cell} has {len(nets)} nets, not d g s b")
         drain, gate, source, _ = (node_voltage(wave, net)[mask] for net in nets)
         for pair, difference in (("gs", gate - source), ("gd", gate - drain), ("ds", drain - source)):
-            results.append((float(np.abs(difference).max()), path, pair))
+            magnitude = np.abs(difference)
+            peak = int(magnitude.argmax())
+            results.append((float(magnitude[peak]), path, pair, float(time[peak])))
     results.sort(key=lambda item: -item[0])
     return results
 

@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from purepump import netlist, stress
+from purepump import netlist, post, stress
 from purepump.waveform import MeasurementError, Waveform
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -36,7 +36,7 @@ def test_worst_device_in_either_order(order, levels, worst, second):
     wave = wave_of(dict(levels, nc=[0, 0, 0, 0], nwell=[3, 3, 3, 3]))
     results = stress.terminal_stress(wave, found)
     assert (results[0][1], results[0][0]) == (worst[0], pytest.approx(worst[1]))
-    other = max(value for value, path, _ in results if path == second[0])
+    other = max(value for value, path, _, _ in results if path == second[0])
     assert other == pytest.approx(second[1])
 
 
@@ -100,3 +100,45 @@ def test_no_devices_is_an_error(tmp_path):
     path.write_text("* nothing\nr1 a 0 1k\n.end\n")
     with pytest.raises(MeasurementError, match="no high-voltage device"):
         stress.terminal_stress(wave_of({"a": [0, 0, 0, 0]}), netlist.devices([str(path)], prefix="sg13_hv_"))
+
+
+def test_worst_inside_a_window_with_its_instant():
+    found = netlist.devices([NETLIST], prefix="sg13_hv_")
+    wave = wave_of({"na": [0, 2.0, 0, 0], "nb": [0, 0, 0, 1.5], "nc": [0, 0, 0, 0],
+                    "nwell": [3, 3, 3, 3], "xdut.inner": [0, 0, 0, 0]})
+    whole = stress.terminal_stress(wave, found)[0]
+    late = stress.terminal_stress(wave, found, start=2e-6)[0]
+    assert whole[0] == pytest.approx(2.0) and whole[3] == pytest.approx(1e-6)
+    assert late[0] == pytest.approx(1.5) and late[3] == pytest.approx(3e-6)
+
+
+def level_run(first, second):
+    """Stress at SEL low (1 us) and high (3 us); SEL crosses 0.66 V at 1.5 us."""
+    return wave_of({
+        "na": [0, first, 0, second], "nb": [0, 0, 0, 0], "nc": [0, 0, 0, 0],
+        "nwell": [3.6, 3.6, 3.6, 3.6], "xdut.inner": [0, 0, 0, 0],
+        "vdd": [1.32] * 4, "sel": [0, 0, 1.32, 1.32],
+    })
+
+
+@pytest.mark.parametrize("first, second", [(3.2, 3.5), (3.5, 3.2)])
+def test_stress_at_each_level_in_either_order(tmp_path, first, second):
+    print("stress: the largest hv voltage before and after SEL rises, unequal in both orders")
+    (tmp_path / "run.sp").write_text(open(NETLIST).read())
+    figures = post.stress_figures(level_run(first, second), str(tmp_path))
+    assert figures["hv_max_sel0_v"] == pytest.approx(first)
+    assert figures["hv_max_sel1_v"] == pytest.approx(second)
+    assert figures["hv_max_v"] == pytest.approx(max(first, second))
+
+
+@pytest.mark.parametrize("sel, message", [
+    ([0, 0, 0, 0], "rises 0"),
+    ([0, 1.32, 0, 1.32], "falls 1"),
+])
+def test_level_split_needs_one_rise_of_sel(tmp_path, sel, message):
+    (tmp_path / "run.sp").write_text(open(NETLIST).read())
+    wave = level_run(3.2, 3.5)
+    columns = {name: wave[name] for name in wave.names()}
+    columns["v(sel)"] = np.asarray(sel, dtype=float)
+    with pytest.raises(MeasurementError, match=message):
+        post.stress_figures(Waveform(columns), str(tmp_path))

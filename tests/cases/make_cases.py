@@ -175,6 +175,41 @@ def skip_orbit():
     return columns
 
 
+# Level change: SEL from 1.0 to 5.0 us (50 % at 1.005 and 5.005 us); VOUT
+# 3.00 V, then 0.4 V/us to a 3.36 V peak at 1.905 us (3.15 V at 1.380 us),
+# 3.30 V from 2.105 us, and after SEL falls 3.0 + 0.3 exp(-t / 4 us) (3.15 V
+# 4 us x ln 2 after the edge); a 3.40 V spike at 0.5 us, before SEL rises;
+# READY low from 1.21 to 1.96 us (50 %)
+LEVEL_UP = 1.005e-6
+LEVEL_DOWN = 5.005e-6
+LEVEL_STOP = 12e-6
+
+
+def level_change(peak=3.36, ready_sets=True, ready_clears=True):
+    grid = np.round(np.arange(0.0, LEVEL_STOP + 1e-12, 10e-9), 12)
+    time = np.union1d(grid, [LEVEL_UP, 1.905e-6, LEVEL_DOWN])
+    vout = np.interp(time, [0.0, 0.49e-6, 0.5e-6, 0.51e-6, LEVEL_UP, 1.905e-6, 2.105e-6, LEVEL_DOWN],
+                     [3.0, 3.0, 3.4, 3.0, 3.0, 3.0 + 0.4 * 0.9, 3.3, 3.3])
+    if peak < 3.3:
+        vout = np.minimum(vout, peak)
+    decay = time > LEVEL_DOWN
+    vout[decay] = 3.0 + (min(peak, 3.3) - 3.0) * np.exp(-(time[decay] - LEVEL_DOWN) / 4e-6)
+    sel = np.interp(time, [0.0, 1.0e-6, 1.01e-6, 5.0e-6, 5.01e-6], [0.0, 0.0, 1.2, 1.2, 0.0])
+    ready_points = [(0.0, 1.2)]
+    if ready_clears:
+        ready_points += [(1.205e-6, 1.2), (1.215e-6, 0.0)]
+        if ready_sets:
+            ready_points += [(1.955e-6, 0.0), (1.965e-6, 1.2)]
+    ready = np.interp(time, *zip(*ready_points))
+    return {
+        "time": time,
+        "v(vout)": vout,
+        "v(sel)": sel,
+        "v(ready)": ready,
+        "v(vdd)": np.full_like(time, 1.2),
+    }
+
+
 def main():
     # Sawtooth ripple: 80 mV peak to peak around 3.00 V
     time, vout, gclk, _ = skip_mode(10e-6, 0.0)
@@ -229,6 +264,12 @@ def main():
 
     # No-load skip orbit for the skip-state snapshot
     write_raw("skip_orbit.raw", skip_orbit(), binary=True)
+
+    # Level change, and its misses: READY not set again, VOUT short of 3.15 V
+    write_raw("level_change.raw", level_change(), binary=True)
+    write_raw("level_ready_high.raw", level_change(ready_clears=False), binary=True)
+    write_raw("level_ready_stuck.raw", level_change(ready_sets=False), binary=True)
+    write_raw("level_short.raw", level_change(peak=3.12), binary=True)
 
     # Bad input
     with open(os.path.join(HERE, "empty.txt"), "w") as handle:
