@@ -18,10 +18,10 @@ purepump device stress through start-up, a level change, disable and restart
 * Sequence: start-up at SEL low, SEL high at 4 us once regulating at
 * 3.0 V, disable at 6.5 us once regulating at 3.3 V, restart at 8 us at
 * SEL high. At SEL low every junction extreme came in the first microsecond
-* and the largest terminal voltages by 3.6 us. At SEL high the largest came
-* on the level step, and a restart after 1.5 us with EN low gave the same
-* figures as one after 8 us, from a 1.3 V lower output, so EN stays low
-* 1.5 us, by which the pump nodes sit at their disabled levels
+* and the largest terminal voltages by 3.4 us; at SEL high they came within
+* 1.9 us of the level step. With EN low for 8 us (restart from 1.9 V) every
+* figure was the same at the three corners as with 1.5 us, by which the
+* pump nodes sit at their disabled levels (stress runs of commit c8bdf4e)
 .param t_sel=4u t_off=6.5u t_on=8u tstop=10.5u
 
 * enable

@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from purepump import netlist, post, stress
+from purepump import netlist, post, savelist, stress
 from purepump.waveform import MeasurementError, Waveform
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -142,3 +142,15 @@ def test_level_split_needs_one_rise_of_sel(tmp_path, sel, message):
     columns["v(sel)"] = np.asarray(sel, dtype=float)
     with pytest.raises(MeasurementError, match=message):
         post.stress_figures(Waveform(columns), str(tmp_path))
+
+
+def test_stress_save_list_is_current(monkeypatch):
+    print("stress: bench/stress_save.inc saves every net of every kit MOS device of the deck")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    monkeypatch.chdir(root)
+    # the generated logic holds kit cells alone, and may not be built yet
+    listed = savelist.included_files
+    monkeypatch.setattr(savelist, "included_files",
+                        lambda deck: [path for path in listed(deck) if not path.startswith("build")])
+    with open(os.path.join("bench", "stress_save.inc")) as handle:
+        assert handle.read() == savelist.save_lines("bench/stress.sp")

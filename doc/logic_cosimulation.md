@@ -19,6 +19,7 @@ wherever a row judges supply power. Each deck sets the parameter:
 | idle_power | kit cells | supply power row |
 | regulation at 0, 20 and 50 uA | co-simulated | means only |
 | startup, stress | co-simulated | output voltage, start-up time, device stress |
+| level_change (SEL up and back down at 40 uA) | co-simulated from the skip-mode state | output voltage and READY, no supply power |
 | core_iv | co-simulated | core output current |
 | model bench, whole-circuit deck (bench/model/circuit.sp) | co-simulated | the transistors' mean for model_agreement; its efficiency_transistor_pct now leaves out the logic's power |
 | nov, isolbox, model bench block decks | kit cells | unchanged |
