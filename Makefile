@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots clean
+.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots model-plots clean
 
 all: test layout logic signoff
 
@@ -89,12 +89,13 @@ model-params: logic
 	for corner in tt slow fast; do signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; done
 	for corner in tt slow fast; do signoff sim $(CONFIG) model_start --corner $$corner --samples 0 --out build/model_start/$$corner || exit 1; done
 
-# load sweep, load steps, cold start and EN toggles on the model at every
-# corner, with the parameters of model-params (make model-params
-# model-sweeps does both): the traces into build/model_sweeps/, where
-# datasheet-plots reads them; the load sweeps and the traces' figures, a
-# row a corner with their command and commit, into doc/model/; and their
-# tables into doc/model.md and doc/datasheet.md
+# load sweeps at both levels, load steps, cold start, EN toggles and the
+# level change both ways at no load and 40 uA on the model at every corner,
+# with the parameters of model-params (make model-params model-sweeps does
+# both): the traces into build/model_sweeps/, where datasheet-plots and
+# model-plots read them; the load sweeps and the traces' figures, a row a
+# corner with their command and commit, into doc/model/; and their tables
+# into doc/model.md and doc/datasheet.md
 TRACES := build/model_sweeps
 model-sweeps:
 	python3 -m purepump.model_sweeps build/model/tt/spec/model/tt/model_params.svh build/model_start/tt/spec/model_start/tt/model_start.svh tt 1.2 doc/model $(TRACES)
@@ -108,6 +109,12 @@ model-sweeps:
 RUN ?= build/signoff/purepump
 datasheet-plots:
 	python3 scripts/datasheet_plots.py $(RUN) --model doc/model --traces $(TRACES) --out doc/datasheet
+
+# the model's own curves (both levels' load sweeps, the level change) from
+# doc/model/ and build/model_sweeps/, no sign-off run needed (make
+# model-sweeps first)
+model-plots:
+	python3 scripts/datasheet_plots.py --model doc/model --traces $(TRACES) --out doc/datasheet
 
 # gm/ID and driver delay tables
 tables:

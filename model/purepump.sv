@@ -41,13 +41,29 @@ module purepump_model #(
     parameter real VOUT0    = 0.0,       // output at t = 0, V
 
     // Comparator and divider
-    parameter real RATIO    = 4.9484,    // VOUT over the tap
+    parameter real RATIO    = 4.9484,    // VOUT over the tap, SEL low (3.0 V)
+    parameter real RATIO_SEL1 = 5.456,   // VOUT over the tap, SEL high (3.3 V)
+    parameter real R_DIV_SEL1 = 1.511e6, // divider from VOUT at SEL high, ohm
     parameter real VREF     = 0.6,       // V
     // added to the tap; from the trip points under the whole-circuit
     // fixture's 1 GOhm node shunts, model bench at tt (see the model document)
     parameter real OFFSET   = -2.88e-3,  // V
     parameter real T_CMPCLK = 9.21,      // CLK falling to the comparator clock, ns
     parameter real T_DECIDE = 1.0,       // comparator clock to decision, ns
+
+    // Divider tap. With the top string Rt and capacitor Ct, the bottom Rb and
+    // the tap's whole capacitance C_tap (Ct, the bottom capacitors and, at
+    // SEL high, the switched one):
+    //   C_tap·dVtap/dt = Ct·dVout/dt + (Vout − Vtap)/Rt − Vtap/Rb
+    // The speed-up capacitors match the strings (Ct/C_tap = 1/RATIO at each
+    // level), so the lag Vtap − Vout/RATIO obeys
+    //   d(lag)/dt = −lag/TAU_DIV,  TAU_DIV = (Rt || Rb)·C_tap = Rt·Ct
+    // at either level: the tap follows VOUT at once and lags only a change
+    // of the ratio. The switched capacitor Cs holds no charge while SEL is
+    // low, so SEL rising shares the tap down by TAP_SHARE = Cs/(C_tap + Cs)
+    // of itself at once; SEL falling leaves the tap where it was.
+    parameter real TAU_DIV  = 4700.0,    // ns
+    parameter real TAP_SHARE = 0.088,
 
     // Supply charge
     parameter real Q_LOSS   = 5.7e-12,   // per pulse beyond (N+1) times the charge out, C
@@ -57,6 +73,7 @@ module purepump_model #(
 ) (
     input  logic clk,
     input  logic en,
+    input  logic sel = 1'b0,
     input  real  vin,
     input  real  iload,
     output real  vout,
@@ -77,6 +94,11 @@ module purepump_model #(
     real t_last_pulse;
     logic from_rest;
     logic below;
+    real tap;
+    real lag;
+    real ratio;
+    logic level;
+    logic started;
 
     // Continuous-pumping table
     localparam int LEVELS = 8;
@@ -112,6 +134,10 @@ module purepump_model #(
         pump = 1'b0;
         t_last_pulse = -1e9;
         from_rest = 1'b1;
+        lag = 0.0;
+        ratio = RATIO;
+        tap = VOUT0 / RATIO;
+        started = 1'b0;
         v_level = '{0.3, 0.6, 1.0, 1.5, 2.0, 2.5, 2.85, 3.0};
         i_level = '{I_0V3, I_0V6, I_1V0, I_1V5, I_2V0, I_2V5, I_2V85, I_3V0};
     end
@@ -135,12 +161,22 @@ module purepump_model #(
         q_supply = q_supply + (N + 1) * q_pulse + Q_LOSS;
     end
 
-    // Output node: pulse charge in, load and divider out
     always #(DT) begin
+        // Level select: the first step takes SEL's level as it stands, a
+        // later change of ratio keeps the tap's charge
+        if (!started || sel !== level) begin
+            if (started && sel) tap = tap * (1.0 - TAP_SHARE);
+            level = sel;
+            ratio = level ? RATIO_SEL1 : RATIO;
+            lag = started ? tap - vout / ratio : 0.0;
+            started = 1'b1;
+        end
+
+        // Output node: pulse charge in, load and divider out
         dq = q_pending * (1.0 - $exp(-DT / TAU));
         q_pending = q_pending - dq;
         i_pump = dq / (DT * 1e-9);
-        vout = vout + (i_pump - iload - vout / R_DIV) * DT * 1e-9 / C_LOAD;
+        vout = vout + (i_pump - iload - vout / (level ? R_DIV_SEL1 : R_DIV)) * DT * 1e-9 / C_LOAD;
         q_supply = q_supply + I_FIXED * DT * 1e-9;
         // EN low lets the plates rest
         if (!en) from_rest = 1'b1;
@@ -150,12 +186,16 @@ module purepump_model #(
             q_supply = q_supply + (vin - V_CLAMP - vout) * C_LOAD;
             vout = vin - V_CLAMP;
         end
+
+        // Divider tap
+        lag = lag * $exp(-DT / TAU_DIV);
+        tap = vout / ratio + lag;
     end
 
     // Comparator: one decision a cycle, after CLK falls
     always @(negedge clk) begin
         #(T_CMPCLK);
-        below = vout / RATIO + OFFSET < VREF;
+        below = tap + OFFSET < VREF;
         pump <= #(T_DECIDE) below;
     end
 

@@ -10,6 +10,7 @@ module purepump_tb;
     real  t_settle = 10.0;  // us
     logic clk = 1'b0;
     logic en;
+    logic sel = 1'b0;  // 3.0 V, or 3.3 V with +sel=1
     real  vout;
     logic pump, gclk, enq, ready;
     real  q_supply;
@@ -44,7 +45,10 @@ module purepump_tb;
     real  t_prev;
     int   bursts;
 
+    int   level;
+
     initial begin
+        if ($value$plusargs("sel=%d", level)) sel = level != 0;
         void'($value$plusargs("vin=%f", vin));
         void'($value$plusargs("iload=%f", iload));
         void'($value$plusargs("tstop=%f", t_stop));

@@ -8,6 +8,7 @@ module purepump_trace_tb;
     real  iload = 0.0;
     logic clk = 1'b0;
     logic en;
+    logic sel = 1'b0;
     real  vout;
     logic pump, gclk, enq, ready;
     real  q_supply;
@@ -15,6 +16,7 @@ module purepump_trace_tb;
     string profile = "step";
     string trace_file = "trace.csv";
     real   t_stop = 100.0;  // us
+    real   t_sample = 50.0;  // ns, a divisor of the clock period
     int    trace;
 
     // start level: 3.0 V, or 0 for a cold start
@@ -54,9 +56,10 @@ module purepump_trace_tb;
         void'($value$plusargs("profile=%s", profile));
         void'($value$plusargs("trace=%s", trace_file));
         void'($value$plusargs("tstop=%f", t_stop));
+        void'($value$plusargs("sample=%f", t_sample));
         trace = $fopen(trace_file, "w");
         if (trace == 0) $fatal(1, "cannot write %s", trace_file);
-        $fdisplay(trace, "time_us,vout_v,iload_ua,en,ready");
+        $fdisplay(trace, "time_us,vout_v,iload_ua,en,ready,sel");
         // 0 -> 40 uA at 20 us, back to 0 at 60 us
         if (profile == "step") begin
             #0.5 en = 1'b0;
@@ -80,15 +83,24 @@ module purepump_trace_tb;
             #20e3 en = 1'b0;
             #2e3 en = 1'b1;
         end
+        // from 3.0 V, SEL high at 20 us and low again at 40 us, at the
+        // load of +iload
+        else if (profile == "level") begin
+            void'($value$plusargs("iload=%f", iload));
+            #0.5 en = 1'b0;
+            #0.5 en = 1'b1;
+            #(20e3 - 1) sel = 1'b1;
+            #20e3 sel = 1'b0;
+        end
         else $fatal(1, "unknown profile %s", profile);
     end
 
-    // Trace once a cycle, 1 ns before the clock rises
+    // Trace every t_sample, once a cycle 1 ns before the clock rises
     initial begin
         #9;
         forever begin
-            $fdisplay(trace, "%.3f,%.5f,%.2f,%0d,%0d", $realtime * 1e-3, vout, iload * 1e6, en, ready);
-            #50;
+            $fdisplay(trace, "%.4f,%.5f,%.2f,%0d,%0d,%0d", $realtime * 1e-3, vout, iload * 1e6, en, ready, sel);
+            #(t_sample);
         end
     end
 

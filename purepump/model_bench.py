@@ -1,4 +1,4 @@
-"""Model bench: block runs for the model's parameters, the model and the transistors at 40 uA.
+"""Model bench: block runs for the model's parameters, the model and the transistors at 40 uA at both levels.
 
 Run by signoff once for each corner, in the project's root, with
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CAP set.
@@ -7,9 +7,9 @@ SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_CAP set.
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -35,6 +35,11 @@ PULSE_VOUT = 3.0
 VOC_DRIFT_MV = 5.0
 # whole idle cycles of the pulse deck before its first pulse
 IDLE_WINDOW = (55e-9, 305e-9)
+# output held in the loop deck's level changes
+LEVEL_VOUT = 3.0
+# the tap read this long before a level change and after SEL rises, s
+TAP_BEFORE = 1e-9
+TAP_AFTER = 100e-9
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -82,14 +87,29 @@ def fill_root(path, folder, root=ROOT):
     return copy
 
 
-def fill_deck(template, header, netlist, folder):
+def set_parameters(lines, parameters, source):
+    """LINES with each of PARAMETERS set on the deck's own .param line
+    that defines it alone; a parameter without such a line fails."""
+    lines = list(lines)
+    for name, value in parameters.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise MeasurementError(f"{source}: {len(found)} lines '.param {name}=...', not one")
+        lines[found[0]] = f".param {name}={value}"
+    return lines
+
+
+def fill_deck(template, header, netlist, folder, parameters=None):
     """Write TEMPLATE into FOLDER with the corner's header and cells after its
-    title line, and its relative includes made absolute; an included file
-    that names $ROOT is included as its copy from fill_root."""
+    title line, its relative includes made absolute and PARAMETERS set; an
+    included file that names $ROOT is included as its copy from fill_root."""
     with open(template) as handle:
         lines = handle.read().splitlines()
     if not lines or not lines[0].strip() or lines[0].startswith("."):
         raise MeasurementError(f"{template}: no title line")
+    if parameters:
+        lines = lines[:1] + set_parameters(lines[1:], parameters, template)
     body = []
     for line in absolute_includes(lines[1:], os.path.dirname(os.path.abspath(template))):
         match = INCLUDE.match(line)
@@ -278,6 +298,44 @@ def loop_figures(wave, vdd, tsettle, tslow, tfast, ratio):
     }
 
 
+def level_edge(wave, vdd, rising):
+    """The one time at which SEL crosses VDD/2, rising or falling."""
+    edges = clock_edges(wave.time, wave["v(sel)"], vdd / 2, rising)
+    if edges.size != 1:
+        raise MeasurementError(f"{edges.size} {'rising' if rising else 'falling'} SEL edges, not one")
+    return float(edges[0])
+
+
+def tap_step(wave, vdd):
+    """The tap's fall as SEL rises, TAP_AFTER after the edge against
+    TAP_BEFORE before it, and that fall over the tap before it: the
+    switched capacitor's charge share."""
+    edge = level_edge(wave, vdd, rising=True)
+    if edge - TAP_BEFORE < wave.time[0] or edge + TAP_AFTER > wave.time[-1]:
+        raise MeasurementError(f"SEL rises at {edge:g} s, too near an end of the run")
+    before = float(np.interp(edge - TAP_BEFORE, wave.time, wave["v(vfb)"]))
+    after = float(np.interp(edge + TAP_AFTER, wave.time, wave["v(vfb)"]))
+    step = before - after
+    if before <= 0 or step <= 0:
+        raise MeasurementError(f"the tap does not fall as SEL rises ({before:g} V to {after:g} V)")
+    return {"tap_step": step, "tap_share": step / before}
+
+
+def tap_time_constant(wave, vdd, ratio):
+    """Time from SEL falling to the tap's rise through 1 - 1/e of the way
+    from its level before the edge to VOUT/RATIO."""
+    edge = level_edge(wave, vdd, rising=False)
+    if edge - TAP_BEFORE < wave.time[0]:
+        raise MeasurementError(f"SEL falls at {edge:g} s, before the run has a tap level")
+    start = float(np.interp(edge - TAP_BEFORE, wave.time, wave["v(vfb)"]))
+    after = wave.time >= edge
+    target = float(np.mean(wave["v(vout)"][after])) / ratio
+    if target <= start:
+        raise MeasurementError(f"the tap at {start:g} V is not below its level {target:g} V at SEL low")
+    level = start + (1 - math.exp(-1)) * (target - start)
+    return measure.crossing_time(wave.time, wave["v(vfb)"], level, start=edge) - edge
+
+
 # Model
 
 MODEL_PARAMETERS = [
@@ -290,6 +348,10 @@ MODEL_PARAMETERS = [
     ("R_DIV", "r_div", 1.0),
     ("V_CLAMP", "v_clamp", 1.0),
     ("RATIO", "ratio", 1.0),
+    ("RATIO_SEL1", "ratio_sel1", 1.0),
+    ("R_DIV_SEL1", "r_div_sel1", 1.0),
+    ("TAU_DIV", "tau_div", 1e9),
+    ("TAP_SHARE", "tap_share", 1.0),
     ("OFFSET", "offset", 1.0),
     ("T_CMPCLK", "t_cmpclk", 1e9),
     ("T_DECIDE", "t_decide", 1e9),
@@ -310,6 +372,12 @@ def params_header(parameters):
             raise MeasurementError(f"model parameter {name} is {value}")
         items.append(f".{name}({value:.9g})")
     return "`define PUREPUMP_PARAMS " + ", ".join(items) + "\n"
+
+
+def children_cpu():
+    """CPU seconds of the finished child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_model(folder, vin, iload, extra=()):
@@ -351,12 +419,17 @@ def main():
     seconds = {}
     printed = {}
 
-    def simulate(name):
-        print(f"running {name}", flush=True)
-        started = time.time()
-        deck = fill_deck(os.path.join(DECKS, f"{name}.sp"), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder)
-        text = run_spice(deck, folder)
-        seconds[name] = time.time() - started
+    # each part's CPU seconds, ngspice's or Icarus's
+    def simulate(name, part=None, parameters=None):
+        part = part or name
+        print(f"running {part}", flush=True)
+        started = children_cpu()
+        place = folder if part == name else os.path.join(folder, part)
+        os.makedirs(place, exist_ok=True)
+        deck = fill_deck(os.path.join(DECKS, f"{name}.sp"), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], place,
+                         parameters)
+        text = run_spice(deck, place)
+        seconds[part] = children_cpu() - started
         return text
 
     # core: open-circuit level
@@ -372,10 +445,12 @@ def main():
     # clamp level under the load, pump idle
     v_clamp = read_figures(simulate("clamp"), ["v_clamp_v"], "clamp")["v_clamp_v"]
 
-    # divider and comparator
+    # divider and comparator, then the divider's level changes
     text = simulate("loop")
-    loop_dc = read_figures(text, ["ratio", "r_divider_mohm"], "loop")
+    loop_dc = read_figures(text, ["ratio", "r_divider_mohm", "ratio_sel1", "r_divider_sel1_mohm"], "loop")
     loop = loop_figures(read_raw(os.path.join(folder, "loop.raw")), vdd, 2e-6, 2.8e-6, 0.7e-6, loop_dc["ratio"])
+    share = tap_step(read_raw(os.path.join(folder, "loop_sel_rise.raw")), vdd)
+    tau_div = tap_time_constant(read_raw(os.path.join(folder, "loop_sel_fall.raw")), vdd, loop_dc["ratio"])
 
     core_fit = core_parameters(vdd, core["voc_v"], PULSE_VOUT, pulse["q_out"], vso, cap)
     parameters = {
@@ -387,6 +462,10 @@ def main():
         "r_div": loop_dc["r_divider_mohm"] * 1e6,
         "v_clamp": v_clamp,
         "ratio": loop_dc["ratio"],
+        "ratio_sel1": loop_dc["ratio_sel1"],
+        "r_div_sel1": loop_dc["r_divider_sel1_mohm"] * 1e6,
+        "tau_div": tau_div,
+        "tap_share": share["tap_share"],
         "offset": loop["offset"],
         "t_cmpclk": pulse["t_cmpclk"],
         "t_decide": loop["t_decide"],
@@ -408,6 +487,11 @@ def main():
         "tau_ns": pulse["tau"] * 1e9,
         "ratio": loop_dc["ratio"],
         "r_divider_mohm": loop_dc["r_divider_mohm"],
+        "ratio_sel1": loop_dc["ratio_sel1"],
+        "r_divider_sel1_mohm": loop_dc["r_divider_sel1_mohm"],
+        "tap_step_mv": share["tap_step"] * 1e3,
+        "tap_share": share["tap_share"],
+        "tau_div_us": tau_div * 1e6,
         "trip_down_v": loop["trip_down"],
         "trip_up_v": loop["trip_up"],
         "offset_mv": loop["offset"] * 1e3,
@@ -426,24 +510,25 @@ def main():
             handle.write(f"{name} = {parameters[key] * scale:.9g}\n")
     print(open(os.path.join(folder, "model_params.svh")).read(), end="")
 
-    # the model at 40 uA
-    started = time.time()
-    model = read_figures(run_model(folder, vdd, ILOAD), ["vout_mean_v", "ripple_mv", "efficiency_pct"], "model")
-    seconds["model"] = time.time() - started
-
-    # the whole circuit on transistors at 40 uA
-    simulate("circuit")
-    figures, _, _ = post.regulated_figures(read_raw(os.path.join(folder, "circuit.raw")), post.REGULATION_SETTLE)
-
-    printed.update({
-        "vout_mean_v": model["vout_mean_v"],
-        "vout_transistor_v": figures["vout_mean_v"],
-        "vout_error_mv": 1e3 * abs(model["vout_mean_v"] - figures["vout_mean_v"]),
-        "efficiency_pct": model["efficiency_pct"],
-        "efficiency_transistor_pct": figures["efficiency_pct"],
-        "ripple_mv": model["ripple_mv"],
-        "ripple_transistor_mv": figures["ripple_mv"],
-    })
+    # the model and the whole circuit on transistors at 40 uA, at each
+    # level; the circuit's SEL-high run in its own folder
+    for level, suffix in ((0, ""), (1, "_sel1")):
+        started = children_cpu()
+        model = read_figures(run_model(folder, vdd, ILOAD, [f"+sel={level}"]),
+                             ["vout_mean_v", "ripple_mv", "efficiency_pct"], f"model{suffix}")
+        seconds[f"model{suffix}"] = children_cpu() - started
+        simulate("circuit", f"circuit{suffix}", {"sel": level})
+        raw = os.path.join(folder, "circuit.raw" if level == 0 else os.path.join(f"circuit{suffix}", "circuit.raw"))
+        figures, _, _ = post.regulated_figures(read_raw(raw), post.REGULATION_SETTLE)
+        printed.update({
+            f"vout_mean{suffix}_v": model["vout_mean_v"],
+            f"vout_transistor{suffix}_v": figures["vout_mean_v"],
+            f"vout_error{suffix}_mv": 1e3 * abs(model["vout_mean_v"] - figures["vout_mean_v"]),
+            f"efficiency{suffix}_pct": model["efficiency_pct"],
+            f"efficiency_transistor{suffix}_pct": figures["efficiency_pct"],
+            f"ripple{suffix}_mv": model["ripple_mv"],
+            f"ripple_transistor{suffix}_mv": figures["ripple_mv"],
+        })
     for name, value in seconds.items():
         printed[f"time_{name}_s"] = value
     for name, value in printed.items():

@@ -4,12 +4,13 @@
 
 PARAMS_SVH is the model_params.svh that a model bench run wrote at CORNER,
 START_SVH the model_start.svh of a model_start run at CORNER.
-Writes load_CORNER.csv into OUT_DIR, the traces step_CORNER.csv,
-startup_CORNER.csv and enable_CORNER.csv into TRACE_DIR, the figures of
-each trace as CORNER's row of step.csv, startup.csv and enable.csv in
-OUT_DIR, and the figures that the two runs printed in their command.log
-beside the .svh files as CORNER's row of params.csv, each row with the
-command and commit that made it.
+Writes load_CORNER.csv (SEL low) and load_sel1_CORNER.csv (SEL high) into
+OUT_DIR, the traces step_CORNER.csv, startup_CORNER.csv, enable_CORNER.csv,
+level_0ua_CORNER.csv and level_40ua_CORNER.csv into TRACE_DIR, the figures
+of each trace as CORNER's row of step.csv, startup.csv, enable.csv and
+level.csv (both loads in one row) in OUT_DIR, and the figures that the two
+runs printed in their command.log beside the .svh files as CORNER's row of
+params.csv, each row with the command and commit that made it.
 """
 
 import csv
@@ -27,7 +28,13 @@ from purepump.waveform import MeasurementError
 
 LOADS_UA = [0, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50]
 START_LEVEL = 2.85
+# between the two levels' windows, 2.85 to 3.15 V and 3.15 to 3.45 V
+LEVEL_CROSSING = 3.15
+# loads of the level change record, uA, and its trace's sample step, ns
+LEVEL_LOADS_UA = [0, 40]
+LEVEL_SAMPLE_NS = 2.5
 TRACE_COLUMNS = ("time_us", "vout_v", "iload_ua", "en", "ready")
+LEVEL_COLUMNS = TRACE_COLUMNS + ("sel",)
 # window before an event whose mean and span stand for the settled output, us
 SETTLED_US = 10.0
 # slack on the settled span when judging recovery, V
@@ -40,7 +47,11 @@ BENCH_FIGURES = [
     "r_divider_mohm", "trip_down_v", "trip_up_v", "offset_mv", "t_cmpclk_ns", "t_decide_ns",
     "vout_mean_v", "vout_transistor_v", "vout_error_mv", "efficiency_pct", "efficiency_transistor_pct",
     "ripple_mv", "ripple_transistor_mv",
+    "ratio_sel1", "r_divider_sel1_mohm", "tap_step_mv", "tap_share", "tau_div_us",
+    "vout_mean_sel1_v", "vout_transistor_sel1_v", "vout_error_sel1_mv", "efficiency_sel1_pct",
+    "efficiency_transistor_sel1_pct", "ripple_sel1_mv", "ripple_transistor_sel1_mv",
     "time_core_s", "time_pulse_s", "time_clamp_s", "time_loop_s", "time_model_s", "time_circuit_s",
+    "time_model_sel1_s", "time_circuit_sel1_s",
 ]
 START_FIGURES = ["i_0v3_ua", "i_0v6_ua", "i_1v0_ua", "i_1v5_ua", "i_2v0_ua", "i_2v5_ua", "i_2v85_ua", "i_3v0_ua",
                  "t_core_start_us", "time_start_s"]
@@ -72,19 +83,19 @@ def run(binary, arguments):
 
 # Traces
 
-def read_trace(path):
-    """Columns of a model trace, lines that begin with # aside; every value a
+def read_trace(path, columns=TRACE_COLUMNS):
+    """COLUMNS of a model trace, lines that begin with # aside; every value a
     finite number, time rising."""
     with open(path) as handle:
         reader = csv.DictReader(line for line in handle if not line.startswith("#"))
-        missing = [name for name in TRACE_COLUMNS if name not in (reader.fieldnames or [])]
+        missing = [name for name in columns if name not in (reader.fieldnames or [])]
         if missing:
             raise MeasurementError(f"{path}: no column {', '.join(missing)}")
         rows = list(reader)
     if len(rows) < 2:
         raise MeasurementError(f"{path}: fewer than two rows")
     trace = {}
-    for name in TRACE_COLUMNS:
+    for name in columns:
         try:
             trace[name] = np.array([float(row[name]) for row in rows])
         except (TypeError, ValueError) as error:
@@ -202,6 +213,47 @@ def enable_figures(trace):
     return figures
 
 
+def level_figures(trace, crossing=LEVEL_CROSSING):
+    """For SEL rising once and falling once: the time from SEL rising to the
+    output above CROSSING and from SEL falling to the output below it, the
+    highest output after SEL rises, and how long READY is low between the
+    two, from its first fall to its last rise (0 if it never falls). READY
+    low as SEL rises, or still low as it falls, fails."""
+    time, vout, ready, sel = trace["time_us"], trace["vout_v"], trace["ready"], trace["sel"]
+    rises, falls = edges(time, sel, 0.5, True), edges(time, sel, 0.5, False)
+    if rises.size != 1 or falls.size != 1 or not falls[0] > rises[0]:
+        raise MeasurementError("a level change needs SEL to rise once, then fall once")
+    rise, fall = float(rises[0]), float(falls[0])
+    up = measure.crossing_time(time, vout, crossing, start=rise)
+    if up >= fall:
+        raise MeasurementError(f"output below {crossing:g} V until SEL falls at {fall:g} us")
+    down = measure.crossing_time(time, -vout, -crossing, start=fall)
+
+    high = (time >= rise) & (time < fall)
+    if ready[np.nonzero(time >= rise)[0][0]] < 0.5:
+        raise MeasurementError(f"READY low as SEL rises at {rise:g} us")
+    if ready[np.nonzero(time >= fall)[0][0]] < 0.5:
+        raise MeasurementError(f"READY does not set again before SEL falls at {fall:g} us")
+    clears = edges(time[high], ready[high], 0.5, False)
+    sets = edges(time[high], ready[high], 0.5, True)
+    ready_low = float(sets[-1] - clears[0]) if clears.size else 0.0
+    return {
+        "t_up_us": up - rise,
+        "t_down_us": down - fall,
+        "vout_max_v": float(vout[time >= rise].max()),
+        "ready_low_us": ready_low,
+    }
+
+
+def at_load(figures, load):
+    """FIGURES renamed for a load in uA, the load before the unit."""
+    named = {}
+    for name, value in figures.items():
+        head, unit = name.rsplit("_", 1)
+        named[f"{head}_{load:g}ua_{unit}"] = value
+    return named
+
+
 # Tables
 
 def source_commit(root=ROOT):
@@ -263,21 +315,24 @@ def main(argv):
         shutil.copy(params, os.path.join(work, "model_params.svh"))
         shutil.copy(start, os.path.join(work, "model_start.svh"))
 
-        # efficiency and mean output against load
+        # efficiency and mean output against load, at each level
         steady = os.path.join(work, "steady.vvp")
         compile_bench(work, "purepump_tb.sv", steady)
-        rows = []
-        for load in LOADS_UA:
-            text = run(steady, [f"+vin={vin}", f"+iload={load * 1e-6}", "+tstop=60", "+tsettle=10"])
-            names = ["vout_mean_v", "ripple_mv", "pin_uw", "efficiency_pct"]
-            figures = read_figures(text, names, f"model at {load} uA")
-            rows.append([load] + [figures[name] for name in names])
-            print(f"{corner} {load} uA: " + ", ".join(f"{name} = {figures[name]:.4g}" for name in names), flush=True)
-        with open(os.path.join(out_dir, f"load_{corner}.csv"), "w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["iload_ua", "vout_mean_v", "ripple_mv", "pin_uw", "efficiency_pct"])
-            for row in rows:
-                writer.writerow([row[0]] + [f"{value:.5g}" for value in row[1:]])
+        for level, table in ((0, f"load_{corner}.csv"), (1, f"load_sel1_{corner}.csv")):
+            rows = []
+            for load in LOADS_UA:
+                text = run(steady, [f"+vin={vin}", f"+iload={load * 1e-6}", f"+sel={level}", "+tstop=60",
+                                    "+tsettle=10"])
+                names = ["vout_mean_v", "ripple_mv", "pin_uw", "efficiency_pct"]
+                figures = read_figures(text, names, f"model at {load} uA, SEL {level}")
+                rows.append([load] + [figures[name] for name in names])
+                print(f"{corner} SEL {level} {load} uA: " + ", ".join(f"{name} = {figures[name]:.4g}" for name in names),
+                      flush=True)
+            with open(os.path.join(out_dir, table), "w", newline="") as handle:
+                writer = csv.writer(handle)
+                writer.writerow(["iload_ua", "vout_mean_v", "ripple_mv", "pin_uw", "efficiency_pct"])
+                for row in rows:
+                    writer.writerow([row[0]] + [f"{value:.5g}" for value in row[1:]])
 
         # load steps, cold start and EN toggles: traces, then their figures
         warm = os.path.join(work, "trace.vvp")
@@ -293,6 +348,17 @@ def main(argv):
             write_row(os.path.join(out_dir, f"{profile}.csv"), corner, dict({"vin_v": vin}, **figures), run_fields)
             text = ", ".join(f"{name} = {value:.4g}" for name, value in figures.items())
             print(f"{corner} {profile}: {text}", flush=True)
+
+        # level change both ways from 3.0 V, at no load and at 40 uA
+        figures = {}
+        for load in LEVEL_LOADS_UA:
+            path = os.path.join(trace_dir, f"level_{load}ua_{corner}.csv")
+            run(warm, [f"+vin={vin}", "+profile=level", f"+iload={load * 1e-6}", f"+trace={path}", "+tstop=100",
+                       f"+sample={LEVEL_SAMPLE_NS}"])
+            figures.update(at_load(level_figures(read_trace(path, LEVEL_COLUMNS)), load))
+        write_row(os.path.join(out_dir, "level.csv"), corner, dict({"vin_v": vin}, **figures), run_fields)
+        text = ", ".join(f"{name} = {value:.4g}" for name, value in figures.items())
+        print(f"{corner} level: {text}", flush=True)
     finally:
         shutil.rmtree(work, ignore_errors=True)
     return 0

@@ -2,11 +2,11 @@
 
     python3 -m purepump.model_tables TABLE_DIR DOC...
 
-Reads load_CORNER.csv, params.csv, step.csv, startup.csv and enable.csv
-from TABLE_DIR (as model_sweeps writes them) and rewrites each block of
-each DOC that lies between the lines <!-- model_sweeps NAME --> and
-<!-- /model_sweeps NAME -->, NAME one of params, agreement, time, load,
-records and datasheet.
+Reads load_CORNER.csv, load_sel1_CORNER.csv, params.csv, step.csv,
+startup.csv, enable.csv and level.csv from TABLE_DIR (as model_sweeps
+writes them) and rewrites each block of each DOC that lies between the
+lines <!-- model_sweeps NAME --> and <!-- /model_sweeps NAME -->, NAME one
+of params, agreement, time, load, load_sel1, records, level and datasheet.
 """
 
 import csv
@@ -17,7 +17,7 @@ import sys
 from purepump.waveform import MeasurementError
 
 CORNERS = ("tt", "slow", "fast")
-RECORDS = ("params", "step", "startup", "enable")
+RECORDS = ("params", "step", "startup", "enable", "level")
 BLOCK = re.compile(r"(<!-- model_sweeps (\w+) -->\n)(.*?)(<!-- /model_sweeps \2 -->)", re.DOTALL)
 
 # figure, label and format of each record's rows in the documents
@@ -38,6 +38,11 @@ PARAM_ROWS = [
     ("offset_mv", "offset_mv", "{:.2f}"),
     ("t_cmpclk_ns", "t_cmpclk_ns", "{:.2f}"),
     ("t_decide_ns", "t_decide_ns", "{:.2f}"),
+    ("ratio_sel1", "ratio_sel1", "{:.4f}"),
+    ("r_divider_sel1_mohm", "r_divider_sel1_mohm", "{:.3f}"),
+    ("tau_div_us", "tau_div_us", "{:.2f}"),
+    ("tap_step_mv", "tap_step_mv, from 3.0 V / ratio", "{:.1f}"),
+    ("tap_share", "tap_share", "{:.4f}"),
     ("t_core_start_us", "t_core_start_us (core alone to 2.85 V), model_start", "{:.3f}"),
 ]
 LEVELS = ("0v3", "0v6", "1v0", "1v5", "2v0", "2v5", "2v85", "3v0")
@@ -49,14 +54,23 @@ AGREEMENT_ROWS = [
     ("efficiency_transistor_pct", "efficiency_transistor_pct", "{:.1f}"),
     ("ripple_mv", "ripple_mv, model", "{:.1f}"),
     ("ripple_transistor_mv", "ripple_transistor_mv", "{:.1f}"),
+    ("vout_mean_sel1_v", "vout_mean_sel1_v, model", "{:.4f}"),
+    ("vout_transistor_sel1_v", "vout_transistor_sel1_v", "{:.4f}"),
+    ("vout_error_sel1_mv", "vout_error_sel1_mv (model_agreement_sel1, at most 40)", "{:.2f}"),
+    ("efficiency_sel1_pct", "efficiency_sel1_pct, model", "{:.1f}"),
+    ("efficiency_transistor_sel1_pct", "efficiency_transistor_sel1_pct", "{:.1f}"),
+    ("ripple_sel1_mv", "ripple_sel1_mv, model", "{:.1f}"),
+    ("ripple_transistor_sel1_mv", "ripple_transistor_sel1_mv", "{:.1f}"),
 ]
 TIME_ROWS = [
     ("time_core_s", "core, open (1.51 us)"),
     ("time_pulse_s", "pulse (1.06 us)"),
     ("time_clamp_s", "clamp (op)"),
-    ("time_loop_s", "loop (9.4 us of divider and comparator)"),
-    ("time_model_s", "model in Icarus"),
-    ("time_circuit_s", "whole circuit at 40 uA (4 us)"),
+    ("time_loop_s", "loop (9.4 us of divider and comparator, 16.5 us of divider)"),
+    ("time_model_s", "model in Icarus, SEL low"),
+    ("time_model_sel1_s", "model in Icarus, SEL high"),
+    ("time_circuit_s", "whole circuit at 40 uA (4 us), SEL low"),
+    ("time_circuit_sel1_s", "whole circuit at 40 uA (4 us), SEL high"),
     ("time_start_s", "model_start, outside CI"),
 ]
 STEP_ROWS = [
@@ -75,6 +89,13 @@ STARTUP_ROWS = [
     ("vout_max_after_start_v", "highest after 2.85 V (V)", "{:.4f}"),
     ("vout_settled_v", "settled mean from 3 us after 2.85 V (V)", "{:.4f}"),
 ]
+LEVEL_ROWS = [
+    ("t_up_{load}ua_us", "SEL rising to 3.15 V (us)", "{:.3f}"),
+    ("vout_max_{load}ua_v", "highest output after SEL rises (V)", "{:.4f}"),
+    ("ready_low_{load}ua_us", "READY low after SEL rises (us)", "{:.3f}"),
+    ("t_down_{load}ua_us", "SEL falling to below 3.15 V (us)", "{:.2f}"),
+]
+LEVEL_LOADS_UA = (0, 40)
 ENABLE_ROWS = [
     ("vout_min{n}_v", "lowest output, EN low {low} us (V)", "{:.3f}"),
     ("restart{n}_t_2v85_us", "EN high to 2.85 V after {low} us low (us)", "{:.3f}"),
@@ -94,11 +115,11 @@ def read_table(path):
     return rows
 
 
-def read_load(folder):
-    """Load sweep columns at each corner."""
+def read_load(folder, prefix="load"):
+    """Load sweep columns at each corner, from PREFIX_CORNER.csv."""
     tables = {}
     for corner in CORNERS:
-        path = os.path.join(folder, f"load_{corner}.csv")
+        path = os.path.join(folder, f"{prefix}_{corner}.csv")
         if not os.path.isfile(path):
             raise MeasurementError(f"{path}: no such file (run make model-sweeps)")
         with open(path) as handle:
@@ -170,7 +191,7 @@ def block_params(folder, records, load):
     lines.insert(10, ["i_fixed_ua (clock gate + comparator)"] + [
         f"{figure(params, 'i_fixed_ua', '{:.2f}', corner)} ({figure(params, 'i_clock_ua', '{:.2f}', corner)} + "
         f"{figure(params, 'i_comparator_ua', '{:.2f}', corner)})" for corner in CORNERS])
-    lines.insert(-4, ["trip_down_v / trip_up_v"] + [
+    lines.insert([line[0] for line in lines].index("offset_mv"), ["trip_down_v / trip_up_v"] + [
         f"{figure(params, 'trip_down_v', '{:.4f}', corner)} / {figure(params, 'trip_up_v', '{:.4f}', corner)}"
         for corner in CORNERS])
     lines.insert(-1, ["i_0v3 … i_3v0 (uA), model_start"] + [
@@ -195,7 +216,24 @@ def block_records(folder, records, load):
     return text + "\n" + run_line(records, folder) + "\n"
 
 
-def block_load(folder, records, load):
+def block_level(folder, records, load):
+    level = records["level"]
+    lines = []
+    for amount in LEVEL_LOADS_UA:
+        for name, label, fmt in LEVEL_ROWS:
+            lines.append([f"{amount} uA", label] + [figure(level, name.format(load=amount), fmt, corner)
+                                                    for corner in CORNERS])
+    text = table(["load", "figure", "tt", "slow", "fast"], lines)
+    return text + "\n" + run_line(records, folder) + "\n"
+
+
+def block_load_sel1(folder, records, load):
+    return block_load(folder, records, load, "load_sel1")
+
+
+def block_load(folder, records, load, prefix="load"):
+    if prefix != "load":
+        load = read_load(folder, prefix)
     header = ["load (uA)"]
     for corner in CORNERS:
         header += [f"{corner} mean (V)", f"{corner} efficiency (%)"]
@@ -230,12 +268,18 @@ def block_datasheet(folder, records, load):
         + [figure(enable, "restart1_t_2v85_us", "{:.2f}", corner) for corner in CORNERS],
         ["EN high to READY", f"after {low} us low, 40 uA", "us"]
         + [figure(enable, "restart1_t_ready_us", "{:.2f}", corner) for corner in CORNERS],
+        ["SEL rising to 3.15 V", "from 3.0 V, 40 uA", "us"]
+        + [figure(records["level"], "t_up_40ua_us", "{:.2f}", corner) for corner in CORNERS],
+        ["SEL falling to below 3.15 V", "from 3.3 V, 40 uA", "us"]
+        + [figure(records["level"], "t_down_40ua_us", "{:.2f}", corner) for corner in CORNERS],
+        ["SEL falling to below 3.15 V", "from 3.3 V, no load", "us"]
+        + [figure(records["level"], "t_down_0ua_us", "{:.1f}", corner) for corner in CORNERS],
     ]
     return table(["figure", "condition", "unit", "tt", "slow", "fast"], lines) + "\n" + run_line(records, folder) + "\n"
 
 
 BLOCKS = {"params": block_params, "agreement": block_agreement, "time": block_time, "records": block_records,
-          "load": block_load, "datasheet": block_datasheet}
+          "load": block_load, "load_sel1": block_load_sel1, "level": block_level, "datasheet": block_datasheet}
 
 
 def rewrite(path, folder, records, load):

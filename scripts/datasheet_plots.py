@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from purepump.model_sweeps import read_trace  # noqa: E402
+from purepump.model_sweeps import LEVEL_COLUMNS, LEVEL_CROSSING, LEVEL_LOADS_UA, read_trace  # noqa: E402
 from purepump.waveform import MeasurementError, read_raw  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -40,7 +40,7 @@ def transistor_points(values_csv):
     return points
 
 
-def model_traces(folder, kind):
+def model_traces(folder, kind, columns=None):
     """The model's traces of one kind at each corner, which make model-sweeps
     writes under build/."""
     traces = {}
@@ -48,7 +48,7 @@ def model_traces(folder, kind):
         path = os.path.join(folder, f"{kind}_{corner}.csv")
         if not os.path.isfile(path):
             raise MeasurementError(f"{path}: no such file; make model-sweeps writes the model's traces")
-        traces[corner] = read_trace(path)
+        traces[corner] = read_trace(path, columns) if columns else read_trace(path)
     return traces
 
 
@@ -92,6 +92,58 @@ def plot_load(points, model, out):
     plt.close(figure)
 
 
+def plot_load_levels(low, high, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        for curves, style, name in ((low, "-", "SEL low"), (high, "--", "SEL high")):
+            curve = curves[corner]
+            top.plot(curve["iload_ua"], curve["vout_mean_v"], style, color=colour, label=f"{corner}, {name}")
+            loaded = curve["iload_ua"] > 0
+            bottom.plot(curve["iload_ua"][loaded], curve["efficiency_pct"][loaded], style, color=colour)
+    top.axhspan(2.85, 3.15, color="0.92", zorder=0)
+    top.axhspan(3.15, 3.45, color="0.96", zorder=0)
+    top.set_ylabel("mean VOUT (V)")
+    top.set_title("model, mean and efficiency at both levels", fontsize=9)
+    top.legend(fontsize=7, ncol=3)
+    bottom.axhline(40, color="0.5", linestyle="--", linewidth=0.8)
+    bottom.set_ylabel("efficiency (%)")
+    bottom.set_xlabel("load current (uA)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+def plot_level(traces, out, before=2.0, after=(4.0, 30.0)):
+    """VOUT about SEL rising and SEL falling, at each load of the level
+    record, times from each edge."""
+    figure, axes = plt.subplots(len(traces), 2, figsize=(6.5, 5.0), sharey=True, squeeze=False)
+    for row, (load, by_corner) in enumerate(traces.items()):
+        for column, rising in enumerate((True, False)):
+            axis = axes[row][column]
+            for corner in CORNERS:
+                trace = by_corner[corner]
+                sel = trace["sel"] > 0.5
+                change = sel[1:] != sel[:-1]
+                edges = trace["time_us"][1:][change & (sel[1:] == rising)]
+                if edges.size != 1:
+                    raise MeasurementError(f"level trace at {load} uA, {corner}: {edges.size} SEL edges of a kind")
+                time = trace["time_us"] - edges[0]
+                span = after[0] if rising else after[1]
+                keep = (time >= -before) & (time <= span)
+                axis.plot(time[keep], trace["vout_v"][keep], color=COLOURS[corner], linewidth=0.8, label=corner)
+            axis.axhline(LEVEL_CROSSING, color="0.5", linestyle="--", linewidth=0.8)
+            axis.set_title(f"SEL {'rising' if rising else 'falling'}, {load} uA", fontsize=8)
+            if row == len(traces) - 1:
+                axis.set_xlabel(f"time from SEL {'rising' if rising else 'falling'} (us)")
+        axes[row][0].set_ylabel("VOUT (V)")
+    axes[0][0].legend(fontsize=7)
+    figure.suptitle("model, level change 3.0 V to 3.3 V and back", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
 def plot_startup(run, model, out, span=8.0):
     figure, axis = plt.subplots(figsize=(5.5, 3.2))
     for corner in CORNERS:
@@ -131,14 +183,31 @@ def plot_ripple(run, out, span=1.5e-6):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="a sign-off run's folder, build/signoff/purepump")
+    parser.add_argument("run", nargs="?",
+                        help="a sign-off run's folder, build/signoff/purepump; without it, the model's curves alone")
     parser.add_argument("--model", help="the folder of the model's load tables, doc/model")
     parser.add_argument("--traces", help="the folder of the model's traces, build/model_sweeps")
     parser.add_argument("--out", default="doc/datasheet")
     args = parser.parse_args(argv)
     if bool(args.model) != bool(args.traces):
         parser.error("give --model and --traces together")
+    if not args.run and not args.model:
+        parser.error("give a sign-off run, or --model and --traces")
     os.makedirs(args.out, exist_ok=True)
+
+    # Draw the model's own curves: both levels' load sweeps, the level change
+    if args.model:
+        low, high = model_tables(args.model, "load"), model_tables(args.model, "load_sel1")
+        level = {load: model_traces(args.traces, f"level_{load}ua", LEVEL_COLUMNS) for load in LEVEL_LOADS_UA}
+        for name, draw in (
+            ("load_levels.png", lambda out: plot_load_levels(low, high, out)),
+            ("level.png", lambda out: plot_level(level, out)),
+        ):
+            out = os.path.join(args.out, name)
+            draw(out)
+            print(f"wrote {out}")
+    if not args.run:
+        return
 
     # Read the transistor figures
     print(f"reading {args.run}")

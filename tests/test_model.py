@@ -1,5 +1,6 @@
 """The real-number model against the charge of one pulse and its continuous-pumping table."""
 
+import math
 import os
 import subprocess
 
@@ -154,3 +155,84 @@ def test_pulse_after_idle_takes_the_equation(tmp_path):
     charge = equation_charge(figures[f"pulse{number}_v"])
     droop = 40e-6 * 20e-9
     assert figures[f"pulse{number}_step_mv"] == pytest.approx(1e3 * (charge - droop) / 200e-12, rel=2e-3)
+
+
+# the divider's tap and the decision with the pump at rest and the output
+# held: SEL rises at 2 us and falls at 12 us, the model taking each at its
+# step of 0.25 ns after
+LEVEL = """
+`timescale 1ns / 1ps
+module level_tb;
+    real vin = 1.2, iload = 0.0, vout, q_supply;
+    logic clk = 1'b0, en = 1'b0, sel = 1'b0, pump, gclk, enq, ready;
+    purepump_model #(PARAMETERS) dut (.*);
+    initial begin
+        #10;
+        forever begin
+            clk = 1'b1;
+            #25 clk = 1'b0;
+            #25;
+        end
+    end
+    task automatic show(input string name);
+        $display("%s_tap = %.9f", name, dut.tap);
+        $display("%s_pump = %0d", name, pump);
+    endtask
+    initial begin
+        #1999 show("low");
+        #2 show("risen");
+        #100 show("high_early");
+        #2000 show("high_tau");
+        #7898 show("high");
+        #2 show("fallen");
+        #100 show("low_early");
+        #2000 show("low_tau");
+        #7899 show("low_late");
+        $finish;
+    end
+    // between two of the model's 0.25 ns steps
+    initial begin
+        #2000.1 sel = 1'b1;
+        #10000 sel = 1'b0;
+    end
+endmodule
+"""
+
+# output held at 3.0 V: no load, no divider current, clamps out of reach
+HELD = dict(BASE, VOUT0=3.0, R_DIV=1e15, R_DIV_SEL1=1e15, RATIO=4.956, RATIO_SEL1=5.456, TAU_DIV=2000.0,
+            TAP_SHARE=0.09, OFFSET=0.0, VREF=0.6)
+
+
+def test_tap_steps_down_as_sel_rises(tmp_path):
+    print("level: SEL rising shares the tap down by TAP_SHARE at once, then it settles to VOUT/RATIO_SEL1")
+    figures = run_bench(tmp_path, LEVEL, HELD, "level")
+    assert figures["low_tap"] == pytest.approx(3.0 / 4.956, rel=1e-9)
+    assert figures["low_pump"] == 0
+    assert figures["risen_tap"] == pytest.approx(3.0 / 4.956 * 0.91, rel=1e-6)
+    lag = 3.0 / 4.956 * 0.91 - 3.0 / 5.456
+    assert figures["high_tau_tap"] == pytest.approx(3.0 / 5.456 + lag * math.exp(-2100.75 / 2000), rel=1e-6)
+    assert figures["high_early_pump"] == 1
+    assert figures["high_tap"] == pytest.approx(3.0 / 5.456, abs=1e-5)
+
+
+def test_tap_lags_as_sel_falls(tmp_path):
+    print("level: SEL falling leaves the tap where it was; it rises to VOUT/RATIO with TAU_DIV, the decision with it")
+    figures = run_bench(tmp_path, LEVEL, HELD, "level")
+    # 0.75 ns of the lag's decay, against 55 mV had it stepped
+    assert figures["fallen_tap"] == pytest.approx(figures["high_tap"], abs=0.05e-3)
+    start = figures["high_tap"]
+    for name, after in (("low_early", 100.75), ("low_tau", 2100.75)):
+        expected = 3.0 / 4.956 + (start - 3.0 / 4.956) * math.exp(-after / 2000)
+        assert figures[f"{name}_tap"] == pytest.approx(expected, abs=1e-6), name
+    # the tap stays below 0.6 V for TAU_DIV ln(55 mV / 5.3 mV), 4.7 us
+    assert figures["low_early_pump"] == 1 and figures["low_tau_pump"] == 1
+    assert figures["low_late_pump"] == 0
+
+
+def test_tap_lag_leaves_sel_low_alone(tmp_path):
+    print("level: at SEL low the divider's time constant and share leave every pulse as it was")
+    slow = pulses(tmp_path, dict(BASE, VOUT0=2.94, RATIO=4.95, VREF=2.95 / 4.95, OFFSET=0.0, TAU_DIV=1e6,
+                                 TAP_SHARE=0.5, **TABLE), iload=40e-6, tstop=1000)
+    fast = pulses(tmp_path, dict(BASE, VOUT0=2.94, RATIO=4.95, VREF=2.95 / 4.95, OFFSET=0.0, TAU_DIV=1.0,
+                                 TAP_SHARE=0.0, **TABLE), iload=40e-6, tstop=1000)
+    assert len(slow) > 10 and slow == fast

@@ -208,3 +208,78 @@ def test_fill_deck_root(tmp_path):
     (root / "build" / "Image").unlink()
     with pytest.raises(MeasurementError, match="no co-simulation image"):
         model_bench.fill_root(str(root / "netlist" / "logic.sp"), str(folder), str(root))
+
+
+def level_record(rise=0.2e-6, fall=None, start=0.6, step=0.05, tau=5e-6, ratio=4.956, vout=3.0, stop=16e-6):
+    """The loop deck's level runs: SEL rising at RISE shares the tap down by
+    STEP at once, or SEL falling at FALL lets it rise from START to
+    VOUT/RATIO with TAU."""
+    time = np.arange(0, stop, 1e-9)
+    sel = np.zeros_like(time)
+    tap = np.full_like(time, start)
+    if fall is None:
+        sel[time >= rise] = 1.2
+        tap[time >= rise] = start - step
+    else:
+        sel[time < fall] = 1.2
+        after = time >= fall
+        tap[after] = vout / ratio + (start - vout / ratio) * np.exp(-(time[after] - fall) / tau)
+    return Waveform({"time": time, "v(sel)": sel, "v(vfb)": tap, "v(vout)": np.full_like(time, vout)}, "level")
+
+
+def test_tap_step_known_answer():
+    print("level: SEL rising shares the tap down by 50 mV of 0.6 V")
+    figures = model_bench.tap_step(level_record(), 1.2)
+    assert figures["tap_step"] == pytest.approx(0.05, rel=1e-9)
+    assert figures["tap_share"] == pytest.approx(0.05 / 0.6, rel=1e-9)
+
+
+def test_tap_step_refuses_bad_input():
+    print("level: a tap that rises as SEL rises, or no SEL edge, fails")
+    with pytest.raises(MeasurementError):
+        model_bench.tap_step(level_record(step=-0.01), 1.2)
+    with pytest.raises(MeasurementError):
+        model_bench.tap_step(level_record(rise=20e-6), 1.2)
+    with pytest.raises(MeasurementError):
+        model_bench.tap_step(level_record(fall=0.2e-6, start=0.55), 1.2)
+
+
+def test_tap_time_constant_known_answer():
+    print("level: SEL falling, the tap rises to VOUT/RATIO with 5 us and with 3 us")
+    for tau in (5e-6, 3e-6):
+        record = level_record(fall=0.2e-6, start=0.55, tau=tau)
+        assert model_bench.tap_time_constant(record, 1.2, 4.956) == pytest.approx(tau, rel=1e-3)
+
+
+def test_tap_time_constant_refuses_bad_input():
+    print("level: a tap already above its level, a run too short for 1 - 1/e, or SEL rising, fails")
+    with pytest.raises(MeasurementError):
+        model_bench.tap_time_constant(level_record(fall=0.2e-6, start=0.62), 1.2, 4.956)
+    with pytest.raises(MeasurementError):
+        model_bench.tap_time_constant(level_record(fall=0.2e-6, start=0.55, tau=50e-6), 1.2, 4.956)
+    with pytest.raises(MeasurementError):
+        model_bench.tap_time_constant(level_record(), 1.2, 4.956)
+
+
+def test_set_parameters():
+    print("decks: a parameter is set on its own .param line; none, or two, fails")
+    lines = ["* sel", ".param iload=40u", ".param sel=0", "vsel s 0 {sel*vdd}"]
+    assert model_bench.set_parameters(lines, {"sel": 1}, "deck")[2] == ".param sel=1"
+    assert model_bench.set_parameters(lines, {"sel": 1}, "deck")[1] == ".param iload=40u"
+    with pytest.raises(MeasurementError):
+        model_bench.set_parameters(lines, {"level": 1}, "deck")
+    with pytest.raises(MeasurementError):
+        model_bench.set_parameters(lines + [".param sel=1"], {"sel": 1}, "deck")
+
+
+def test_fill_deck_parameters(tmp_path):
+    print("decks: the SEL-high copy of a deck differs in its .param line alone")
+    template = tmp_path / "bench" / "circuit.sp"
+    template.parent.mkdir()
+    template.write_text("my deck\n.param sel=0\nvsel s 0 {sel}\n.end\n")
+    folder = tmp_path / "sel1"
+    folder.mkdir()
+    low = open(model_bench.fill_deck(str(template), "h", "n", str(tmp_path))).read().splitlines()
+    high = open(model_bench.fill_deck(str(template), "h", "n", str(folder), {"sel": 1})).read().splitlines()
+    assert [line for line in low if line != ".param sel=0"] == [line for line in high if line != ".param sel=1"]
+    assert ".param sel=1" in high and ".param sel=0" not in high

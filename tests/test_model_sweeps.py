@@ -87,6 +87,69 @@ def test_enable_refuses_en_that_stays_low():
         model_sweeps.enable_figures(record)
 
 
+def level_trace():
+    return model_sweeps.read_trace(os.path.join(CASES, "model_level.csv"), model_sweeps.LEVEL_COLUMNS)
+
+
+def test_level_known_answer():
+    print("level: SEL rising to 3.15 V, the peak, READY's low time, SEL falling to below 3.15 V")
+    figures = model_sweeps.level_figures(level_trace())
+    assert figures["t_up_us"] == pytest.approx(0.15, abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(3.32, abs=1e-9)
+    assert figures["ready_low_us"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["t_down_us"] == pytest.approx(15.0, abs=1e-6)
+
+
+def test_level_ready_never_cleared_is_zero():
+    print("level: READY that never clears gives a low time of 0")
+    record = level_trace()
+    record["ready"] = np.ones_like(record["ready"])
+    assert model_sweeps.level_figures(record)["ready_low_us"] == 0.0
+
+
+def test_level_ready_never_set_again_fails():
+    print("level: READY still low as SEL falls fails")
+    record = level_trace()
+    record["ready"] = np.where(record["time_us"] >= 10.2, 0.0, 1.0)
+    with pytest.raises(MeasurementError, match="does not set again"):
+        model_sweeps.level_figures(record)
+
+
+def test_level_output_that_never_arrives_fails():
+    print("level: an output that stays below 3.15 V at SEL high, or above it after SEL falls, fails")
+    record = level_trace()
+    record["vout_v"] = np.minimum(record["vout_v"], 3.1)
+    with pytest.raises(MeasurementError):
+        model_sweeps.level_figures(record)
+    record = level_trace()
+    record["vout_v"] = np.maximum(record["vout_v"], np.where(record["time_us"] >= 10.0, 3.2, 0.0))
+    with pytest.raises(MeasurementError):
+        model_sweeps.level_figures(record)
+
+
+def test_level_needs_one_rise_then_one_fall():
+    print("level: SEL that never falls, or falls first, fails")
+    record = level_trace()
+    record["sel"] = np.where(record["time_us"] >= 10.0, 1.0, 0.0)
+    with pytest.raises(MeasurementError):
+        model_sweeps.level_figures(record)
+    record["sel"] = 1.0 - level_trace()["sel"]
+    with pytest.raises(MeasurementError):
+        model_sweeps.level_figures(record)
+
+
+def test_level_trace_needs_sel():
+    print("level: a trace without its SEL column is refused")
+    with pytest.raises(MeasurementError, match="sel"):
+        model_sweeps.read_trace(os.path.join(CASES, "model_step.csv"), model_sweeps.LEVEL_COLUMNS)
+
+
+def test_figures_at_a_load():
+    print("level: the load goes before the unit")
+    assert model_sweeps.at_load({"t_up_us": 1.0, "vout_max_v": 2.0}, 40) == {"t_up_40ua_us": 1.0,
+                                                                            "vout_max_40ua_v": 2.0}
+
+
 @pytest.mark.parametrize("name", ["model_step_garbled.csv", "empty.txt", "backwards.txt"])
 def test_garbled_trace_fails(name):
     print(f"trace: {name} is refused")
@@ -128,10 +191,19 @@ def tables(folder):
         model_sweeps.write_row(str(folder / "enable.csv"), corner,
                                model_sweeps.enable_figures(trace("model_enable.csv")), run)
         params = {name: 1.0 for name in model_sweeps.BENCH_FIGURES + model_sweeps.START_FIGURES}
-        params.update(i_fixed_ua=9.9, i_clock_ua=5.1, i_comparator_ua=4.8, vout_error_mv=1.25, time_loop_s=20.0)
+        params.update(i_fixed_ua=9.9, i_clock_ua=5.1, i_comparator_ua=4.8, vout_error_mv=1.25, time_loop_s=20.0,
+                      vout_error_sel1_mv=2.5, tau_div_us=5.9, time_circuit_sel1_s=99.0)
         model_sweeps.write_row(str(folder / "params.csv"), corner, params, run)
+        level = {}
+        for load in (0, 40):
+            figures = model_sweeps.level_figures(level_trace())
+            figures["t_down_us"] += load / 10 + index
+            level.update(model_sweeps.at_load(figures, load))
+        model_sweeps.write_row(str(folder / "level.csv"), corner, level, run)
         (folder / f"load_{corner}.csv").write_text(
             "iload_ua,vout_mean_v,ripple_mv,pin_uw,efficiency_pct\n0,3.01,60,19.5,0\n40,3.0,70,230,52.25\n")
+        (folder / f"load_sel1_{corner}.csv").write_text(
+            "iload_ua,vout_mean_v,ripple_mv,pin_uw,efficiency_pct\n0,3.31,70,21.5,0\n40,3.3,80,240,55.75\n")
 
 
 def test_tables_in_the_documents(tmp_path):
@@ -152,6 +224,37 @@ def test_tables_in_the_documents(tmp_path):
     assert "at commit abc1234;" in text
 
 
+def test_level_tables_in_the_documents(tmp_path):
+    print("documents: the SEL-high load sweep, the level change at both loads, the datasheet's rows")
+    tables(tmp_path)
+    doc = tmp_path / "doc.md"
+    doc.write_text("<!-- model_sweeps load_sel1 -->\n<!-- /model_sweeps load_sel1 -->\n"
+                   "<!-- model_sweeps level -->\n<!-- /model_sweeps level -->\n"
+                   "<!-- model_sweeps datasheet -->\n<!-- /model_sweeps datasheet -->\n")
+    assert model_tables.main(["model_tables", str(tmp_path), str(doc)]) == 0
+    text = doc.read_text()
+    assert "| 40 | 3.3000 | 55.8 | 3.3000 | 55.8 | 3.3000 | 55.8 |" in text
+    assert "21.5 / 21.5 / 21.5 uW" in text
+    assert "| 0 uA | SEL rising to 3.15 V (us) | 0.150 | 0.150 | 0.150 |" in text
+    assert "| 40 uA | READY low after SEL rises (us) | 0.300 | 0.300 | 0.300 |" in text
+    assert "| 0 uA | SEL falling to below 3.15 V (us) | 15.00 | 16.00 | 17.00 |" in text
+    assert "| 40 uA | SEL falling to below 3.15 V (us) | 19.00 | 20.00 | 21.00 |" in text
+    assert "| SEL falling to below 3.15 V | from 3.3 V, no load | us | 15.0 | 16.0 | 17.0 |" in text
+
+
+def test_level_tables_refuse_a_missing_sweep(tmp_path):
+    print("documents: a level block without level.csv, or a SEL-high sweep without a corner, fails")
+    tables(tmp_path)
+    doc = tmp_path / "doc.md"
+    doc.write_text("<!-- model_sweeps load_sel1 -->\n<!-- /model_sweeps load_sel1 -->\n")
+    (tmp_path / "load_sel1_slow.csv").unlink()
+    with pytest.raises(MeasurementError, match="load_sel1_slow"):
+        model_tables.main(["model_tables", str(tmp_path), str(doc)])
+    (tmp_path / "level.csv").unlink()
+    with pytest.raises(MeasurementError, match="level.csv"):
+        model_tables.main(["model_tables", str(tmp_path), str(doc)])
+
+
 def test_parameter_tables_in_the_documents(tmp_path):
     print("documents: the bench's figures, the agreement and the CPU time from params.csv")
     tables(tmp_path)
@@ -164,7 +267,10 @@ def test_parameter_tables_in_the_documents(tmp_path):
     assert "| i_fixed_ua (clock gate + comparator) | 9.90 (5.10 + 4.80) | 9.90 (5.10 + 4.80) |" in text
     assert "| trip_down_v / trip_up_v | 1.0000 / 1.0000 |" in text
     assert "| vout_error_mv (model_agreement, at most 40) | 1.25 | 1.25 | 1.25 |" in text
-    assert "| loop (9.4 us of divider and comparator) | 20.0 s | 20.0 s | 20.0 s |" in text
+    assert "| vout_error_sel1_mv (model_agreement_sel1, at most 40) | 2.50 | 2.50 | 2.50 |" in text
+    assert "| tau_div_us | 5.90 | 5.90 | 5.90 |" in text
+    assert "| loop (9.4 us of divider and comparator, 16.5 us of divider) | 20.0 s | 20.0 s | 20.0 s |" in text
+    assert "| whole circuit at 40 uA (4 us), SEL high | 99.0 s | 99.0 s | 99.0 s |" in text
     assert "by `make model-sweeps` at commit abc1234 " in text
 
 
@@ -201,7 +307,8 @@ def test_bench_figures_known_answer(tmp_path):
     print("params: the last value printed under each name in the runs' command.log")
     figures = model_sweeps.bench_figures(*bench_logs(tmp_path))
     assert figures["voc_v"] == 1.0
-    assert figures["time_circuit_s"] == float(len(model_sweeps.BENCH_FIGURES))
+    assert figures["time_circuit_s"] == float(model_sweeps.BENCH_FIGURES.index("time_circuit_s") + 1)
+    assert figures["vout_error_sel1_mv"] == float(model_sweeps.BENCH_FIGURES.index("vout_error_sel1_mv") + 1)
     assert figures["t_core_start_us"] == float(model_sweeps.START_FIGURES.index("t_core_start_us") + 1)
 
 

@@ -1,4 +1,4 @@
-divider and comparator of the regulation loop, trip points and decision time
+divider and comparator of the regulation loop, trip points, decision time and level select
 
 * VOUT held above the threshold for 2 us with the tap started at its divided
 * level, then a slow ramp down and up through the threshold (2.5 mV at VOUT a
@@ -9,6 +9,7 @@ divider and comparator of the regulation loop, trip points and decision time
 .param tsettle=2u tslow=2.8u tfast=0.7u
 .csparam tsettle={tsettle} tslow={tslow} tfast={tfast}
 .csparam tend={tsettle+2*tslow+0.6u+tfast+0.3u}
+.csparam vdd_level={vdd}
 
 * supplies, clock driver apart
 vdd_compare vdd_compare 0 {vdd}
@@ -31,10 +32,14 @@ vsource vsource 0 pwl(0 {vhigh}
 + {tsettle+2*tslow+0.9u+tfast} {vlow})
 vout vsource vout 0
 
+* level select through the kit buffer that drives the switch's gate in the
+* top cell; low (3.0 V) for the trip ramps
+vsel sel_in 0 0
+xsel sel sel_in vdd_clock 0 sg13g2_buf_1
+
 * loop: divider into the comparator, whose output drives an and2 input as in
 * the clock gate
-* SEL low, 3.0 V
-xdivider vout vfb 0 0 divider
+xdivider vout vfb sel 0 divider
 xcompare cmpclk vref vfb pump vdd_compare 0 comparator
 xload gate pump vdd_clock vdd_clock 0 sg13g2_and2_1
 
@@ -52,6 +57,7 @@ op
 let ratio = v(vout)/v(vfb)
 let r_divider_mohm = v(vout)/i(vout)/1e6
 echo ratio = $&ratio
+set ratio_low = $&ratio
 echo r_divider_mohm = $&r_divider_mohm
 
 * levels about the divider's own threshold: no node shunt here, as in the
@@ -65,6 +71,43 @@ reset
 save cmpclk pump vout vfb vref
 tran 0.1n $&tend 0 0.5n
 write loop.raw
+
+* SEL high (3.3 V): ratio and resistance at 3.3 V, no clock
+alter vsel dc = $&vdd_level
+alter @vsource[pwl] = [ 0 3.3 1u 3.3 ]
+save vout vfb vout#branch
+op
+let ratio_sel1 = v(vout)/v(vfb)
+let r_divider_sel1_mohm = v(vout)/i(vout)/1e6
+echo ratio_sel1 = $&ratio_sel1
+set ratio_high = $&ratio_sel1
+echo r_divider_sel1_mohm = $&r_divider_sel1_mohm
+
+* Level changes with VOUT held at 3.0 V and the comparator clock stopped
+* (comparator in reset, its input the tap's load): SEL rising at 0.2 us
+* from the divided level at SEL low, where the switched capacitor shares
+* the tap down; SEL falling at 0.2 us from the divided level at SEL high,
+* where the tap can only rise with the divider's time constant (4.7 us at
+* tt, design review D18), run on to 2.5 of it at slow
+let vtap = 3.0 / $ratio_low
+alterparam vtap = $&vtap
+reset
+alter @vsource[pwl] = [ 0 3.0 1u 3.0 ]
+alter @vclock[pulse] = [ $&vdd_level $&vdd_level 0 1n 1n 24n 50n ]
+alter @vsel[pwl] = [ 0 0 200n 0 201n $&vdd_level ]
+save vout vfb sel
+tran 0.1n 0.5u 0 1n
+write loop_sel_rise.raw
+
+let vtap = 3.0 / $ratio_high
+alterparam vtap = $&vtap
+reset
+alter @vsource[pwl] = [ 0 3.0 16u 3.0 ]
+alter @vclock[pulse] = [ $&vdd_level $&vdd_level 0 1n 1n 24n 50n ]
+alter @vsel[pwl] = [ 0 $&vdd_level 200n $&vdd_level 201n 0 ]
+save vout vfb sel
+tran 1n 16u 0 5n
+write loop_sel_fall.raw
 .endc
 
 .end

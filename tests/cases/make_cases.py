@@ -129,6 +129,19 @@ def model_traces():
     write_trace("model_enable.csv", {"time_us": time, "vout_v": vout, "iload_ua": 40.0 * np.ones_like(time),
                                      "en": en, "ready": ready})
 
+    # Level change: SEL high from 10 to 30 us; the output rises 1 V/us from
+    # 3.0 V (3.15 V at 10.15 us) to 3.3 V, peaks at 3.32 V at 10.4 us, then
+    # falls 0.01 V/us from 30 us (3.15 V at 45 us); READY low from 10.2 to
+    # 10.5 us
+    time = np.round(np.arange(1201) * 0.05, 6)
+    sel = np.where((time >= 10.0) & (time < 30.0), 1.0, 0.0)
+    vout = np.where(time < 10.0, 3.0, np.minimum(3.0 + 1.0 * (time - 10.0), 3.3))
+    vout = np.where(time >= 30.0, 3.3 - 0.01 * (time - 30.0), vout)
+    vout[time == 10.4] = 3.32
+    ready = np.where((time >= 10.2) & (time < 10.5), 0.0, 1.0)
+    write_trace("model_level.csv", {"time_us": time, "vout_v": vout, "iload_ua": 40.0 * np.ones_like(time),
+                                    "en": np.ones_like(time), "ready": ready, "sel": sel})
+
 
 # No-load skip orbit for the snapshot generator: one-pulse bursts every
 # ORBIT_PERIOD from ORBIT_FIRST, each lifting VOUT by ORBIT_STEP in 10 ns
