@@ -87,8 +87,8 @@ echo r_divider_sel1_mohm = $&r_divider_sel1_mohm
 * (comparator in reset, its input the tap's load): SEL rising at 0.2 us
 * from the divided level at SEL low, where the switched capacitor shares
 * the tap down; SEL falling at 0.2 us from the divided level at SEL high,
-* where the tap can only rise with the divider's time constant (4.7 us at
-* tt, design review D18), run on to 2.5 of it at slow
+* where the tap can only rise with the divider's time constant (design
+* review D18), run on to twice that time constant at slow
 let vtap = 3.0 / $ratio_low
 alterparam vtap = $&vtap
 reset

@@ -31,11 +31,44 @@ The charge reaches VOUT with the delivery time constant TAU. The 200 pF
 output is discharged continuously by the load and by the divider
 (VOUT/R_DIV), and the clamp diodes hold it at no less than Vin − V_CLAMP.
 
-The comparator samples VOUT/RATIO + OFFSET against VREF = 0.6 V once a
-cycle, T_CMPCLK after CLK falls, and its decision (`pump`) changes T_DECIDE
-later. The decision goes into `skip_ctrl` from rtl/skip_ctrl.sv, whose clock
+The comparator samples the divider's tap plus OFFSET against VREF = 0.6 V
+once a cycle, T_CMPCLK after CLK falls, and its decision (`pump`) changes
+T_DECIDE later. The decision goes into `skip_ctrl` from rtl/skip_ctrl.sv, whose clock
 gate (the kit's sg13g2_lgcp_1) gives `gclk`, so the logic in the model is the
 RTL itself.
+
+The tap follows the divider's own equation. With the top string Rt and its
+speed-up capacitor Ct, the bottom string Rb and the tap's whole capacitance
+C_tap,
+
+    C_tap·dVtap/dt = Ct·dVout/dt + (Vout − Vtap)/Rt − Vtap/Rb
+
+The speed-up capacitors are matched to the strings at each level
+(Ct/C_tap = Rb/(Rt + Rb) = 1/RATIO), so the tap's distance from its divided
+level, the lag Vtap − Vout/RATIO, decays on its own:
+
+    d(lag)/dt = −lag/TAU_DIV,  TAU_DIV = (Rt || Rb)·C_tap = Rt·Ct
+
+TAU_DIV is the same at both levels, because the switched string and
+capacitor scale Rb and C_tap together. The tap therefore follows VOUT's own
+changes at once, and only a change of the ratio leaves a lag:
+
+- SEL selects RATIO (low, 3.0 V) or RATIO_SEL1 (high, 3.3 V), and the
+  divider's load on the output, VOUT/R_DIV or VOUT/R_DIV_SEL1.
+- While SEL is low, the switched capacitor's free plate follows the tap
+  through its string, so the capacitor holds no charge. SEL rising pulls that
+  plate to VSS and shares the tap down at once by TAP_SHARE of itself
+  (Cs/(C_tap + Cs)), to about the tap's level at 3.0 V under the new ratio.
+  The comparator then says "below" every cycle, and VOUT climbs at the
+  core's capability.
+- SEL falling leaves the tap where it was, near VREF and below its new
+  level Vout/RATIO. The loop goes on holding the tap at VREF − OFFSET, so
+  the output's troughs come down as RATIO·(VREF − OFFSET − lag), which
+  approaches the 3.0 V level with TAU_DIV. At no load the divider's current
+  alone discharges the output, which is slower still.
+
+In steady regulation the lag is zero, and the model gives exactly the
+figures that it gave with the tap taken as VOUT/RATIO (see Agreement).
 
 The supply charge `q_supply` counts, for each pulse, (N+1)q plus Q_LOSS (the
 plate drivers' and switches' charge beyond the ideal, read on a skip pulse
@@ -48,6 +81,7 @@ charge's rate.
 |---|---|---|
 | clk | in | pump clock, 20 MHz |
 | en | in | enable |
+| sel | in | level select: 0 (default) for 3.0 V, 1 for 3.3 V |
 | vin | in (real) | supply, V |
 | iload | in (real) | load current, A |
 | vout | out (real) | output, V, 200 pF |
@@ -84,6 +118,9 @@ the table the tt figures of the model runs of commits eb0cf3f and c3e555e.
 | T_CMPCLK | CLK falling at the pin to the comparator clock rising | pulse.sp |
 | V_CLAMP | Vin − VOUT with the plates low and 40 uA of load | clamp.sp (operating point) |
 | RATIO, R_DIV | divider ratio and resistance at 3.04 V | loop.sp (operating point, no node shunts) |
+| RATIO_SEL1, R_DIV_SEL1 | the same at SEL high, at 3.3 V | loop.sp (operating point, SEL through the top cell's kit buffer) |
+| TAP_SHARE | the tap's fall 100 ns after SEL rises over the tap before it (printed as tap_step_mv and tap_share) | loop.sp: divider and comparator, VOUT held at 3.0 V, comparator clock stopped, SEL rising from the settled tap at SEL low |
+| TAU_DIV | SEL falling to the tap's rise through 1 − 1/e of the way to VOUT/RATIO | loop.sp: as for TAP_SHARE, SEL falling from the settled tap at SEL high, 16 us |
 | OFFSET | VREF − trip/RATIO, the trip the mean of the trip points on ramps of 2.5 mV a cycle down and up | loop.sp: divider and comparator, VREF through 10 kOhm, comparator clock through an inv_1, no node shunts |
 | T_DECIDE | comparator clock to decision on a ramp of 10 mV a cycle (40 uA on 200 pF) | loop.sp |
 
@@ -160,7 +197,12 @@ moved most, I_0V3 by -8.5 / -0.1 / -54.5 uA and I_0V6 by 0.5 / 0.4 /
 The bench runs the model in Icarus (model/purepump_tb.sv, 40 us, the mean
 over whole skip periods after 10 us) and the whole circuit on transistors
 (bench/model/circuit.sp: the fixture of the regulation bench, 4 us from the
-skip-state .ic, whole skip periods after 0.5 us). Same runs as above:
+skip-state .ic, whole skip periods after 0.5 us), each at SEL low and at
+SEL high. The SEL-high circuit run is the same deck with `.param sel=1`,
+in the folder circuit_sel1 of the run, and starts from the skip-state .ic
+of that level. model_agreement judges vout_error_mv and
+model_agreement_sel1 vout_error_sel1_mv, each within 40 mV at every corner.
+Same runs as above:
 
 <!-- model_sweeps agreement -->
 | figure | tt | slow | fast |
@@ -177,13 +219,17 @@ Read from the runs of `make model-params` under build/ by `make model-sweeps` at
 <!-- /model_sweeps agreement -->
 
 Before the loop deck ran under the node shunts (commit bd81aff) the model
-read 15.5 / 23.1 / 7.1 mV low. The bench lists vout_error_mv under
-as_printed: a figure of about 1 mV against a 40 mV limit is in millivolts.
+read 15.5 / 23.1 / 7.1 mV low. The bench lists vout_error_mv and
+vout_error_sel1_mv under as_printed: a figure of about 1 mV against a
+40 mV limit is in millivolts.
+
+SEL_LOW_CHECK
 
 ## CPU time
 
-One core a run, the parts one after another (`time_*_s` figures of the
-runs above):
+One core a run, the parts one after another. The `time_*_s` figures of the
+runs above are the CPU seconds of each part's simulator (user and system
+time of ngspice or Icarus), except model_start's, which is its wall time:
 
 <!-- model_sweeps time -->
 | part | tt | slow | fast |
@@ -199,18 +245,16 @@ runs above):
 Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 3a79ac3 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps time -->
 
-The whole model command took 417 / 422 / 429 s of wall time and model_start
-286 / 426 / 197 s (tt / slow / fast), two runs at a time on a shared
-machine.
+CPU_ADDED
 
 ## Sweeps
 
 `make model-sweeps` runs `python3 -m purepump.model_sweeps` at each corner
 (Vin 1.2 / 1.08 / 1.32 V) with the parameters and the table that `make
-model-params` wrote under build/. It writes into doc/model/ the load sweep
-of each corner and the figures of its load-step, cold-start and EN records,
-a row a corner with the command and commit that made it; the records'
-traces go to build/model_sweeps/ only. Then `python3 -m
+model-params` wrote under build/. It writes into doc/model/ the load sweeps
+of each corner at both levels and the figures of its load-step, cold-start,
+EN and level-change records, a row a corner with the command and commit
+that made it; the records' traces go to build/model_sweeps/ only. Then `python3 -m
 purepump.model_tables` writes the tables below, and the model's table in
 the datasheet, from doc/model/. `make model-params model-sweeps` makes them
 all again.
@@ -242,6 +286,15 @@ From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, wit
 
 The transistors' idle_power row gives 22.1 uW at tt at no load (CI run of
 commit 5e7cca6).
+
+At SEL high (3.3 V), the same sweep:
+
+<!-- model_sweeps load_sel1 -->
+<!-- /model_sweeps load_sel1 -->
+
+LOAD_SEL1_NOTE
+
+![mean output and efficiency against load at both levels](datasheet/load_levels.png)
 
 ### Load steps, cold start and EN
 
@@ -290,6 +343,26 @@ within 0.2 mV of the lowest and highest of the settled span: the
 comparator decides every cycle, and 40 uA takes the 200 pF down by only
 10 mV a cycle. The transistors' load steps are not simulated.
 
+### Level change
+
+The level-change record starts regulating at 3.0 V (SEL low, the output at
+3.0 V at t = 0), takes SEL high at 20 us and low again at 40 us, and runs
+to 100 us, once at no load and once at 40 uA, with a sample every 2.5 ns.
+The times run from SEL's edge to the first sample above 3.15 V after SEL
+rises and below it after SEL falls; 3.15 V is where the two levels'
+windows (2.85 to 3.15 V and 3.15 to 3.45 V) meet. The highest output is
+taken over the whole record after SEL rises. READY's low time runs from
+its first fall after SEL rises to its last rise before SEL falls; it is 0
+if READY never falls, and the sweep fails if READY is still low when SEL
+falls.
+
+<!-- model_sweeps level -->
+<!-- /model_sweeps level -->
+
+LEVEL_NOTE
+
+![VOUT through the level change at both loads](datasheet/level.png)
+
 ### Cold start against the transistors
 
 Time to 2.85 V from a discharged output at 40 uA, us:
@@ -312,12 +385,16 @@ wait two clock cycles in the EN synchroniser before the first pulse.
 
 | file | what it holds |
 |---|---|
-| doc/model/load_CORNER.csv | iload_ua, vout_mean_v, ripple_mv, pin_uw, efficiency_pct: a row a load |
+| doc/model/load_CORNER.csv | iload_ua, vout_mean_v, ripple_mv, pin_uw, efficiency_pct: a row a load, SEL low |
+| doc/model/load_sel1_CORNER.csv | the same at SEL high |
+| doc/model/level.csv | for each load L (0 and 40 uA): t_up_Lua_us, vout_max_Lua_v, ready_low_Lua_us, t_down_Lua_us, a row a corner, with command and commit |
 | doc/model/step.csv | the load step's figures, a row a corner, with command and commit |
 | doc/model/startup.csv | t_start_us, vout_max_after_start_v, vout_settled_v, a row a corner, with command and commit |
 | doc/model/enable.csv | for each time EN is low (1: 10 us, 2: 2 us): en_lowN_us, vout_minN_v, restartN_t_2v85_us, restartN_t_ready_us, a row a corner, with command and commit |
 | doc/model/params.csv | the figures that the model and model_start runs printed, a row a corner, with the sweeps' command (which names the runs' folders) and commit |
-| build/model_sweeps/step_CORNER.csv, startup_CORNER.csv, enable_CORNER.csv | the traces: time_us, vout_v, iload_ua, en, ready, one sample a clock cycle, 1 ns before CLK rises; not committed |
+| build/model_sweeps/step_CORNER.csv, startup_CORNER.csv, enable_CORNER.csv | the traces: time_us, vout_v, iload_ua, en, ready, sel, one sample a clock cycle, 1 ns before CLK rises; not committed |
+| build/model_sweeps/level_0ua_CORNER.csv, level_40ua_CORNER.csv | the level change's traces, the same columns, a sample every 2.5 ns; not committed |
+| doc/datasheet/load_levels.png, level.png | the curves of the load sweeps at both levels and of the level change, from doc/model/ and the traces by `make model-plots` |
 
 
 ## Planted fault divider_unit_length
@@ -362,3 +439,21 @@ about 37 % of the shift, 6.8 mV, has arrived.
   not have; the model follows the benches it is judged against.
 - ENQ's hold on the first pulse after EN and the comparator's hysteresis
   (about 2 mV at VOUT) are not modelled.
+- The tap takes the speed-up capacitors as matched to the strings, so in
+  steady regulation it is VOUT/RATIO. The divider bench gives the tap
+  5.3 % short of its final step 100 ns after a 50 mV step at VOUT at SEL
+  low and 3.9 % at SEL high (err_early_pct and sel1_err_early_pct, run
+  DIVIDER_RUN): the strings' own capacitance to substrate takes a little of
+  the fast part, which the transistors' ripple carries to the tap and the
+  model's does not.
+- The switched capacitor's charge share assumes that SEL has been low for
+  several times its string's time constant (the 8-unit string and 1.88 pF,
+  about 4.5 us), so that the capacitor holds no charge. After SEL rises,
+  the 8-unit string's own charge lifts the tap again by about 2 mV over the
+  next microsecond (the loop deck's SEL-rising run), which the model leaves
+  out; the core is pumping every cycle then.
+- One OFFSET, read at SEL low, serves both levels: the comparator and its
+  reference are the same, and only the tap's capacitance differs.
+- Above 3.0 V the continuous-pumping table runs on a straight line from
+  I_3V0 to no current at Voc, so the climb from 3.0 to 3.3 V after SEL rises
+  follows that line.
