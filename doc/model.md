@@ -448,11 +448,12 @@ about 37 % of the shift, 6.8 mV, has arrived.
   (about 2 mV at VOUT) are not modelled.
 - The tap takes the speed-up capacitors as matched to the strings, so in
   steady regulation it is VOUT/RATIO. The divider bench gives the tap
-  5.3 % short of its final step 100 ns after a 50 mV step at VOUT at SEL
-  low and 3.9 % at SEL high (err_early_pct and sel1_err_early_pct, run
-  DIVIDER_RUN): the strings' own capacitance to substrate takes a little of
-  the fast part, which the transistors' ripple carries to the tap and the
-  model's does not.
+  2.3 % short of its final step 100 ns after a 50 mV step at VOUT at SEL
+  low and 0.9 % at SEL high (err_early_pct and sel1_err_early_pct,
+  `signoff sim signoff/purepump.toml divider --corner tt --samples 0` at
+  commit 5d1ca77): the strings' own capacitance to substrate takes a little
+  of the fast part, which the transistors' ripple carries to the tap and
+  the model's does not.
 - The switched capacitor's charge share assumes that SEL has been low for
   several times its string's time constant (the 8-unit string and 1.88 pF,
   about 4.5 us), so that the capacitor holds no charge. After SEL rises,
