@@ -118,13 +118,24 @@ tables:
 savelist: logic
 	python3 -m purepump.savelist bench/stress.sp > bench/stress_save.inc
 
-# skip-state snapshot: a long no-load run at each corner from the current
-# state, then the analog .ic lines of bench/skip_state.inc from the last
-# whole skip period of each (margin above the burst level in volts)
-ORBIT = build/skip_orbit/$(1)/spec/skip_orbit/$(1)/skip_orbit.raw
+# skip-state snapshot: a 40 us no-load run at each corner and level from
+# the current state, three at once, then the analog .ic lines of
+# bench/skip_state.inc from the last whole skip period of each (margin
+# above the burst level in volts)
+ORBIT_RUNS := $(foreach sel,0 1,$(foreach corner,slow tt fast,build/skip_orbit/sel$(sel)/$(corner)/skip_orbit.raw))
+ORBIT = build/skip_orbit/sel$(2)/$(1)/skip_orbit.raw
+ORBIT_MARGIN = $(if $(filter tt,$(1)),0.02,0.01)
 skip-state: logic
-	for corner in tt slow fast; do signoff sim $(CONFIG) skip_orbit --corner $$corner --samples 0 --out build/skip_orbit/$$corner || exit 1; done
-	python3 -m purepump.snapshot bench/skip_state.inc slow=$(call ORBIT,slow):0.01 tt=$(call ORBIT,tt):0.02 fast=$(call ORBIT,fast):0.01
+	rm -f $(ORBIT_RUNS)
+	$(MAKE) -j 3 $(ORBIT_RUNS)
+	python3 -m purepump.snapshot bench/skip_state.inc \
+		$(foreach sel,0 1,$(foreach corner,slow tt fast,$(corner).sel$(sel)=$(call ORBIT,$(corner),$(sel)):$(call ORBIT_MARGIN,$(corner))))
+
+# one orbit run: build/skip_orbit/selN/CORNER/skip_orbit.raw
+build/skip_orbit/sel%/skip_orbit.raw:
+	signoff sim $(CONFIG) skip_orbit --corner $(notdir $*) --at sel=$(patsubst %/,%,$(dir $*)) --samples 0 -j 1 \
+		--out build/skip_orbit/sel$*/run
+	mv build/skip_orbit/sel$*/run/spec/skip_orbit/*/skip_orbit.raw $@
 
 cases:
 	python3 tests/cases/make_cases.py

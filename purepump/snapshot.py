@@ -1,15 +1,18 @@
 """Skip-state snapshot: the analog .ic lines of bench/skip_state.inc.
 
-Reads one long no-load run a corner (the skip_orbit bench), finds the last
-whole skip period, and takes every saved node at one instant of the idle gap
-before the burst that ends it: in the clock cycle in which the output falls
-through MARGIN above its level at that burst's first clock edge, 2 ns before
-the comparator clock falls, as the bench stands before its first clock edge.
-The .ic lines of the file that set registers and latches are kept as they
-are; only the lines on the nodes below are written.
+Reads one long no-load run a corner and level (the skip_orbit bench at SEL
+low and high), finds the last whole skip period, and takes every saved node
+at one instant of the idle gap before the burst that ends it: in the clock
+cycle in which the output falls through MARGIN above its level at that
+burst's first clock edge, 2 ns before the comparator clock falls, as the
+bench stands before its first clock edge. The .ic lines of the file that set
+registers and latches are kept as they are; only the lines on the nodes
+below are written, each picking its value by VDD (the corner) and by the
+deck's parameter sel (the level).
 
     python3 -m purepump.snapshot bench/skip_state.inc \\
-        slow=RUN.raw:0.005 tt=RUN.raw:0.02 fast=RUN.raw:0.005
+        slow.sel0=RUN.raw:0.01 tt.sel0=RUN.raw:0.02 fast.sel0=RUN.raw:0.01 \\
+        slow.sel1=RUN.raw:0.01 tt.sel1=RUN.raw:0.02 fast.sel1=RUN.raw:0.01
 """
 
 import sys
@@ -22,10 +25,12 @@ from purepump.waveform import MeasurementError, read_raw
 CLOCK_PERIOD = 50e-9
 BEFORE_FALL = 2e-9
 # the last two whole skip periods must agree this well: the snapshot is
-# taken before the burst that ends the last one
+# taken before the burst that ends the last one. A settled orbit's period
+# still moves by a clock cycle (5.50 or 5.55 us at fast), and its mean by up
+# to 0.3 mV with it (skip_orbit at fast, SEL low, 40 us), so 0.5 mV
 SETTLED_PERIODS = 1
 SETTLED_PERIOD_REL = 0.02
-SETTLED_MEAN = 0.3e-3
+SETTLED_MEAN = 0.5e-3
 SETTLED_RIPPLE = 0.3e-3
 
 # node in the bench, column in the run; in the order of the file
@@ -56,6 +61,11 @@ SUPPLY = "v(vdd_core)"
 
 # corner by its supply, lowest first; the file picks a corner by VDD
 CORNER_VDD = {"slow": 1.08, "tt": 1.2, "fast": 1.32}
+
+# level by the divider's ratio, VOUT over the tap; the file picks a level by sel
+LEVEL_RATIO = {0: 4.956, 1: 5.456}
+LEVEL_RATIO_REL = 0.02
+TAP = "v(xdut.vfb)"
 
 
 def burst_starts(time, clock, level, period=CLOCK_PERIOD):
@@ -95,6 +105,21 @@ def settled_periods(wave, vdd):
     return periods
 
 
+def level(wave, begin, end):
+    """The run's level (sel), from its divider ratio over a window."""
+    for name in (OUTPUT, TAP):
+        if name not in wave:
+            raise MeasurementError(f"{wave.source}: {name} not saved")
+    tap = measure.mean(wave.time, wave[TAP], begin, end)
+    if tap <= 0:
+        raise MeasurementError(f"tap at {tap:g} V: no divider ratio")
+    ratio = measure.mean(wave.time, wave[OUTPUT], begin, end) / tap
+    for sel, nominal in LEVEL_RATIO.items():
+        if abs(ratio / nominal - 1) < LEVEL_RATIO_REL:
+            return sel, ratio
+    raise MeasurementError(f"divider ratio {ratio:.4f} is that of no level ({', '.join(map(str, LEVEL_RATIO.values()))})")
+
+
 def snapshot(wave, margin):
     """State of every node at the snapshot instant before the last burst.
 
@@ -129,18 +154,28 @@ def snapshot(wave, margin):
     return state, {"instant": instant, "burst": burst, "level": level, "vdd": vdd, "periods": periods}
 
 
-def ic_lines(states):
-    """One .ic line a node, each picking its corner's value by VDD."""
-    corners = sorted(states, key=lambda corner: CORNER_VDD[corner])
-    if len(corners) != len(CORNER_VDD):
-        raise MeasurementError(f"corners {corners}: need {sorted(CORNER_VDD)}")
+def vdd_expression(values):
+    """Values of slow, tt and fast, picked by VDD."""
+    corners = list(CORNER_VDD)
     lows = [(CORNER_VDD[a] + CORNER_VDD[b]) / 2 for a, b in zip(corners, corners[1:])]
+    text = [f"{values[corner]:.5f}" for corner in corners]
+    return f"vdd < {lows[0]:g} ? {text[0]} : (vdd < {lows[1]:g} ? {text[1]} : {text[2]})"
+
+
+def ic_lines(states):
+    """One .ic line a node, each picking its value by sel, then by VDD.
+
+    states: node values by (corner, sel), every corner at every level."""
+    wanted = {(corner, sel) for corner in CORNER_VDD for sel in LEVEL_RATIO}
+    if set(states) != wanted:
+        missing = sorted(f"{corner}.sel{sel}" for corner, sel in wanted - set(states))
+        extra = sorted(f"{corner}.sel{sel}" for corner, sel in set(states) - wanted)
+        raise MeasurementError(f"snapshot needs every corner at both levels: missing {missing}, unknown {extra}")
     lines = []
     for node, _ in NODES:
-        values = [f"{states[corner][node]:.5f}" for corner in corners]
-        text = f"{values[1]} : {values[2]}"
-        expression = f"vdd < {lows[0]:g} ? {values[0]} : (vdd < {lows[1]:g} ? {text})"
-        lines.append(f".ic v({node})={{{expression}}}")
+        low, high = (vdd_expression({corner: states[corner, sel][node] for corner in CORNER_VDD})
+                     for sel in sorted(LEVEL_RATIO))
+        lines.append(f".ic v({node})={{sel < 0.5 ? ({low}) : ({high})}}")
     return lines
 
 
@@ -155,18 +190,23 @@ def analog_line(line):
 
 def header(sources):
     text = [
-        "* skip-mode idle state at no load",
+        "* skip-mode idle state at no load, SEL low and high",
         "* Generated by python3 -m purepump.snapshot (make skip-state) from the",
         "* skip_orbit runs; the .ic lines on registers and latches are not.",
         "* Every node that holds charge, read from a no-load run of each corner",
-        "* (slow, tt, fast, picked by VDD) in its last whole skip period: in the",
-        "* clock cycle in which the output falls through a margin above its level",
-        "* at the next burst, 2 ns before the comparator clock falls, as it stands",
-        "* before the first clock edge here. Margins and runs:",
+        "* (slow, tt, fast, picked by VDD) at each level (sel 0 for 3.0 V, 1 for",
+        "* 3.3 V, picked by the deck's sel) in its last whole skip period: in",
+        "* the clock cycle in which the output falls through a margin above its",
+        "* level at the next burst, 2 ns before the comparator clock falls, as it",
+        "* stands before the first clock edge here. Margins, runs and the last",
+        "* period of each run:",
     ]
-    for corner, (path, margin, info) in sources.items():
-        text.append(f"* {corner}: {1e3 * margin:g} mV, {1e6 * (info['burst'] - info['instant']):.2f} us before the"
+    for (corner, sel), (path, margin, info) in sorted(sources.items(), key=lambda item: (item[0][1], CORNER_VDD[item[0][0]])):
+        begin, end, mean, ripple = info["periods"][-1]
+        text.append(f"* {corner}, sel {sel}: {1e3 * margin:g} mV, {1e6 * (info['burst'] - info['instant']):.2f} us before the"
                     f" burst at {1e6 * info['burst']:.2f} us of {path}")
+        text.append(f"*   period {1e6 * (end - begin):.2f} us, mean {mean:.5f} V, ripple {1e3 * ripple:.2f} mV,"
+                    f" divider ratio {info['ratio']:.4f}")
     text += [
         "* Runs at load use the same state and skip their first 0.5 us. The",
         "* comparator's kickback moves VREF and the divider's tap by a few",
@@ -194,7 +234,7 @@ def rewrite(template, sources):
     places = [index for index, line in enumerate(body) if analog_line(line)]
     if not places:
         raise MeasurementError("the template has no analog .ic line to replace")
-    new_lines = ic_lines({corner: info["state"] for corner, (_, _, info) in sources.items()})
+    new_lines = ic_lines({key: info["state"] for key, (_, _, info) in sources.items()})
     out = []
     for index, line in enumerate(body):
         if index == places[-1]:
@@ -205,6 +245,17 @@ def rewrite(template, sources):
     return "\n".join(head + out) + "\n"
 
 
+def parse_source(item):
+    """CORNER.selN=RUN.raw:MARGIN as corner, level, path and margin."""
+    key, _, rest = item.partition("=")
+    corner, _, level_name = key.partition(".")
+    path, _, margin = rest.rpartition(":")
+    levels = {f"sel{sel}": sel for sel in LEVEL_RATIO}
+    if corner not in CORNER_VDD or level_name not in levels or not path:
+        raise MeasurementError(f"bad source {item}: CORNER.selN=RUN.raw:MARGIN")
+    return corner, levels[level_name], path, float(margin)
+
+
 def main(argv):
     if len(argv) < 3:
         print(__doc__, file=sys.stderr)
@@ -213,21 +264,24 @@ def main(argv):
     sources = {}
     try:
         for item in argv[2:]:
-            corner, _, rest = item.partition("=")
-            path, _, margin = rest.rpartition(":")
-            if corner not in CORNER_VDD or not path:
-                raise MeasurementError(f"bad source {item}: CORNER=RUN.raw:MARGIN")
-            margin = float(margin)
+            corner, sel, path, margin = parse_source(item)
+            if (corner, sel) in sources:
+                raise MeasurementError(f"{corner}.sel{sel} given twice")
             wave = read_raw(path)
             state, info = snapshot(wave, margin)
             if abs(info["vdd"] - CORNER_VDD[corner]) > 0.01:
                 raise MeasurementError(f"{path}: VDD {info['vdd']:g} V is not that of {corner}")
+            begin, end, _, _ = info["periods"][-1]
+            found, info["ratio"] = level(wave, begin, end)
+            if found != sel:
+                raise MeasurementError(f"{path}: divider ratio {info['ratio']:.4f} is that of sel {found}, not {sel}")
             info["state"] = state
-            sources[corner] = (path, margin, info)
+            sources[corner, sel] = (path, margin, info)
+            name = f"{corner}, sel {sel}"
             for begin, end, mean, ripple in info["periods"]:
-                print(f"{corner}: period {1e6 * begin:.3f} to {1e6 * end:.3f} us, mean {mean:.5f} V, ripple {1e3 * ripple:.2f} mV")
-            print(f"{corner}: snapshot at {1e6 * info['instant']:.4f} us, {1e9 * (info['burst'] - info['instant']):.0f} ns"
-                  f" before the burst, burst level {info['level']:.5f} V")
+                print(f"{name}: period {1e6 * begin:.3f} to {1e6 * end:.3f} us, mean {mean:.5f} V, ripple {1e3 * ripple:.2f} mV")
+            print(f"{name}: snapshot at {1e6 * info['instant']:.4f} us, {1e9 * (info['burst'] - info['instant']):.0f} ns"
+                  f" before the burst, burst level {info['level']:.5f} V, divider ratio {info['ratio']:.4f}")
         with open(target) as handle:
             text = rewrite(handle.read(), sources)
     except (MeasurementError, OSError, ValueError) as error:
