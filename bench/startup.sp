@@ -30,8 +30,13 @@ rsel sel_source sel 1k
 * discharged output, supply already up
 .ic v(vout)=0
 
+* At SEL high the run stops at 12 us: 3.15 V comes by about 5 us at slow,
+* then 3 us of settling and a window of whole skip periods. SEL low keeps
+* the 20 us of its locked rows.
+.param tstop={sel > 0.5 ? 12u : 20u}
+
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
-.tran 0.2n 20u
+.tran 0.2n {tstop}
 
 .control
 set num_threads=1

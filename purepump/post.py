@@ -15,6 +15,8 @@ from purepump.waveform import MeasurementError, read_raw
 
 CLOCK_PERIOD = 50e-9
 START_LEVEL = 2.85
+# lowest mean of each output level, by sel: 3.0 V and 3.3 V less 150 mV
+LEVEL_LOW = {0: 2.85, 1: 3.15}
 SETTLE_AFTER_START = 3e-6
 REGULATION_SETTLE = 0.5e-6
 NO_LOAD = 1e-7
@@ -79,11 +81,28 @@ def regulated_figures(wave, start):
     return figures, begin, end
 
 
+def selected_level():
+    """The run's output level, sel, as signoff gives it; 0 when unset."""
+    text = os.environ.get("SIGNOFF_SEL", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_SEL is {text!r}, not a number") from None
+    if value not in LEVEL_LOW:
+        raise MeasurementError(f"SIGNOFF_SEL is {text}: no such level ({', '.join(map(str, LEVEL_LOW))})")
+    return int(value)
+
+
 def startup(wave, run_dir):
+    """Time to 2.85 V, time to the selected level's lowest mean (2.85 V or
+    3.15 V), and the mean from 3 us after the later one."""
+    level = LEVEL_LOW[selected_level()]
     t_start = measure.crossing_time(wave.time, wave["v(vout)"], START_LEVEL)
-    figures, _, _ = regulated_figures(wave, t_start + SETTLE_AFTER_START)
+    t_level = measure.crossing_time(wave.time, wave["v(vout)"], level)
+    figures, _, _ = regulated_figures(wave, t_level + SETTLE_AFTER_START)
     return {
         "t_start_us": 1e6 * t_start,
+        "t_level_us": 1e6 * t_level,
         "vout_settled_v": figures["vout_mean_v"],
         "ripple_settled_mv": figures["ripple_mv"],
     }

@@ -190,3 +190,52 @@ def test_split_with_a_missing_source_fails(missing):
     wave = split_case(lambda columns: columns.pop(missing))
     with pytest.raises(MeasurementError, match="missing column"):
         post.regulated_figures(wave, 0.0)
+
+
+def startup_case():
+    """A start-up at 0.5 V/us to 3.3 V, single-pulse bursts every 1 us from
+    7 us, and the output stepped from 3.3 to 3.4 V at 9.5 us."""
+    time, clock = bursts(7e-6, 1e-6, 9, pulses=1, stop=16e-6)
+    vout = np.minimum(0.5e6 * time, 3.3)
+    vout[time >= 9.5e-6] = 3.4
+    return Waveform({"time": time, "v(xdut.gclk)": clock, "v(vout)": vout, "v(vdd)": np.full_like(time, 1.2),
+                     "i(vdd)": np.full_like(time, -1e-3), "i(vsense)": np.full_like(time, 40e-6)})
+
+
+@pytest.mark.parametrize("text, level, settled", [
+    (None, 5.7, (0.5 * 3.3 + 5.5 * 3.4) / 6),
+    ("0", 5.7, (0.5 * 3.3 + 5.5 * 3.4) / 6),
+    ("1", 6.3, 3.4),
+    ("1.0", 6.3, 3.4),
+])
+def test_startup_times_to_the_selected_level(monkeypatch, text, level, settled):
+    # 2.85 V at 5.7 us either way; at SEL high 3.15 V at 6.3 us, and the
+    # settled window from the first burst 3 us after it (10 us, not 9 us)
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_SEL", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEL", text)
+    figures = post.startup(startup_case(), "")
+    print(f"SIGNOFF_SEL {text}: {figures}")
+    assert figures["t_start_us"] == pytest.approx(5.7, abs=2e-3)
+    assert figures["t_level_us"] == pytest.approx(level, abs=2e-3)
+    assert figures["vout_settled_v"] == pytest.approx(settled, abs=1e-4)
+
+
+@pytest.mark.parametrize("text", ["high", "2", "0.5", ""])
+def test_startup_refuses_an_unknown_level(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_SEL", text)
+    with pytest.raises(MeasurementError, match="SIGNOFF_SEL"):
+        post.startup(startup_case(), "")
+
+
+def test_startup_below_the_high_level_fails(monkeypatch):
+    wave = startup_case()
+    columns = {name: wave[name] for name in wave.names()}
+    columns["time"] = wave.time
+    columns["v(vout)"] = np.minimum(wave["v(vout)"], 3.1)
+    monkeypatch.setenv("SIGNOFF_SEL", "0")
+    assert post.startup(Waveform(columns), "")["t_level_us"] == pytest.approx(5.7, abs=2e-3)
+    monkeypatch.setenv("SIGNOFF_SEL", "1")
+    with pytest.raises(MeasurementError, match="never reaches 3.15"):
+        post.startup(Waveform(columns), "")
