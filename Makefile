@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots clean
+.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state mismatch-sel1 cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots clean
 
 all: test layout logic signoff
 
@@ -136,6 +136,20 @@ build/skip_orbit/sel%/skip_orbit.raw:
 	signoff sim $(CONFIG) skip_orbit --corner $(notdir $*) --at sel=$(patsubst %/,%,$(dir $*)) --samples 0 -j 1 \
 		--out build/skip_orbit/sel$*/run
 	mv build/skip_orbit/sel$*/run/spec/skip_orbit/*/skip_orbit.raw $@
+
+# regulation at SEL high and 40 uA, 16 mismatch seeds at tt: about 3450 s of
+# CPU, too long for CI (doc/design_review.rst, CPU plan of the second
+# level), so a recorded target whose table is committed in
+# doc/mismatch_sel1.csv. It holds the specification's mean window moved to
+# 3.3 V at each seed, as this row would:
+#   [[spec]] name = "vout_mean_mismatch_sel1" figure = "regulation.vout_mean_v"
+#   min = 3.15 max = 3.45 unit = "V" at = {iload = "40u", sel = 1} samples = 16
+MISMATCH_SEL1 = signoff sim $(CONFIG) regulation --corner tt --at sel=1 --at iload=40u --samples 16 -j 3 --out build/mismatch_sel1
+mismatch-sel1: logic
+	$(MISMATCH_SEL1)
+	python3 -m purepump.mismatch_table build/mismatch_sel1 doc/mismatch_sel1.csv --samples 16 \
+		--title "regulation at SEL high (3.3 V) and 40 uA, tt, kit-cell logic: one row a mismatch seed; limit 3.15 to 3.45 V on vout_mean_v at each seed" \
+		--command "make mismatch-sel1 ($(MISMATCH_SEL1))"
 
 cases:
 	python3 tests/cases/make_cases.py

@@ -1,0 +1,117 @@
+"""Mismatch seeds of a regulation run as a small CSV table.
+
+Reads each sample's regulation.raw under a signoff sim folder, takes its
+mean, ripple and efficiency with the regulation bench's own measurement, and
+writes one row a seed, then the least and the largest of each figure, under
+comment lines that give the command, the commit and the date.
+
+    python3 -m purepump.mismatch_table RUN_FOLDER OUT.csv --samples 16 --command "..."
+"""
+
+import argparse
+import datetime
+import glob
+import os
+import re
+import subprocess
+import sys
+
+from purepump import post
+from purepump.waveform import MeasurementError, read_raw
+
+FIGURES = ["vout_mean_v", "ripple_mv", "efficiency_pct", "window_us"]
+SEED = re.compile(r"^\.option.*\bseed=(\d+)", re.IGNORECASE | re.MULTILINE)
+
+
+def sample_runs(folder, bench="regulation"):
+    """Each sample's run folder by its number, and the nominal one if any."""
+    samples = {}
+    nominal = None
+    for path in glob.glob(os.path.join(folder, "spec", bench, "*")):
+        name = os.path.basename(path)
+        found = re.search(r"_sample_(\d+)$", name)
+        if found:
+            samples[int(found.group(1))] = path
+        elif os.path.isdir(path):
+            if nominal is not None:
+                raise MeasurementError(f"two runs without a sample in {folder}: {nominal}, {path}")
+            nominal = path
+    return samples, nominal
+
+
+def seed(run):
+    """The seed that the run's deck sets."""
+    path = os.path.join(run, "run.sp")
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        found = SEED.search(handle.read())
+    if not found:
+        raise MeasurementError(f"{path}: no seed")
+    return int(found.group(1))
+
+
+def figures(run, bench="regulation"):
+    wave = read_raw(os.path.join(run, f"{bench}.raw"))
+    values = post.regulation(wave, run)
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise MeasurementError(f"{run}: no {', '.join(missing)}")
+    return [values[name] for name in FIGURES]
+
+
+def revision():
+    """Short commit of the worktree, noting uncommitted changes."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise MeasurementError("not in a git worktree")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return commit.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def table(folder, count, command, title):
+    samples, nominal = sample_runs(folder)
+    if sorted(samples) != list(range(1, count + 1)):
+        raise MeasurementError(f"{folder}: samples {sorted(samples)}, not 1 to {count}")
+    lines = [
+        f"# {title}",
+        f"# command: {command}",
+        f"# commit: {revision()}",
+        f"# date: {datetime.date.today().isoformat()}",
+        "sample,seed," + ",".join(FIGURES),
+    ]
+    rows = []
+    for number in sorted(samples):
+        values = figures(samples[number])
+        rows.append(values)
+        print(f"sample {number}: " + ", ".join(f"{name} {value:.6g}" for name, value in zip(FIGURES, values)))
+        lines.append(f"{number},{seed(samples[number])}," + ",".join(f"{value:.6g}" for value in values))
+    for name, pick in (("min", min), ("max", max)):
+        lines.append(f"{name},," + ",".join(f"{pick(column):.6g}" for column in zip(*rows)))
+    if nominal is not None:
+        values = figures(nominal)
+        lines.append("nominal,," + ",".join(f"{value:.6g}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="mismatch seeds of a regulation run as a CSV table")
+    parser.add_argument("folder")
+    parser.add_argument("out")
+    parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--command", required=True)
+    parser.add_argument("--title", default="regulation at tt, one row a mismatch seed")
+    args = parser.parse_args(argv[1:])
+    try:
+        text = table(args.folder, args.samples, args.command, args.title)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    with open(args.out, "w") as handle:
+        handle.write(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
