@@ -120,16 +120,15 @@ savelist: logic
 
 # skip-state snapshot: a 40 us no-load run at each corner and level from
 # the current state, three at once, then the analog .ic lines of
-# bench/skip_state.inc from the last whole skip period of each (margin
-# above the burst level in volts)
+# bench/skip_state.inc from the last whole skip period of each, 20 mV above
+# the burst level
 ORBIT_RUNS := $(foreach sel,0 1,$(foreach corner,slow tt fast,build/skip_orbit/sel$(sel)/$(corner)/skip_orbit.raw))
 ORBIT = build/skip_orbit/sel$(2)/$(1)/skip_orbit.raw
-ORBIT_MARGIN = $(if $(filter tt,$(1)),0.02,0.01)
 skip-state: logic
 	rm -f $(ORBIT_RUNS)
 	$(MAKE) -j 3 $(ORBIT_RUNS)
 	python3 -m purepump.snapshot bench/skip_state.inc \
-		$(foreach sel,0 1,$(foreach corner,slow tt fast,$(corner).sel$(sel)=$(call ORBIT,$(corner),$(sel)):$(call ORBIT_MARGIN,$(corner))))
+		$(foreach sel,0 1,$(foreach corner,slow tt fast,$(corner).sel$(sel)=$(call ORBIT,$(corner),$(sel)):0.02))
 
 # one orbit run: build/skip_orbit/selN/CORNER/skip_orbit.raw
 build/skip_orbit/sel%/skip_orbit.raw:

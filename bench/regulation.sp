@@ -30,16 +30,16 @@ vsel sel_source 0 {sel*vdd}
 rsel sel_source sel 1k
 
 * At no load the window is the first whole skip period from the skip-state
-* .ic, which stands 10 / 20 / 10 mV above the burst level at slow / tt /
-* fast. At SEL low the settled orbit's period is 6.5 / 6.9 / 5.55 us after
-* 1.5 / 2.05 / 0.6 us of idling, so the next burst comes near 8.0 / 9.0 /
-* 6.2 us; at SEL high 4.3 / 5.05 / 4.35 us after 1.3 / 1.85 / 0.55 us, the
-* next burst near 5.6 / 6.9 / 4.9 us (skip_orbit runs of the snapshot). At
-* 5 mV the first decision came below VREF, whose kickback relaxes while the
-* clock waits, and the output pumped at once. tt at SEL low keeps 20 mV and
-* 11 us for the 16 seeds, whose thresholds spread either way. At load the
-* window holds ten or more periods after 0.5 us.
-.param tstop={iload < 1u ? (sel > 0.5 ? (vdd < 1.14 ? 6.3u : (vdd < 1.26 ? 7.6u : 5.6u)) : (vdd < 1.14 ? 8.7u : (vdd < 1.26 ? 11u : 6.8u))) : 4u}
+* .ic, which stands 20 mV above the burst level. At SEL low the settled
+* orbit's period is 6.5 / 6.9 / 5.55 us (slow / tt / fast) after 3.0 /
+* 2.05 / 1.2 us of idling, so the next burst comes near 9.5 / 8.9 / 6.7 us;
+* at SEL high 4.3 / 5.05 / 4.35 us after 2.65 / 1.85 / 1.1 us, the next
+* burst near 6.9 / 6.9 / 5.4 us (skip_orbit runs of the snapshot). At 10 mV
+* at slow and fast the first decision came below VREF, whose kickback
+* relaxes while the clock waits, and the output pumped at the first clock
+* edge. tt at SEL low keeps 11 us for the 16 seeds, whose thresholds spread
+* either way. At load the window holds ten or more periods after 0.5 us.
+.param tstop={iload < 1u ? (sel > 0.5 ? (vdd < 1.14 ? 7.6u : (vdd < 1.26 ? 7.6u : 6.1u)) : (vdd < 1.14 ? 10.1u : (vdd < 1.26 ? 11u : 7.4u))) : 4u}
 
 .save v(vout) i(vsense) v(xdut.gclk) i(vdivider) v(xdut.vfb) v(vref) v(xdut.pump)
 .save v(vdd_drivers) i(vdd_drivers) v(vdd_core) i(vdd_core)

@@ -11,8 +11,8 @@ below are written, each picking its value by VDD (the corner) and by the
 deck's parameter sel (the level).
 
     python3 -m purepump.snapshot bench/skip_state.inc \\
-        slow.sel0=RUN.raw:0.01 tt.sel0=RUN.raw:0.02 fast.sel0=RUN.raw:0.01 \\
-        slow.sel1=RUN.raw:0.01 tt.sel1=RUN.raw:0.02 fast.sel1=RUN.raw:0.01
+        slow.sel0=RUN.raw:0.02 tt.sel0=RUN.raw:0.02 fast.sel0=RUN.raw:0.02 \\
+        slow.sel1=RUN.raw:0.02 tt.sel1=RUN.raw:0.02 fast.sel1=RUN.raw:0.02
 """
 
 import sys
