@@ -143,11 +143,15 @@ build/skip_orbit/sel%/skip_orbit.raw:
 # 3.3 V at each seed, as this row would:
 #   [[spec]] name = "vout_mean_mismatch_sel1" figure = "regulation.vout_mean_v"
 #   min = 3.15 max = 3.45 unit = "V" at = {iload = "40u", sel = 1} samples = 16
+# signoff sim ends non-zero here, since it judges the 3.0 V rows of the
+# bench at this point too; the table's script fails on any seed that did not
+# run to its stop time. The commit is read before the runs.
 MISMATCH_SEL1 = signoff sim $(CONFIG) regulation --corner tt --at sel=1 --at iload=40u --samples 16 -j 3 --out build/mismatch_sel1
 mismatch-sel1: logic
-	$(MISMATCH_SEL1)
-	python3 -m purepump.mismatch_table build/mismatch_sel1 doc/mismatch_sel1.csv --samples 16 \
-		--title "regulation at SEL high (3.3 V) and 40 uA, tt, kit-cell logic: one row a mismatch seed; limit 3.15 to 3.45 V on vout_mean_v at each seed" \
+	commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
+	$(MISMATCH_SEL1); \
+	python3 -m purepump.mismatch_table build/mismatch_sel1 doc/mismatch_sel1.csv --samples 16 --stop 4e-6 --commit "$$commit" \
+		--title "regulation at SEL high (3.3 V) and 40 uA, tt, kit-cell logic, one row a mismatch seed; limit 3.15 to 3.45 V on vout_mean_v at each seed" \
 		--command "make mismatch-sel1 ($(MISMATCH_SEL1))"
 
 cases:

@@ -5,7 +5,7 @@ mean, ripple and efficiency with the regulation bench's own measurement, and
 writes one row a seed, then the least and the largest of each figure, under
 comment lines that give the command, the commit and the date.
 
-    python3 -m purepump.mismatch_table RUN_FOLDER OUT.csv --samples 16 --command "..."
+    python3 -m purepump.mismatch_table RUN_FOLDER OUT.csv --samples 16 --stop 4e-6 --command "..."
 """
 
 import argparse
@@ -51,8 +51,12 @@ def seed(run):
     return int(found.group(1))
 
 
-def figures(run, bench="regulation"):
+def figures(run, stop, bench="regulation"):
+    """The run's figures; its record must reach the deck's stop time, since
+    a run that ngspice stopped early can still leave a record."""
     wave = read_raw(os.path.join(run, f"{bench}.raw"))
+    if wave.time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"{run}: the record ends at {wave.time[-1]:g} s, before {stop:g} s")
     values = post.regulation(wave, run)
     missing = [name for name in FIGURES if name not in values]
     if missing:
@@ -69,27 +73,27 @@ def revision():
     return commit.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def table(folder, count, command, title):
+def table(folder, count, stop, command, commit, title):
     samples, nominal = sample_runs(folder)
     if sorted(samples) != list(range(1, count + 1)):
         raise MeasurementError(f"{folder}: samples {sorted(samples)}, not 1 to {count}")
     lines = [
         f"# {title}",
         f"# command: {command}",
-        f"# commit: {revision()}",
+        f"# commit: {commit or revision()}",
         f"# date: {datetime.date.today().isoformat()}",
         "sample,seed," + ",".join(FIGURES),
     ]
     rows = []
     for number in sorted(samples):
-        values = figures(samples[number])
+        values = figures(samples[number], stop)
         rows.append(values)
         print(f"sample {number}: " + ", ".join(f"{name} {value:.6g}" for name, value in zip(FIGURES, values)))
         lines.append(f"{number},{seed(samples[number])}," + ",".join(f"{value:.6g}" for value in values))
     for name, pick in (("min", min), ("max", max)):
         lines.append(f"{name},," + ",".join(f"{pick(column):.6g}" for column in zip(*rows)))
     if nominal is not None:
-        values = figures(nominal)
+        values = figures(nominal, stop)
         lines.append("nominal,," + ",".join(f"{value:.6g}" for value in values))
     return "\n".join(lines) + "\n"
 
@@ -99,11 +103,13 @@ def main(argv):
     parser.add_argument("folder")
     parser.add_argument("out")
     parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--stop", type=float, required=True, help="the deck's stop time, s")
     parser.add_argument("--command", required=True)
+    parser.add_argument("--commit", help="the commit of the runs (default: the worktree's now)")
     parser.add_argument("--title", default="regulation at tt, one row a mismatch seed")
     args = parser.parse_args(argv[1:])
     try:
-        text = table(args.folder, args.samples, args.command, args.title)
+        text = table(args.folder, args.samples, args.stop, args.command, args.commit, args.title)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

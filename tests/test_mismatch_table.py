@@ -41,7 +41,7 @@ def test_table_of_seeds_with_least_and_largest(tmp_path, monkeypatch, offsets):
     folder, waves = run_folder(tmp_path, offsets)
     monkeypatch.setattr(mismatch_table, "read_raw", lambda path: waves[path])
     out = tmp_path / "table.csv"
-    assert mismatch_table.main(["table", str(folder), str(out), "--samples", "3", "--command", "make x"]) == 0
+    assert mismatch_table.main(["table", str(folder), str(out), "--samples", "3", "--stop", "9e-6", "--command", "make x"]) == 0
     lines = out.read_text().splitlines()
     print("\n".join(lines))
     assert lines[1] == "# command: make x"
@@ -64,7 +64,7 @@ def test_missing_sample_fails(tmp_path, monkeypatch):
     folder, waves = run_folder(tmp_path, (0.01, 0.0))
     monkeypatch.setattr(mismatch_table, "read_raw", lambda path: waves[path])
     out = tmp_path / "table.csv"
-    assert mismatch_table.main(["table", str(folder), str(out), "--samples", "3", "--command", "x"]) == 1
+    assert mismatch_table.main(["table", str(folder), str(out), "--samples", "3", "--stop", "9e-6", "--command", "x"]) == 1
     assert not out.exists()
 
 
@@ -72,7 +72,7 @@ def test_garbled_run_fails(tmp_path):
     folder, _ = run_folder(tmp_path, (0.01, 0.0))
     out = tmp_path / "table.csv"
     # the raw files are empty
-    assert mismatch_table.main(["table", str(folder), str(out), "--samples", "2", "--command", "x"]) == 1
+    assert mismatch_table.main(["table", str(folder), str(out), "--samples", "2", "--stop", "9e-6", "--command", "x"]) == 1
     assert not out.exists()
 
 
@@ -80,5 +80,17 @@ def test_run_without_seed_fails(tmp_path, monkeypatch):
     folder, waves = run_folder(tmp_path, (0.01, 0.0), seeds=False)
     monkeypatch.setattr(mismatch_table, "read_raw", lambda path: waves[path])
     out = tmp_path / "table.csv"
-    assert mismatch_table.main(["table", str(folder), str(out), "--samples", "2", "--command", "x"]) == 1
+    assert mismatch_table.main(["table", str(folder), str(out), "--samples", "2", "--stop", "9e-6", "--command", "x"]) == 1
     assert not out.exists()
+
+
+def test_run_stopped_early_fails(tmp_path, monkeypatch):
+    folder, waves = run_folder(tmp_path, (0.01, 0.0))
+    monkeypatch.setattr(mismatch_table, "read_raw", lambda path: waves[path])
+    out = tmp_path / "table.csv"
+    end = SPLIT.time[-1]
+    arguments = ["table", str(folder), str(out), "--samples", "2", "--command", "x", "--commit", "abc1234"]
+    assert mismatch_table.main(arguments + ["--stop", f"{end * 1.001:g}"]) == 1
+    assert not out.exists()
+    assert mismatch_table.main(arguments + ["--stop", f"{end:g}"]) == 0
+    assert "# commit: abc1234" in out.read_text().splitlines()
