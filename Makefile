@@ -5,7 +5,7 @@ ILOAD ?= 40u
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots clean
+.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state mismatch-sel1 cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots clean
 
 all: test layout logic signoff
 
@@ -118,13 +118,41 @@ tables:
 savelist: logic
 	python3 -m purepump.savelist bench/stress.sp > bench/stress_save.inc
 
-# skip-state snapshot: a long no-load run at each corner from the current
-# state, then the analog .ic lines of bench/skip_state.inc from the last
-# whole skip period of each (margin above the burst level in volts)
-ORBIT = build/skip_orbit/$(1)/spec/skip_orbit/$(1)/skip_orbit.raw
+# skip-state snapshot: a 40 us no-load run at each corner and level from
+# the current state, three at once, then the analog .ic lines of
+# bench/skip_state.inc from the last whole skip period of each, 20 mV above
+# the burst level
+ORBIT_RUNS := $(foreach sel,0 1,$(foreach corner,slow tt fast,build/skip_orbit/sel$(sel)/$(corner)/skip_orbit.raw))
+ORBIT = build/skip_orbit/sel$(2)/$(1)/skip_orbit.raw
 skip-state: logic
-	for corner in tt slow fast; do signoff sim $(CONFIG) skip_orbit --corner $$corner --samples 0 --out build/skip_orbit/$$corner || exit 1; done
-	python3 -m purepump.snapshot bench/skip_state.inc slow=$(call ORBIT,slow):0.01 tt=$(call ORBIT,tt):0.02 fast=$(call ORBIT,fast):0.01
+	rm -f $(ORBIT_RUNS)
+	$(MAKE) -j 3 $(ORBIT_RUNS)
+	python3 -m purepump.snapshot bench/skip_state.inc \
+		$(foreach sel,0 1,$(foreach corner,slow tt fast,$(corner).sel$(sel)=$(call ORBIT,$(corner),$(sel)):0.02))
+
+# one orbit run: build/skip_orbit/selN/CORNER/skip_orbit.raw
+build/skip_orbit/sel%/skip_orbit.raw:
+	signoff sim $(CONFIG) skip_orbit --corner $(notdir $*) --at sel=$(patsubst %/,%,$(dir $*)) --samples 0 -j 1 \
+		--out build/skip_orbit/sel$*/run
+	mv build/skip_orbit/sel$*/run/spec/skip_orbit/*/skip_orbit.raw $@
+
+# regulation at SEL high and 40 uA, 16 mismatch seeds at tt: about 3450 s of
+# CPU, too long for CI (doc/design_review.rst, CPU plan of the second
+# level), so a recorded target whose table is committed in
+# doc/mismatch_sel1.csv. It holds the specification's mean window moved to
+# 3.3 V at each seed, as this row would:
+#   [[spec]] name = "vout_mean_mismatch_sel1" figure = "regulation.vout_mean_v"
+#   min = 3.15 max = 3.45 unit = "V" at = {iload = "40u", sel = 1} samples = 16
+# signoff sim ends non-zero here, since it judges the 3.0 V rows of the
+# bench at this point too; the table's script fails on any seed that did not
+# run to its stop time. The commit is read before the runs.
+MISMATCH_SEL1 = signoff sim $(CONFIG) regulation --corner tt --at sel=1 --at iload=40u --samples 16 -j 3 --out build/mismatch_sel1
+mismatch-sel1: logic
+	commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
+	$(MISMATCH_SEL1); \
+	python3 -m purepump.mismatch_table build/mismatch_sel1 doc/mismatch_sel1.csv --samples 16 --stop 4e-6 --commit "$$commit" \
+		--title "regulation at SEL high (3.3 V) and 40 uA, tt, kit-cell logic, one row a mismatch seed; limit 3.15 to 3.45 V on vout_mean_v at each seed" \
+		--command "make mismatch-sel1 ($(MISMATCH_SEL1))"
 
 cases:
 	python3 tests/cases/make_cases.py
