@@ -25,6 +25,8 @@ ren enable_source en 1k
 * in the regulation bench), and stays high 3.6 us, longer than READY may
 * stay low (level_ready). After SEL falls the run holds 8.1 us, past the
 * 8 us that the fall may take, so a slow fall is measured, not cut off.
+* the skip-state .ic of SEL low, the level at t = 0
+.param sel=0
 .param t_up=1u t_down=4.6u
 vsel sel_source 0 pwl(0 0 {t_up} 0 {t_up + 1n} {vdd} {t_down} {vdd} {t_down + 1n} 0)
 rsel sel_source sel 1k
