@@ -227,7 +227,7 @@ At SEL low the tap's lag stays zero, so the level select leaves the
 model's figures where they were. With the parameters and tables of the
 model and model_start runs of commits aa11f16 and 3a79ac3 (those behind
 the tables before the level select), the model with the tap (commit
-7ca8a6c) and the model of commit cdafa56 gave the same vout_mean_v,
+b9a779d) and the model of commit cdafa56 gave the same vout_mean_v,
 ripple_mv, efficiency_pct and pin_uw to the last printed digit on the
 steady-load testbench at 0, 20 and 40 uA, and the same load-step,
 cold-start and EN traces sample for sample, at all three corners.
