@@ -40,10 +40,11 @@ module purepump_model #(
     parameter real V_CLAMP  = 0.7,       // clamp diode drop, VOUT held at vin - V_CLAMP, V
     parameter real VOUT0    = 0.0,       // output at t = 0, V
 
-    // Comparator and divider
+    // Comparator and divider; RATIO_SEL1, R_DIV_SEL1, TAU_DIV and TAP_SHARE
+    // from the model bench at tt, commit 38290f0
     parameter real RATIO    = 4.9484,    // VOUT over the tap, SEL low (3.0 V)
-    parameter real RATIO_SEL1 = 5.456,   // VOUT over the tap, SEL high (3.3 V)
-    parameter real R_DIV_SEL1 = 1.511e6, // divider from VOUT at SEL high, ohm
+    parameter real RATIO_SEL1 = 5.4542,  // VOUT over the tap, SEL high (3.3 V)
+    parameter real R_DIV_SEL1 = 1.4992e6, // divider from VOUT at SEL high, ohm
     parameter real VREF     = 0.6,       // V
     // added to the tap; from the trip points under the whole-circuit
     // fixture's 1 GOhm node shunts, model bench at tt (see the model document)
@@ -62,8 +63,8 @@ module purepump_model #(
     // of the ratio. The switched capacitor Cs holds no charge while SEL is
     // low, so SEL rising shares the tap down by TAP_SHARE = Cs/(C_tap + Cs)
     // of itself at once; SEL falling leaves the tap where it was.
-    parameter real TAU_DIV  = 4700.0,    // ns
-    parameter real TAP_SHARE = 0.088,
+    parameter real TAU_DIV  = 6039.0,    // ns
+    parameter real TAP_SHARE = 0.0870,
 
     // Supply charge
     parameter real Q_LOSS   = 5.7e-12,   // per pulse beyond (N+1) times the charge out, C
