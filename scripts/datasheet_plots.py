@@ -140,7 +140,7 @@ def plot_level(traces, out, before=2.0, after=(4.0, 30.0)):
     axes[0][0].legend(fontsize=7)
     figure.suptitle("model, level change 3.0 V to 3.3 V and back", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    figure.savefig(out, dpi=90)
     plt.close(figure)
 
 

@@ -175,13 +175,16 @@ their definitions, the load sweep and the 2 us EN record):
 | figure | condition | unit | tt | slow | fast |
 |---|---|---|---|---|---|
 | cold start to 2.85 V | from 0 V, 40 uA, 200 pF | us | 2.59 | 4.22 | 1.90 |
-| undershoot | load 0 to 40 uA | mV | 50.1 | 38.9 | 59.7 |
-| overshoot | load 40 to 0 uA | mV | 46.9 | 35.9 | 59.0 |
-| recovery into the settled span | load 0 to 40 uA | us | 0.00 | 0.00 | 0.00 |
-| EN high to 2.85 V | after 10 us low, 40 uA | us | 1.97 | 2.75 | 1.63 |
-| EN high to READY | after 10 us low, 40 uA | us | 2.27 | 3.08 | 1.82 |
+| undershoot | load 0 to 40 uA | mV | 50.7 | 36.8 | 60.3 |
+| overshoot | load 40 to 0 uA | mV | 46.9 | 36.6 | 58.8 |
+| recovery into the settled span | load 0 to 40 uA | us | 0.00 | 1.15 | 0.00 |
+| EN high to 2.85 V | after 10 us low, 40 uA | us | 1.96 | 2.74 | 1.63 |
+| EN high to READY | after 10 us low, 40 uA | us | 2.27 | 3.12 | 1.82 |
+| SEL rising to 3.15 V | from 3.0 V, 40 uA | us | 0.21 | 0.36 | 0.16 |
+| SEL falling to below 3.15 V | from 3.3 V, 40 uA | us | 3.06 | 3.82 | 1.94 |
+| SEL falling to below 3.15 V | from 3.3 V, no load | us | 12.1 | 19.0 | 10.1 |
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 3a79ac3; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit ea0c33a; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps datasheet -->
 
 The undershoot and overshoot are the skip-mode ripple at the new load: the

@@ -139,9 +139,11 @@ The bench's figures, one run a corner, as `make model-params` runs them:
 `signoff sim signoff/purepump.toml model --corner C --samples 0 --out
 build/model/C` and `signoff sim signoff/purepump.toml model_start --corner
 C --samples 0 --out build/model_start/C`, the three model runs at commit
-aa11f16 and the three model_start runs at commit 3a79ac3, three at a time
-(between the two commits only the model_start deck changed, which the
-model bench does not read). `make model-sweeps` copies them into
+38290f0 and the three model_start runs at commit 5d1ca77, three at a time
+(between the two commits neither the model_start deck nor a netlist that
+it reads changed, and between 38290f0 and the sweeps' commit ea0c33a only
+the model's default values, which the runs' parameters override). `make
+model-sweeps` copies them into
 doc/model/params.csv and writes the tables of this document and of the
 datasheet from doc/model/; do not edit the tables between the model_sweeps
 marks by hand.
@@ -153,24 +155,29 @@ marks by hand.
 | q_pulse_pc, into 3.0 V | 13.71 | 8.97 | 18.27 |
 | r_out_kohm | 5.94 | 6.32 | 5.80 |
 | c_pf | 24.60 | 22.14 | 27.06 |
-| cs_pf | 0.639 | 1.598 | -1.206 |
+| cs_pf | 0.640 | 1.598 | -1.206 |
 | vsw_v | 0.0196 | -0.0138 | 0.0918 |
 | vso_v | 0.0200 | 0.0094 | 0.0696 |
 | tau_ns | 6.02 | 5.68 | 7.16 |
 | q_pulse_supply_pc | 59.89 | 40.45 | 81.04 |
 | q_loss_pc | 5.04 | 4.57 | 7.97 |
-| i_fixed_ua (clock gate + comparator) | 9.68 (4.98 + 4.70) | 7.51 (3.83 + 3.67) | 15.05 (8.30 + 6.76) |
+| i_fixed_ua (clock gate + comparator) | 13.07 (4.98 + 8.09) | 10.25 (3.84 + 6.41) | 19.23 (8.30 + 10.94) |
 | v_clamp_v | 0.841 | 0.893 | 0.778 |
-| ratio | 4.9544 | 4.9547 | 4.9540 |
-| r_divider_mohm | 1.546 | 2.248 | 0.922 |
-| trip_down_v / trip_up_v | 2.9717 / 2.9712 | 2.9693 / 2.9713 | 2.9714 / 2.9734 |
-| offset_mv | 0.25 | 0.50 | -0.00 |
-| t_cmpclk_ns | 9.26 | 11.49 | 6.64 |
-| t_decide_ns | 1.16 | 1.43 | 1.14 |
-| i_0v3 … i_3v0 (uA), model_start | 267.5, 201.0, 230.8, 257.0, 263.9, 248.3, 226.3, 217.3 | 121.7, 149.6, 177.1, 195.7, 198.1, 182.8, 160.3, 145.6 | 449.1, 302.2, 284.6, 308.0, 312.9, 290.9, 284.7, 278.3 |
-| t_core_start_us (core alone to 2.85 V), model_start | 2.814 | 4.323 | 2.114 |
+| ratio | 4.9546 | 4.9548 | 4.9544 |
+| r_divider_mohm | 1.534 | 2.231 | 0.914 |
+| trip_down_v / trip_up_v | 2.9693 / 2.9687 | 2.9669 / 2.9689 | 2.9716 / 2.9736 |
+| offset_mv | 0.76 | 1.01 | 0.00 |
+| t_cmpclk_ns | 9.26 | 11.50 | 6.64 |
+| t_decide_ns | 1.30 | 1.90 | 1.18 |
+| ratio_sel1 | 5.4542 | 5.4545 | 5.4534 |
+| r_divider_sel1_mohm | 1.499 | 2.180 | 0.894 |
+| tau_div_us | 6.04 | 8.11 | 3.88 |
+| tap_step_mv, from 3.0 V / ratio | 53.0 | 53.3 | 52.5 |
+| tap_share | 0.0870 | 0.0874 | 0.0861 |
+| i_0v3 … i_3v0 (uA), model_start | 267.6, 201.0, 230.8, 257.0, 264.0, 248.7, 226.4, 217.5 | 121.7, 149.6, 177.1, 195.7, 198.1, 182.8, 160.4, 145.8 | 449.3, 302.4, 284.6, 308.0, 313.0, 291.0, 284.8, 278.4 |
+| t_core_start_us (core alone to 2.85 V), model_start | 2.814 | 4.328 | 2.114 |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 3a79ac3 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit ea0c33a (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps params -->
 
 Cs and Vsw are the equation's effective values at each corner, not device
@@ -180,17 +187,22 @@ resistance, so at fast Cs comes out negative
 the core_iv bench's held outputs: while the output rises, the core's own
 nodes take part of the charge (doc/failures/model_startup_current.md).
 
-These runs are the first with the skip-control logic's kit cells in the
-clock gate's deck. I_FIXED went from 7.27 / 5.46 / 11.12 uA (tt / slow /
-fast, runs of commit eb0cf3f) to 9.95 / 7.75 / 15.35 uA, almost all of it
-in the clock gate (the logic's seven flip-flops, clocked every cycle);
-Q_LOSS rose by 0.07 to 0.13 pC and T_CMPCLK by 0.05 ns. The core's start-up
-now includes the EN synchroniser's two cycles: t_core_start_us went from
-2.766 / 4.313 / 2.075 us to 2.814 / 4.323 / 2.114 us. Voc, Cs, Vsw, Vso,
-TAU, V_CLAMP, OFFSET and T_DECIDE moved by less than 1 mV, 0.006 pF,
-0.005 ns or 0.003 mV. Of the table, the entries read in the first cycles
-moved most, I_0V3 by -8.5 / -0.1 / -54.5 uA and I_0V6 by 0.5 / 0.4 /
-13.6 uA, then I_2V5 at tt by 5.3 uA; the others by at most 3.1 uA.
+Against the tables before the level select (model runs of commit aa11f16,
+model_start runs of commit 3a79ac3), the comparator's input pair, now
+20/2 um, draws 8.09 / 6.41 / 10.94 uA against 4.70 / 3.67 / 6.76 uA
+(tt / slow / fast), so I_FIXED rose by 3.4 / 2.7 / 4.2 uA and the model's
+efficiency at 40 uA fell by 0.9 to 1.0 points, as the transistors' did by
+0.8 to 0.9. T_DECIDE rose by 0.14 / 0.46 / 0.04 ns and OFFSET by 0.50 /
+0.50 / 0.00 mV. The divider's wider units and larger top capacitor lowered
+R_DIV by 0.8 % and moved RATIO by at most 0.0004. Voc, Cs, Vsw, Vso, TAU,
+Q_LOSS, V_CLAMP and T_CMPCLK moved by less than 0.1 mV, 0.001 pF,
+0.002 pC or 0.001 ns, and the table's entries by at most 0.3 uA.
+
+TAU_DIV is 6.04 / 8.11 / 3.88 us, longer than Rt·Ct of the top string and
+its capacitor alone (4.8 us at tt), because the strings' own capacitance to
+substrate adds to the tap's. TAP_SHARE is 8.6 to 8.7 % at every corner, a
+53 mV step of the tap from its level at 3.0 V, as the divider bench's
+sel1_tap_step_mv gives.
 
 ## Agreement with the transistors at 40 uA
 
@@ -207,21 +219,30 @@ Same runs as above:
 <!-- model_sweeps agreement -->
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vout_mean_v, model | 2.9969 | 2.9837 | 3.0080 |
-| vout_transistor_v | 2.9944 | 2.9848 | 3.0051 |
-| vout_error_mv (model_agreement, at most 40) | 2.51 | 1.11 | 2.89 |
-| efficiency_pct, model | 51.9 | 57.6 | 43.5 |
-| efficiency_transistor_pct | 52.1 | 56.6 | 45.0 |
-| ripple_mv, model | 73.6 | 51.0 | 95.4 |
-| ripple_transistor_mv | 71.2 | 49.9 | 94.3 |
+| vout_mean_v, model | 2.9944 | 2.9805 | 3.0082 |
+| vout_transistor_v | 2.9946 | 2.9842 | 3.0055 |
+| vout_error_mv (model_agreement, at most 40) | 0.25 | 3.64 | 2.76 |
+| efficiency_pct, model | 50.9 | 56.7 | 42.6 |
+| efficiency_transistor_pct | 51.3 | 55.8 | 44.2 |
+| ripple_mv, model | 73.9 | 46.3 | 95.4 |
+| ripple_transistor_mv | 70.1 | 49.9 | 92.1 |
+| vout_mean_sel1_v, model | 3.2871 | 3.2758 | 3.2995 |
+| vout_transistor_sel1_v | 3.2897 | 3.2805 | 3.3028 |
+| vout_error_sel1_mv (model_agreement_sel1, at most 40) | 2.65 | 4.67 | 3.31 |
+| efficiency_sel1_pct, model | 55.1 | 59.8 | 46.9 |
+| efficiency_transistor_sel1_pct | 54.8 | 57.7 | 47.0 |
+| ripple_sel1_mv, model | 61.8 | 36.4 | 80.4 |
+| ripple_transistor_sel1_mv | 58.3 | 39.1 | 82.7 |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 3a79ac3 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit ea0c33a (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps agreement -->
 
 Before the loop deck ran under the node shunts (commit bd81aff) the model
 read 15.5 / 23.1 / 7.1 mV low. The bench lists vout_error_mv and
 vout_error_sel1_mv under as_printed: a figure of about 1 mV against a
-40 mV limit is in millivolts.
+40 mV limit is in millivolts. At SEL high the model reads 2.7 / 4.7 /
+3.3 mV low, against 0.3 low, 3.6 low and 2.8 mV high at SEL low; one
+OFFSET, read at SEL low, serves both levels (see Limits).
 
 At SEL low the tap's lag stays zero, so the level select leaves the
 model's figures where they were. With the parameters and tables of the
@@ -241,18 +262,25 @@ time of ngspice or Icarus), except model_start's, which is its wall time:
 <!-- model_sweeps time -->
 | part | tt | slow | fast |
 |---|---|---|---|
-| core, open (1.51 us) | 127.9 s | 146.1 s | 123.6 s |
-| pulse (1.06 us) | 70.7 s | 80.3 s | 70.9 s |
-| clamp (op) | 0.4 s | 0.8 s | 0.5 s |
-| loop (9.4 us of divider and comparator) | 19.6 s | 25.4 s | 21.1 s |
-| model in Icarus | 0.4 s | 0.4 s | 0.6 s |
-| whole circuit at 40 uA (4 us) | 94.0 s | 94.9 s | 100.0 s |
-| model_start, outside CI | 238.1 s | 393.8 s | 173.6 s |
+| core, open (1.51 us) | 131.6 s | 156.2 s | 130.9 s |
+| pulse (1.06 us) | 72.3 s | 82.7 s | 76.0 s |
+| clamp (op) | 0.3 s | 0.6 s | 0.3 s |
+| loop (9.4 us of divider and comparator, 16.5 us of divider) | 33.5 s | 31.5 s | 32.1 s |
+| model in Icarus, SEL low | 0.7 s | 0.5 s | 0.4 s |
+| model in Icarus, SEL high | 0.4 s | 0.5 s | 0.4 s |
+| whole circuit at 40 uA (4 us), SEL low | 83.2 s | 74.3 s | 80.9 s |
+| whole circuit at 40 uA (4 us), SEL high | 80.0 s | 82.4 s | 79.0 s |
+| model_start, outside CI | 238.2 s | 379.6 s | 181.1 s |
 
-Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit 3a79ac3 (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
+Read from the runs of `make model-params` under build/ by `make model-sweeps` at commit ea0c33a (`make model-params model-sweeps` runs both at one commit); the runs' folders are in the command of each corner's row of doc/model/params.csv.
 <!-- /model_sweeps time -->
 
-CPU_ADDED
+The level select adds to each corner's run the loop deck's SEL part, 7.5 /
+7.2 / 6.7 s (the loop deck cut before it took 26.0 / 24.3 / 25.5 s, run
+alone from each run's folder), the model at SEL high, 0.4 / 0.5 / 0.4 s,
+and the whole circuit at SEL high, 80.0 / 82.4 / 79.0 s: 88 / 90 / 86 s of
+CPU in all, against 402 / 429 / 400 s for the whole run. The three runs
+took 456 / 481 / 453 s of wall time, three at a time.
 
 ## Sweeps
 
@@ -274,32 +302,54 @@ after 10 us.
 <!-- model_sweeps load -->
 | load (uA) | tt mean (V) | tt efficiency (%) | slow mean (V) | slow efficiency (%) | fast mean (V) | fast efficiency (%) |
 |---|---|---|---|---|---|---|
-| 0 | 3.0057 |  | 2.9930 |  | 3.0177 |  |
-| 5 | 3.0047 | 31.3 | 2.9920 | 39.5 | 3.0165 | 21.4 |
-| 10 | 3.0035 | 41.4 | 2.9909 | 47.4 | 3.0150 | 30.2 |
-| 15 | 3.0029 | 44.9 | 2.9897 | 51.3 | 3.0141 | 35.7 |
-| 20 | 3.0016 | 46.9 | 2.9883 | 53.9 | 3.0125 | 38.7 |
-| 25 | 3.0000 | 49.1 | 2.9890 | 55.3 | 3.0117 | 41.2 |
-| 30 | 2.9989 | 50.8 | 2.9863 | 56.0 | 3.0102 | 42.6 |
-| 35 | 2.9979 | 51.6 | 2.9855 | 56.4 | 3.0091 | 43.2 |
-| 40 | 2.9968 | 51.9 | 2.9837 | 57.0 | 3.0078 | 44.5 |
-| 45 | 2.9902 | 52.3 | 2.9846 | 57.9 | 3.0068 | 44.8 |
-| 50 | 2.9945 | 52.9 | 2.9821 | 58.2 | 3.0021 | 45.6 |
+| 0 | 3.0034 |  | 2.9906 |  | 3.0179 |  |
+| 5 | 3.0023 | 28.8 | 2.9896 | 35.7 | 3.0167 | 19.8 |
+| 10 | 3.0012 | 39.1 | 2.9885 | 45.2 | 3.0155 | 28.6 |
+| 15 | 3.0004 | 43.1 | 2.9872 | 49.6 | 3.0143 | 34.2 |
+| 20 | 2.9989 | 45.4 | 2.9864 | 52.1 | 3.0127 | 37.3 |
+| 25 | 2.9980 | 47.9 | 2.9858 | 54.1 | 3.0119 | 39.9 |
+| 30 | 2.9966 | 49.6 | 2.9838 | 54.9 | 3.0106 | 41.5 |
+| 35 | 2.9950 | 50.2 | 2.9831 | 55.7 | 3.0094 | 42.2 |
+| 40 | 2.9944 | 50.9 | 2.9805 | 56.4 | 3.0082 | 43.5 |
+| 45 | 2.9898 | 51.5 | 2.9843 | 57.1 | 3.0072 | 43.7 |
+| 50 | 2.9920 | 52.1 | 2.9797 | 57.5 | 3.0012 | 44.9 |
 
-At no load the model takes 21.8 / 14.6 / 39.0 uW from the supply (tt / slow / fast).
+At no load the model takes 25.9 / 17.6 / 44.7 uW from the supply (tt / slow / fast).
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 3a79ac3; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit ea0c33a; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps load -->
 
 The transistors' idle_power row gives 22.1 uW at tt at no load (CI run of
-commit 5e7cca6).
+commit 5e7cca6, before the comparator's 20/2 um input pair, which adds
+4 uW to the model's figure at tt).
 
 At SEL high (3.3 V), the same sweep:
 
 <!-- model_sweeps load_sel1 -->
+| load (uA) | tt mean (V) | tt efficiency (%) | slow mean (V) | slow efficiency (%) | fast mean (V) | fast efficiency (%) |
+|---|---|---|---|---|---|---|
+| 0 | 3.2964 |  | 3.2840 |  | 3.3111 |  |
+| 5 | 3.2953 | 30.5 | 3.2829 | 38.0 | 3.3096 | 21.5 |
+| 10 | 3.2941 | 40.9 | 3.2816 | 47.1 | 3.3084 | 31.0 |
+| 15 | 3.2930 | 46.1 | 3.2810 | 52.6 | 3.3073 | 36.4 |
+| 20 | 3.2919 | 49.6 | 3.2796 | 55.3 | 3.3058 | 39.8 |
+| 25 | 3.2907 | 51.7 | 3.2787 | 56.4 | 3.3049 | 42.6 |
+| 30 | 3.2897 | 53.1 | 3.2774 | 57.8 | 3.3017 | 43.9 |
+| 35 | 3.2884 | 54.1 | 3.2762 | 59.1 | 3.3025 | 45.3 |
+| 40 | 3.2872 | 54.7 | 3.2757 | 59.8 | 3.2994 | 46.7 |
+| 45 | 3.2862 | 55.1 | 3.2685 | 60.3 | 3.2999 | 46.9 |
+| 50 | 3.2849 | 55.7 | 3.2732 | 60.5 | 3.2967 | 47.9 |
+
+At no load the model takes 26.1 / 18.7 / 47.4 uW from the supply (tt / slow / fast).
+
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit ea0c33a; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps load_sel1 -->
 
-LOAD_SEL1_NOTE
+At 3.3 V the model's efficiency at 40 uA is 3.1 to 3.8 points above that
+at 3.0 V: the supply still gives about N + 1 times the load current, and
+the output is 10 % higher. Its ripple is 10 to 16 mV lower, because the
+core's open-circuit level stands 0.3 V nearer the output, so each skip
+pulse carries less charge.
 
 ![mean output and efficiency against load at both levels](datasheet/load_levels.png)
 
@@ -322,33 +372,35 @@ sweep fails if READY is high while EN is low.
 <!-- model_sweeps records -->
 | record | figure | tt | slow | fast |
 |---|---|---|---|---|
-| step | mean at no load before the step (V) | 3.0081 | 2.9964 | 3.0179 |
-| step | lowest within 10 us of 0 to 40 uA (V) | 2.9580 | 2.9574 | 2.9582 |
-| step | undershoot below the mean before the step (mV) | 50.1 | 38.9 | 59.7 |
-| step | recovery into the settled span at 40 uA (us) | 0.00 | 0.00 | 0.00 |
-| step | mean at 40 uA (V) | 2.9933 | 2.9799 | 3.0044 |
-| step | highest within 10 us of 40 to 0 uA (V) | 3.0402 | 3.0158 | 3.0634 |
-| step | overshoot above the mean at 40 uA (mV) | 46.9 | 35.9 | 59.0 |
-| step | recovery into the settled span at no load (us) | 0.00 | 0.00 | 0.00 |
-| step | mean at no load, last 10 us (V) | 3.0041 | 2.9967 | 3.0208 |
-| startup | cold start to 2.85 V (us) | 2.595 | 4.217 | 1.900 |
-| startup | highest after 2.85 V (V) | 3.0277 | 3.0035 | 3.0504 |
-| startup | settled mean from 3 us after 2.85 V (V) | 2.9931 | 2.9799 | 3.0041 |
-| enable | lowest output, EN low 10 us (V) | 0.943 | 0.950 | 0.921 |
-| enable | EN high to 2.85 V after 10 us low (us) | 1.967 | 2.753 | 1.625 |
-| enable | EN high to READY after 10 us low (us) | 2.275 | 3.075 | 1.825 |
-| enable | lowest output, EN low 2 us (V) | 2.596 | 2.600 | 2.628 |
-| enable | EN high to 2.85 V after 2 us low (us) | 0.393 | 0.536 | 0.308 |
-| enable | EN high to READY after 2 us low (us) | 0.625 | 0.925 | 0.525 |
+| step | mean at no load before the step (V) | 3.0063 | 2.9931 | 3.0187 |
+| step | lowest within 10 us of 0 to 40 uA (V) | 2.9555 | 2.9563 | 2.9583 |
+| step | undershoot below the mean before the step (mV) | 50.7 | 36.8 | 60.3 |
+| step | recovery into the settled span at 40 uA (us) | 0.00 | 1.15 | 0.00 |
+| step | mean at 40 uA (V) | 2.9909 | 2.9768 | 3.0048 |
+| step | highest within 10 us of 40 to 0 uA (V) | 3.0378 | 3.0134 | 3.0636 |
+| step | overshoot above the mean at 40 uA (mV) | 46.9 | 36.6 | 58.8 |
+| step | recovery into the settled span at no load (us) | 0.05 | 0.05 | 0.00 |
+| step | mean at no load, last 10 us (V) | 3.0043 | 2.9865 | 3.0216 |
+| startup | cold start to 2.85 V (us) | 2.594 | 4.217 | 1.899 |
+| startup | highest after 2.85 V (V) | 3.0254 | 2.9979 | 3.0506 |
+| startup | settled mean from 3 us after 2.85 V (V) | 2.9907 | 2.9768 | 3.0044 |
+| enable | lowest output, EN low 10 us (V) | 0.947 | 0.958 | 0.917 |
+| enable | EN high to 2.85 V after 10 us low (us) | 1.962 | 2.740 | 1.628 |
+| enable | EN high to READY after 10 us low (us) | 2.275 | 3.125 | 1.825 |
+| enable | lowest output, EN low 2 us (V) | 2.605 | 2.575 | 2.622 |
+| enable | EN high to 2.85 V after 2 us low (us) | 0.383 | 0.572 | 0.313 |
+| enable | EN high to READY after 2 us low (us) | 0.625 | 0.875 | 0.525 |
 
-From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit 3a79ac3; each corner's row in doc/model/ holds its command.
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit ea0c33a; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps records -->
 
 The undershoot and overshoot are the skip-mode ripple of the new load:
 the lowest output after the step and the highest after the release lie
-within 0.2 mV of the lowest and highest of the settled span: the
+within 0.25 mV of the lowest and highest of the settled span: the
 comparator decides every cycle, and 40 uA takes the 200 pF down by only
-10 mV a cycle. The transistors' load steps are not simulated.
+10 mV a cycle. At slow the first skip peaks at 40 uA stand 1.3 mV above
+the settled span's highest, just past its 1 mV margin, which gives the
+recovery of 1.15 us. The transistors' load steps are not simulated.
 
 ### Level change
 
@@ -364,9 +416,29 @@ if READY never falls, and the sweep fails if READY is still low when SEL
 falls.
 
 <!-- model_sweeps level -->
+| load | figure | tt | slow | fast |
+|---|---|---|---|---|
+| 0 uA | SEL rising to 3.15 V (us) | 0.165 | 0.261 | 0.117 |
+| 0 uA | highest output after SEL rises (V) | 3.3235 | 3.2993 | 3.3498 |
+| 0 uA | READY low after SEL rises (us) | 0.150 | 0.300 | 0.100 |
+| 0 uA | SEL falling to below 3.15 V (us) | 12.11 | 18.97 | 10.13 |
+| 40 uA | SEL rising to 3.15 V (us) | 0.212 | 0.362 | 0.160 |
+| 40 uA | highest output after SEL rises (V) | 3.3154 | 3.2920 | 3.3375 |
+| 40 uA | READY low after SEL rises (us) | 0.250 | 0.600 | 0.150 |
+| 40 uA | SEL falling to below 3.15 V (us) | 3.06 | 3.82 | 1.94 |
+
+From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, with the parameters of `make model-params`) at commit ea0c33a; each corner's row in doc/model/ holds its command.
 <!-- /model_sweeps level -->
 
-LEVEL_NOTE
+Going up, the switched capacitor's share takes the tap 53 mV below VREF at
+once, the comparator asks for a pulse every cycle, and the core lifts the
+output at its capability, so READY clears after four decisions and sets
+again 0.10 to 0.60 us later. The highest output, 3.29 to 3.35 V, is the
+peak of the skip-mode ripple at 3.3 V, with no overshoot beyond it. Going
+down at 40 uA, the output's troughs follow the tap's lag down with TAU_DIV,
+about half of it to 3.15 V (1.9 to 3.8 us). At no load the divider alone
+discharges the 200 pF, 10 to 19 us to 3.15 V (about 30 pC at the divider's
+1.5 to 3.7 uA at 3.3 V). READY stays high on the way down at both loads.
 
 ![VOUT through the level change at both loads](datasheet/level.png)
 
@@ -377,9 +449,9 @@ Time to 2.85 V from a discharged output at 40 uA, us:
 | | tt | slow | fast |
 |---|---|---|---|
 | transistors, startup bench (CI run of commit 5e7cca6) | 2.78 | 4.22 | 2.11 |
-| core alone under its drivers (model_start, above) | 2.814 | 4.323 | 2.114 |
-| model, cold-start table (records above) | 2.595 | 4.217 | 1.900 |
-| model against the transistors | −6.7 % | 0.0 % | −10.1 % |
+| core alone under its drivers (model_start, above) | 2.814 | 4.328 | 2.114 |
+| model, cold-start table (records above) | 2.594 | 4.217 | 1.899 |
+| model against the transistors | −6.7 % | −0.1 % | −10.0 % |
 | model with the equation for every pulse (sweeps at bd81aff) | 1.24 | 1.72 | 0.98 |
 
 The transistor row is from the CI run, not from `make model-params
