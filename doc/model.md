@@ -33,9 +33,9 @@ output is discharged continuously by the load and by the divider
 
 The comparator samples the divider's tap plus OFFSET against VREF = 0.6 V
 once a cycle, T_CMPCLK after CLK falls, and its decision (`pump`) changes
-T_DECIDE later. The decision goes into `skip_ctrl` from rtl/skip_ctrl.sv, whose clock
-gate (the kit's sg13g2_lgcp_1) gives `gclk`, so the logic in the model is the
-RTL itself.
+T_DECIDE later. The decision goes into `skip_ctrl` from rtl/skip_ctrl.sv,
+whose clock gate (the kit's sg13g2_lgcp_1) gives `gclk`, so the logic in
+the model is the RTL itself.
 
 The tap follows the divider's own equation. With the top string Rt and its
 speed-up capacitor Ct, the bottom string Rb and the tap's whole capacitance
@@ -102,7 +102,9 @@ model_start.svh; no row uses it, so it runs in `make model-params` only, and
 the model bench runs the model with the equation's charge for every pulse
 (CONT_TABLE = 0: at 40 uA every burst is one skip pulse). The defaults in
 the model are the tt figures of the CI run of commit e9e5917, OFFSET and
-the table the tt figures of the model runs of commits eb0cf3f and c3e555e.
+the table the tt figures of the model runs of commits eb0cf3f and c3e555e,
+and RATIO_SEL1, R_DIV_SEL1, TAU_DIV and TAP_SHARE those of the model run
+at tt of commit 38290f0.
 
 | parameter | meaning | block run (deck) |
 |---|---|---|
