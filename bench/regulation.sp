@@ -31,9 +31,9 @@ rsel sel_source sel 1k
 
 * At no load the window is the first whole skip period from the skip-state
 * .ic, which stands 20 mV above the burst level. At SEL low the settled
-* orbit's period is 6.5 / 6.9 / 5.55 us (slow / tt / fast) after 3.0 /
+* orbit's period is 6.5 / 6.9 / 5.5 us (slow / tt / fast) after 3.0 /
 * 2.05 / 1.2 us of idling, so the next burst comes near 9.5 / 8.9 / 6.7 us;
-* at SEL high 4.3 / 5.05 / 4.35 us after 2.65 / 1.85 / 1.1 us, the next
+* at SEL high 4.3 / 5.1 / 4.3 us after 2.65 / 1.85 / 1.1 us, the next
 * burst near 6.9 / 6.9 / 5.4 us (skip_orbit runs of the snapshot). At 10 mV
 * at slow and fast the first decision came below VREF, whose kickback
 * relaxes while the clock waits, and the output pumped at the first clock
