@@ -71,3 +71,70 @@ a2d99a2, run as three side-by-side `signoff sim ... skip_orbit` runs of
 no-load runs from the new snapshot in the CI run of commit 5e7cca6 give
 3.00342 / 2.99259 / 3.01576 V and 66.59 / 44.78 / 89.56 mV, within
 0.09 / 0.05 / 0.42 mV of them.
+
+## Both levels
+
+With the second output level the snapshot holds each corner's state at SEL
+low and at SEL high, and every .ic expression picks by `sel` first, then by
+VDD. `make skip-state` runs six 40 us skip_orbit runs, three at once, and
+the generator checks each run's corner by its supply and its level by its
+divider ratio (VOUT over the tap, 4.956 or 5.456). The runs were made on
+the circuit and skip_orbit deck of commit 160fc81 (2 x 432 um divider
+units, the 8-unit string and its switch, the comparator's 20/2 um input
+pair), as `signoff sim signoff/purepump.toml skip_orbit --corner C --at
+sel=S --samples 0 -j 1`, 630 to 715 s each from deck to log, three side by
+side. The snapshots of commits 2daf530 (10 / 20 / 10 mV above the burst
+level) and 28d688c (20 mV, below) are generated from them. The SEL-low
+runs started from the older SEL-low state of commit 160fc81. The file held
+no SEL-high state, so the SEL-high runs started from that state with VOUT,
+its well and the divider's string scaled to the new ratio and n4 lifted by
+the same step; the divider's tap relaxes with a time constant of 3 to 6 us,
+and their periods had settled by about 25 us.
+
+| corner, level | last period | mean | ripple | divider ratio |
+|---|---|---|---|---|
+| slow, SEL low | 6.50 us | 2.99088 V | 44.84 mV | 4.9531 |
+| tt, SEL low | 6.90 us | 3.00236 V | 66.70 mV | 4.9541 |
+| fast, SEL low | 5.55 us | 3.01395 V | 89.49 mV | 4.9556 |
+| slow, SEL high | 4.30 us | 3.28694 V | 34.32 mV | 5.4527 |
+| tt, SEL high | 5.05 us | 3.29885 V | 55.55 mV | 5.4538 |
+| fast, SEL high | 4.35 us | 3.31091 V | 78.71 mV | 5.4546 |
+
+The fast SEL-low orbit's last two periods differed by 0.30 mV in mean
+(3.01425 and 3.01395 V) with no trend over its last four periods, whose
+lengths alternate between 5.50 and 5.55 us: a settled orbit moves by a
+clock cycle and its mean with it. The generator's settled-mean tolerance
+went from 0.3 to 0.5 mV; the ripple's stays 0.3 mV.
+
+At 10 mV above the burst level at slow and fast, as before, the first
+decision came below VREF at both levels, and the no-load window opened
+with a burst at the first clock edge (0.161 us): 2.9947 V, 52.7 mV and
+7.7 us at slow against the orbit's 2.9909 V, 44.8 mV and 6.5 us, and
+3.0170 V, 95.2 mV at fast against 3.0140 V, 89.5 mV; at SEL high 3.2907 V
+and 41.6 mV at slow, 3.3140 V and 84.2 mV at fast (regulation at no load,
+commit e69f18f). The 20/2 um input pair kicks VREF further down in the
+orbit (0.5947 to 0.5959 V at the snapshot against 0.5973 to 0.5979 V with
+20/1 um), and VREF relaxes towards 0.6 V while the bench's clock waits
+110 ns, so a tap 2 mV above its burst level is no longer enough. The
+snapshot now stands 20 mV above the burst level at every corner, as tt
+already did, and the no-load runs are 10.1 / 11 / 7.4 us at SEL low and
+7.6 / 7.6 / 6.1 us at SEL high (slow / tt / fast).
+
+From it, the first whole period of the no-load regulation runs against the
+orbit's last (`signoff sim signoff/purepump.toml regulation --corner C
+--at sel=S --at iload=0 --samples 0`; slow and fast at commit 28d688c, tt
+at e69f18f, whose tt state and stop times are the same):
+
+| corner, level | first burst | window | mean | ripple | against the orbit | run, deck to log |
+|---|---|---|---|---|---|---|
+| slow, SEL low | 2.961 us | 6.55 us | 2.9910 V | 44.99 mV | +0.1 mV, +0.15 mV | 169 s |
+| tt, SEL low | 2.011 us | 6.90 us | 3.0025 V | 66.70 mV | +0.1 mV, 0.0 mV | 193 s |
+| fast, SEL low | 1.161 us | 5.55 us | 3.0142 V | 89.49 mV | +0.25 mV, 0.0 mV | 142 s |
+| slow, SEL high | 2.661 us | 4.30 us | 3.2869 V | 34.33 mV | 0.0 mV, 0.0 mV | 123 s |
+| tt, SEL high | 1.861 us | 5.10 us | 3.2986 V | 55.75 mV | -0.25 mV, +0.2 mV | 137 s |
+| fast, SEL high | 1.111 us | 4.30 us | 3.3109 V | 78.70 mV | 0.0 mV, 0.0 mV | 111 s |
+
+Every first burst comes after an idle gap, and every window agrees with its
+orbit within 0.3 mV in mean and ripple, the orbit's own jitter; the next
+burst comes 0.59 to 0.69 us before the stop time at slow and fast, 2.1 us
+at tt and SEL low (kept for the 16 seeds), 0.64 us at tt and SEL high.
