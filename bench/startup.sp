@@ -30,9 +30,12 @@ rsel sel_source sel 1k
 * discharged output, supply already up
 .ic v(vout)=0
 
-* At SEL high the run stops at 12 us: 3.15 V comes by about 5 us at slow,
-* then 3 us of settling and a window of whole skip periods. SEL low keeps
-* the 20 us of its locked rows.
+* At SEL high the run stops at 12 us: 3.15 V came at 4.82 / 3.16 / 2.37 us
+* (slow / tt / fast), then 3 us of settling and a window of whole skip
+* periods of at least 4 us. The output still relaxes from its overshoot
+* there: at slow its 1 us means fall from 3.36 to 3.33 V over the window,
+* against 3.279 V in regulation at 40 uA. SEL low keeps the 20 us of its
+* locked rows.
 .param tstop={sel > 0.5 ? 12u : 20u}
 
 .save v(vout) v(vdd) i(vdd) i(vsense) v(xdut.gclk)
