@@ -189,8 +189,11 @@ From `make model-sweeps` (`python3 -m purepump.model_sweeps` at each corner, wit
 
 The undershoot and overshoot are the skip-mode ripple at the new load: the
 comparator decides every cycle, 40 uA takes the output down by only 10 mV
-a cycle, and the output never leaves the span that it keeps at the new load
-(recovery 0, to a clock cycle).
+a cycle, and the output stays within, or within a millivolt or two of,
+the span that it keeps at the new load: the recovery row counts the time
+until the skip peaks fall inside that span with 1 mV of margin, 0 at tt
+and fast, and 1.15 us at slow, where the first peaks after the step stand
+1.3 mV above the settled span.
 
 ## Limits of these figures
 

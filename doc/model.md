@@ -515,9 +515,8 @@ about 37 % of the shift, 6.8 mV, has arrived.
 - The supply charge of a table pulse is (N+1)q + Q_LOSS, with Q_LOSS read on
   a skip pulse at 3.0 V; the supply current during start-up is not checked
   against the transistors.
-- OFFSET holds the shift of the divider's tap by the whole-circuit fixture's
-  1 GOhm node shunts (about 15 mV at VOUT), which the circuit itself does
-  not have; the model follows the benches it is judged against.
+- OFFSET is read at SEL low and serves both levels; at SEL high the model
+  reads 2.7 to 4.7 mV below the transistors (model bench, above).
 - ENQ's hold on the first pulse after EN and the comparator's hysteresis
   (about 2 mV at VOUT) are not modelled.
 - The tap takes the speed-up capacitors as matched to the strings, so in
