@@ -38,56 +38,77 @@ The whole circuit with the pump core extracted from its layout
 netlist (kit cells on transistors where a row judges supply power,
 co-simulated in Icarus elsewhere, doc/logic_cosimulation.md), and every
 other block as its schematic. The figures below are from `.ci/run` on a
-clean clone of commit 5e7cca6 on 2026-12-25 (`signoff run` of
-signoff/purepump.toml and signoff/pump_core.toml, exit 0 in 1816 s on 8
-cores: SIGNOFF OPEN for purepump with nwell_junction, which is pending, its
-only open row and its faults check passed, SIGNOFF PASS for pump_core),
-read from its spec/values.csv. The datasheet (doc/datasheet.md) has the
-same figures as an electrical table with min, typ and max, the curves and
-the noise estimate. Corners of the locked limits: tt (1.2 V, 27 C), slow
-(ss, 1.08 V, -40 C, low cmim), fast (ff, 1.32 V, 125 C, high cmim).
+clean clone of commit e4dd12a on 2026-12-25 (`signoff run` of
+signoff/purepump.toml and signoff/pump_core.toml, exit 0 in about 2138 s on
+8 cores: SIGNOFF OPEN for purepump, spec 38 of 39 with nwell_junction,
+which is pending, the only open row, faults 5 of 5 caught; SIGNOFF PASS for
+pump_core), read from its spec/values.csv. The datasheet (doc/datasheet.md)
+has the same figures as an electrical table with min, typ and max, the
+curves and the noise estimate. Corners of the locked limits: tt (1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, low cmim), fast (ff, 1.32 V, 125 C, high
+cmim).
+
+### 3.0 V (SEL low): the specification's rows
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.007 | 3.002 | 3.011 | startup |
-| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 2.78 | 4.22 | 2.11 | startup |
-| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.003 / 2.999 / 2.994 | 2.993 / 2.989 / 2.985 | 3.016 / 3.010 / 3.005 | regulation |
-| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.990 to 3.019 at 0 uA, 2.977 to 3.011 at 40 uA | | | regulation |
-| ripple at 40 uA | at most 150 mV | 71.2 | 49.9 | 94.3 | regulation |
-| efficiency at 40 uA | at least 40 % | 51.5 | 56.0 | 44.4 | regulation |
-| idle_power | at most 40 uW | 22.1 | | | idle_power |
-| hv_stress at 1.32 V | at most 3.6 V | 3.175 | 3.290 | 3.156 | stress |
-| model_agreement: model against transistors at 40 uA | at most 40 mV | 2.51 | 1.11 | 2.89 | model |
+| function_tt, function: settled mean after a cold start at 40 uA | 2.85 to 3.15 V | 3.017 | 3.023 | 3.016 | startup |
+| startup_time: 0 to 2.85 V at 40 uA | at most 20 us | 2.81 | 4.32 | 2.11 | startup |
+| vout_mean at 0 / 20 / 40 uA | 2.85 to 3.15 V | 3.003 / 2.999 / 2.995 | 2.992 / 2.988 / 2.984 | 3.015 / 3.011 / 3.007 | regulation |
+| vout_mean_mismatch, 16 seeds at 0 and at 40 uA | 2.85 to 3.15 V | 2.992 to 3.020 at 0 uA, 2.980 to 3.012 at 40 uA | | | regulation |
+| ripple at 40 uA | at most 150 mV | 70.7 | 49.8 | 92.4 | regulation |
+| efficiency at 40 uA | at least 40 % | 51.5 | 55.2 | 43.6 | regulation |
+| idle_power | at most 40 uW | 26.0 | | | idle_power |
+| hv_stress at 1.32 V, through both levels | at most 3.6 V | 3.270 | 3.283 | 3.254 | stress |
+| model_agreement: model against transistors at 40 uA | at most 40 mV | 0.41 | 3.74 | 1.32 | model |
 | logic_bench, logic_reset: failures, unknowns after reset | 0 | 0, 0 | | | logic_bench |
 | logic_route: router violations | 0 | 0 | | | logic_flow |
 | logic slack, setup / hold, 5 % derate | at least 0 ns | | 4.007 / 0.229 | 4.470 / 0.069 | logic_flow |
-| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.172 | -0.156 | -0.225 | stress |
-| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.005** | **1.034** | **0.918** | stress |
+| substrate_junction at 1.32 V (own row, D8) | at least -0.5 V | -0.172 | -0.156 | -0.223 | stress |
+| nwell_junction at 1.32 V (own row, D8) | at most 0.5 V | **1.004** | **1.034** | **0.918** | stress |
 | core_current (own row, D13) | at least 69 uA | 230.9 | 140.0 | 312.8 | core_iv |
 | mo_reverse_charge (own row, D2, D3) | at most 10 % | 1.05 | 2.44 | 0.43 | pulse |
 | plate_edge_separation (own row, D5) | at most 0.5 ns | 0.206 | 0.244 | 0.188 | nov |
-| comparator_offset (own row, D7) | within 6 mV | -0.56 | 0.06 | -1.84 | comparator |
-| comparator_offset_sigma, 16 seeds (own row, D7) | at most 2.15 mV | 2.00 | | | comparator |
-| divider_ratio against 4.956 (own row, D7) | within 0.3 % | -0.031 | -0.026 | -0.041 | divider |
-| divider_ratio_sigma, 16 seeds (own row, D7) | at most 0.22 % | 0.209 | | | divider |
+| comparator_offset (own row, D7) | within 6 mV | 0.08 | 0.16 | -0.24 | comparator |
+| comparator_offset_sigma, 16 seeds (own row, D7) | at most 2.15 mV | 1.69 | | | comparator |
+| divider_ratio against 4.956 (own row, D7) | within 0.3 % | -0.028 | -0.024 | -0.033 | divider |
+| divider_ratio_sigma, 16 seeds (own row, D7) | at most 0.22 % | 0.192 | | | divider |
 | efficiency_stretch at 40 uA (stretch) | at least 55 % | **51.5** | | | regulation |
 | load_50u_stretch (stretch) | at least 2.85 V | | 2.982 | | regulation |
-| faults: comparator_pair_width, divider_unit_length, gate_from_first_sync_flop, ready_never_cleared | caught | all four | | | faults check |
+| faults: comparator_pair_width, divider_unit_length, gate_from_first_sync_flop, ready_never_cleared, level_cap_on_vss | caught | all five | | | faults check |
 | pump_core drc, lvs, pex, faults | no marker, match | pass (SIGNOFF PASS) | | | signoff/pump_core.toml |
 
-Figures in bold are unmet. The benches now shunt only the core's eight
-floating gate and well nets (1 TOhm each, bench/shunts.inc; the stress
-deck also 1 TOhm from every node for its operating point at slow), so the
-printed means are the circuit's own: against the CI run of commit 1fc8a3e,
-which had 1 GOhm from every node, they fell by 5 to 19 mV, and the
-divider's fixed unit went from 4.1 to 3.6 um (ratio 4.95 to 4.956) to
-centre the six means at 0 and 40 uA on 3.0 V (2.985 to 3.016 V). Without
-the shunts draining the pump nodes in each idle gap, the no-load ripple
-grew by 8 to 9 mV and the idle power fell from 25.2 to 22.1 uW; the
-largest hv terminal voltage at slow rose from 3.192 to 3.290 V (a vds of
-one core device through disable and restart), still 0.31 V inside the
-limit. What is not met or not built stands in `signoff/pending`, which CI
-prints. The design review findings are in doc/design_review.rst, the
+### 3.3 V (SEL high): own rows, the specification's moved to 3.3 V +/- 150 mV
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| function_sel1: settled mean after a cold start at 40 uA | 3.15 to 3.45 V | 3.308 | 3.308 | 3.310 | startup |
+| startup_time_sel1: 0 to 3.15 V at 40 uA | at most 20 us | 3.16 | 4.82 | 2.37 | startup |
+| vout_mean_sel1 at 0 / 40 uA | 3.15 to 3.45 V | 3.299 / 3.290 | 3.288 / 3.280 | 3.312 / 3.303 | regulation |
+| ripple_sel1 at 40 uA | at most 150 mV | 58.4 | 39.5 | 82.7 | regulation |
+| efficiency_sel1 at 40 uA, kit-cell logic | at least 40 % | 54.2 | 57.8 | 46.9 | regulation |
+| model_agreement_sel1 at 40 uA | at most 40 mV | 2.92 | 4.04 | 2.98 | model |
+| level_rise_time: SEL rising to VOUT above 3.15 V, 40 uA | at most 2 us | 0.221 | 0.365 | 0.118 | level_change |
+| level_fall_time: SEL falling to VOUT below 3.15 V, 40 uA | at most 8 us | 2.56 | 3.26 | 1.69 | level_change |
+| level_overshoot: largest VOUT after SEL rises | at most 3.45 V | 3.303 | 3.281 | 3.332 | level_change |
+| level_ready: READY low after SEL rises | 0.05 to 3.3 us | 0.25 | 0.65 | 0.10 | level_change |
+| divider_ratio_sel1 against 5.456 | within 0.3 % | -0.034 | -0.028 | -0.047 | divider |
+| divider_ratio_sel1_sigma, 16 seeds | at most 0.22 % | 0.180 | | | divider |
+| level_step_tap: tap 100 ns after SEL rises, from its new level | at most 10 % of the step | 5.04 | 4.59 | 5.91 | divider |
+| largest hv terminal voltage in the SEL-high part of the stress run (in hv_stress) | at most 3.6 V | 3.270 | 3.283 | 3.254 | stress |
+| mismatch at 3.3 V, 16 seeds at 40 uA: a make target, not in CI | 3.15 to 3.45 V | see doc/mismatch_sel1.csv | | | make mismatch-sel1 |
+
+In the same stress runs the largest hv terminal voltage in the SEL-low part
+was 3.190 / 3.212 / 3.167 V, each on the extracted core's g1 pull-down
+(drain to source).
+
+Figures in bold are unmet. Since the CI run of commit 5e7cca6 the divider
+has wider units (2 x 432 um, for the ratio's sigma) and a 51 um top
+capacitor, and the comparator a 20/2 um input pair (its sigma on a new draw
+of the seeds was 2.34 mV with 20/1 um, doc/failures/comparator_offset_mismatch.md),
+which costs 0.8 of a point of efficiency at fast and 40 uA and 3.9 uW of
+idle power. What is not met or not built stands in `signoff/pending`, which
+CI prints. The design review findings are in doc/design_review.rst, the
 crossings of the ranges in doc/crossings.md, the model in doc/model.md, the
 logic's co-simulation in doc/logic_cosimulation.md, and each design failure
 met on the way has a note in doc/failures/.
@@ -221,34 +242,38 @@ and prints `signoff/pending`.
 ## Time budget
 
 One ngspice run a thread, eight side by side, as `signoff run` does. Times
-of single runs in the CI run of commit 5e7cca6 (from the first to the last
+of single runs in the CI run of commit e4dd12a (from the first to the last
 file of each run folder), with the extracted core, the kit-cell logic in
 the regulation runs at 40 uA and idle_power, and the co-simulated logic in
 the other whole-circuit runs:
 
 | bench | simulated | one run | runs in CI | CPU in all |
 |---|---|---|---|---|
-| regulation at 40 uA, kit-cell logic | 4 us from the skip-mode .ic, reltol 5e-4 | 158 to 234 s | 3 at the corners, 16 seeds at tt | 3289 s |
-| regulation at no load, co-simulated | 8.7 / 11 / 6.8 us (slow / tt / fast) from the no-load .ic | 138 to 240 s | 3 at the corners, 16 seeds at tt | 3552 s |
-| regulation at 20 and 50 uA, co-simulated | 4 us | 72 to 105 s | 4 | 350 s |
-| startup, co-simulated | 20 us from 0 V | 474 to 546 s | 3 | 1554 s |
-| stress, co-simulated | 18 us: start-up, disable, restart | 369 to 403 s | 3 | 1155 s |
-| idle_power, kit-cell logic | 9.5 us from the no-load .ic | 425 s | 1 | 425 s |
-| core_iv, co-simulated clock gate | 1 us, eight cores under their drivers | 218 to 242 s | 3 | 683 s |
-| comparator | 6 us of settling, 15 us of ramps, then 3 us | 48 to 60 s | 3 at the corners, 16 seeds at tt | 1017 s |
-| divider, pulse, nov | block benches | 9 to 49 s | 3 each, 16 seeds of divider at tt | 376 s |
-| model | block runs, the model, the whole circuit at 40 uA co-simulated | 264 to 307 s | 3 | 839 s |
+| regulation at 40 uA, kit-cell logic, 3.0 V | 4 us from the skip-mode .ic, reltol 5e-4 | 161 to 190 s | 3 at the corners, 16 seeds at tt | 3273 s |
+| regulation at no load, co-simulated, 3.0 V | 10.1 / 11 / 7.4 us (slow / tt / fast) from the no-load .ic | 111 to 185 s | 3 at the corners, 16 seeds at tt | 3164 s |
+| regulation at 20 and 50 uA, co-simulated, 3.0 V | 4 us | 62 to 75 s | 4 | 280 s |
+| regulation at 3.3 V, 0 and 40 uA | 7.6 / 7.6 / 6.1 us at no load, 4 us at 40 uA (kit cells) | 89 to 171 s | 6 | 768 s |
+| startup, co-simulated, 3.0 V | 20 us from 0 V | 408 to 454 s | 3 | 1298 s |
+| startup, co-simulated, 3.3 V | 12 us from 0 V | 235 to 275 s | 3 | 764 s |
+| level_change, co-simulated | 12.7 us: 3.0 V, SEL up at 1 us, down at 4.6 us | 192 to 197 s | 3 | 585 s |
+| stress, co-simulated | 10.5 us: start-up at SEL low, SEL up at 4 us, disable at 6.5 us, restart at 8 us | 236 to 258 s | 3 | 736 s |
+| idle_power, kit-cell logic | 9.5 us from the no-load .ic | 415 s | 1 | 415 s |
+| core_iv, co-simulated clock gate | 1 us, eight cores under their drivers | 181 to 184 s | 3 | 548 s |
+| comparator | 6 us of settling, 15 us of ramps, then 3 us | 53 to 58 s | 3 at the corners, 16 seeds at tt | 1035 s |
+| divider (both levels), pulse, nov | block benches | 15 to 38 s | 3 each, 16 seeds of divider at tt | 563 s |
+| model | block runs, the model and the whole circuit at 40 uA co-simulated, at both levels | 321 to 359 s | 3 | 1012 s |
 | logic_bench, logic_flow | Icarus; OpenSTA on the routed logic | a few seconds | 1 each | |
 
 Before `signoff run`, `make logic` runs the stock flow and compiles the
 co-simulation (about 90 s on several threads) beside `make test` and `make
-layout`. The runs add up to 13 240 s of one core, the faults aside (27 479 s in the CI
-run of commit 1fc8a3e, with the kit-cell logic in every whole-circuit run),
-the spec check took 1662 s, its faults 100 s, and the whole `.ci/run` took
-1816 s (30.3 minutes) on 8 cores, just over the 30 minutes aimed at
-(listed in signoff/pending). The stress runs start only after the 42
-regulation runs, since signoff starts runs in about the order of the rows.
-`make regulation` is one regulation run at load.
+layout`. The runs add up to 14 446 s of one core, the faults aside (13 240 s
+in the CI run of commit 5e7cca6, before the second level; the plan of
+design review D21 estimated 17 200 s), the spec check took 1930 s, its five
+faults 164 s, and the whole `.ci/run` about 2138 s (35.6 minutes, from its
+start to its log's last line) on 8 cores, past the 30 minutes aimed at
+(listed in signoff/pending). The 16 seeds at 3.3 V, about 3460 s more, are
+the make target `make mismatch-sel1`. `make regulation` is one regulation
+run at load.
 
 ## Files
 
