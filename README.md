@@ -168,26 +168,27 @@ source of the same voltage and the divider's top on VOUT through a 0 V
 source; tests/test_supply_split.py holds them to netlist/purepump.sp). Its
 post prints the mean power of each part over whole skip periods. Figures at
 40 uA (kit-cell logic) from the regulation runs of the CI run of commit
-5e7cca6, in uW:
+e4dd12a, in uW, at 3.0 V and at 3.3 V (SEL high):
 
-| part | figure | tt | slow | fast |
-|---|---|---|---|---|
-| plate drivers (nov_gen) | p_drivers_uw | 169.0 | 158.8 | 192.0 |
-| core input (pump_core VDD) | p_core_uw | 51.1 | 45.5 | 57.5 |
-| clock input, skip-control logic and comparator clock | p_clock_uw | 6.7 | 4.8 | 12.0 |
-| comparator | p_comparator_uw | 5.9 | 4.1 | 9.5 |
-| divider, from VOUT | p_divider_uw | 5.8 | 4.0 | 9.8 |
-| load | p_load_uw | 119.8 | 119.4 | 120.2 |
-| supply, all parts | pin_uw | 232.7 | 213.2 | 271.0 |
-| efficiency | efficiency_pct | 51.5 % | 56.0 % | 44.4 % |
+| part | figure | tt | slow | fast | tt, 3.3 V | slow, 3.3 V | fast, 3.3 V |
+|---|---|---|---|---|---|---|---|
+| plate drivers (nov_gen) | p_drivers_uw | 166.1 | 158.9 | 191.9 | 174.9 | 169.2 | 196.4 |
+| core input (pump_core VDD) | p_core_uw | 50.2 | 45.5 | 57.4 | 51.4 | 45.6 | 57.9 |
+| clock input, skip-control logic, comparator clock and SEL buffer | p_clock_uw | 6.7 | 4.8 | 12.1 | 6.8 | 5.1 | 12.2 |
+| comparator | p_comparator_uw | 9.8 | 6.9 | 14.7 | 9.9 | 7.0 | 14.9 |
+| divider, from VOUT | p_divider_uw | 5.8 | 4.0 | 9.9 | 7.2 | 4.9 | 12.2 |
+| load | p_load_uw | 119.8 | 119.4 | 120.3 | 131.6 | 131.2 | 132.1 |
+| supply, all parts | pin_uw | 232.7 | 216.1 | 276.1 | 243.0 | 226.8 | 281.5 |
+| efficiency | efficiency_pct | 51.5 % | 55.2 % | 43.6 % | 54.2 % | 57.8 % | 46.9 % |
 
-The core and plates take what reaches VOUT plus p_pump_loss_uw (94.5 /
-81.0 / 119.4 uW), most of it the skip-mode loss of a pump whose
-open-circuit level is near 4 VDD; the rest is the charge that the pump
-nodes' parasitic capacitance and the switches' gates and reverse
-conduction take each cycle. The skip-control logic's seven flip-flops,
-clocked every cycle, took p_clock_uw from 3.3 / 2.3 / 6.0 uW with the kit-cell
-gate of the CI run of commit e9e5917 to the figures above.
+The core and plates take what reaches VOUT plus p_pump_loss_uw (90.6 /
+81.1 / 119.1 uW at 3.0 V, 87.4 / 78.6 / 110.1 uW at 3.3 V), most of it the
+skip-mode loss of a pump whose open-circuit level is near 4 VDD, which is
+less at the higher level; the rest is the charge that the pump nodes'
+parasitic capacitance and the switches' gates and reverse conduction take
+each cycle. The comparator's 20/2 um input pair takes 3.9 / 2.8 / 5.2 uW
+more than the 20/1 um pair of the CI run of commit 5e7cca6 (5.9 / 4.1 /
+9.5 uW there).
 
 ## What the project needs
 
