@@ -371,8 +371,8 @@ Review of the second level and the co-simulated logic
 
 A reviewer with no part in them read the plans for the second output level
 and for the co-simulated logic against the built design, and recomputed
-their estimates. D18 belongs to the second level, which is not built yet;
-D19 to D21 are closed or measured by the runs named in each row.
+their estimates. D18 and D22 belong to the second level; D19 to D22 are
+closed or measured by the runs named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -392,8 +392,20 @@ D19 to D21 are closed or measured by the runs named in each row.
      - Planned with the level select: about 1.9 pF of cmim switched onto
        the tap with the same switch, its free plate at the tap while the
        lower level is selected.
-     - Not built: the level select and its rows are listed in
-       signoff/pending. Open.
+     - Built as planned (netlist/divider.sp): 1.88 pF switched onto the
+       tap by the level switch, its bottom plate following the tap through
+       the 8-unit string at SEL low. Divider bench in the CI run of commit
+       e4dd12a: tap step 53 mV at once, 5.0 / 4.6 / 5.9 % of the step
+       left 100 ns after SEL rises (row level_step_tap, at most 10 %); the
+       fault level_cap_on_vss (the capacitor's bottom plate on VSS) gives
+       99.97 % at tt and is caught. level_change at 40 uA, same run: SEL
+       rising to 3.15 V in 0.221 / 0.365 / 0.118 us, falling to below
+       3.15 V in 2.56 / 3.26 / 1.69 us, largest VOUT 3.303 / 3.281 /
+       3.332 V, READY low 0.25 / 0.65 / 0.10 us (tt / slow / fast).
+       Start-up at SEL high reaches 3.15 V in 3.16 / 4.82 / 2.37 us. The
+       divider's time constant came out at 6.0 / 8.1 / 3.9 us (model bench,
+       commit 38290f0), longer than the 4.7 us at tt estimated, from the
+       wider units' capacitance. Fixed.
    * - D19
      - The co-simulated registers would start unknown or in reset, since
        the skip-state .ic reaches only the kit cells' latch nodes; with ENQ
@@ -433,8 +445,10 @@ D19 to D21 are closed or measured by the runs named in each row.
        snapshot's long runs co-simulated.
      - `.ci/run` on a clean clone of commit 5e7cca6: 1816 s (30.3
        minutes) on 8 cores, 13 240 s of runs, against 3787 s and 27 479 s
-       in that of commit 1fc8a3e. Open: just over the 30 minutes aimed at,
-       listed in signoff/pending.
+       in that of commit 1fc8a3e. With the second level (CPU plan below),
+       that of commit e4dd12a: about 2138 s (35.6 minutes), 14 446 s of
+       runs against the 17 200 s planned. Open: past the 30 minutes aimed
+       at, listed in signoff/pending.
    * - D22
      - Found while building the level select, not by the review: the plan's
        lv NMOS switch leaks from the tap through the 8-unit string when
@@ -523,6 +537,18 @@ seeds at 3.3 V, the largest single item, become the recorded make target
 `make mismatch-sel1`, listed on signoff/pending as such. ci_time stays on
 signoff/pending with its figure.
 
+Measured in the CI run of commit e4dd12a (first to last file of each run
+folder): divider bench 21 to 22 s a run (both levels, 9 to 10 s before);
+regulation at SEL high 89 to 108 s at no load and 150 to 171 s at 40 uA
+(768 s for the six); startup at SEL high 235 to 275 s (764 s); level_change
+192 to 197 s (585 s); stress through both levels 236 to 258 s (736 s, in
+place of 1155 s: the level change let its disable span shrink from 8 to
+1.5 us, which moved no figure at any corner); the model bench 321 to 359 s
+(1012 s, +173 s). The second level added 3022 s of runs and about 320 s of
+wall time; the comparator's longer pair and the SEL-low stop times moved
+the rest. The 16 seeds at 3.3 V (`make mismatch-sel1`) took 3464 s at
+commit d1edfc6.
+
 Regulation window (D7)
 ----------------------
 
@@ -535,8 +561,7 @@ taken at VOUT. The comparator term is 5 sigma times the divider ratio 4.956,
 and the divider term 3 sigma of the ratio error times 3.0 V. Ripple and
 mean are taken together at each corner and load of the regulation runs,
 and the worst pair counts. Every figure is from `.ci/run` on a clean
-clone of commit 5e7cca6 (2026-12-25), without the bench shunts of R3,
-whose six means at no load and 40 uA span 2.985 to 3.016 V:
+clone of commit e4dd12a (2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -547,23 +572,17 @@ whose six means at no load and 40 uA span 2.985 to 3.016 V:
      - 20 uA
      - 40 uA
    * - tt
-     - 3.0034 V, 66.6 mV
-     - 2.9988 V, 69.8 mV
-     - 2.9944 V, 71.2 mV
+     - 3.0033 V, 66.7 mV
+     - 2.9990 V, 68.5 mV
+     - 2.9948 V, 70.7 mV
    * - slow
-     - 2.9926 V, 44.8 mV
-     - 2.9889 V, 46.6 mV
-     - 2.9848 V, 49.9 mV
+     - 2.9916 V, 45.0 mV
+     - 2.9878 V, 47.0 mV
+     - 2.9842 V, 49.8 mV
    * - fast
-     - 3.0158 V, 89.6 mV
-     - 3.0097 V, 90.2 mV
-     - 3.0051 V, 94.3 mV
-
-Without the shunts the means at 4.1 um spanned 2.981 to 3.012 V (runs of
-commit c310700, doc/failures/bench_node_shunts.md). The ratio moves every
-mean alike, so the fixed unit went to 3.6 um (ratio 4.956, +0.12 % on the
-divider bench at tt), which centres the span on 3.0 V and adds 3.6 mV to
-the worst term below.
+     - 3.0151 V, 89.5 mV
+     - 3.0110 V, 91.4 mV
+     - 3.0069 V, 92.4 mV
 
 .. list-table::
    :header-rows: 1
@@ -574,47 +593,81 @@ the worst term below.
      - own row's limit
      - run
    * - 5 x comparator sigma x 4.956
-     - 2.00 mV: 49.6 mV
+     - 1.69 mV: 41.9 mV
      - 2.15 mV: 53.3 mV
      - `comparator` at tt, 16 seeds (row comparator_offset_sigma)
    * - 3 x divider sigma x 3.0 V
-     - 0.209 %: 18.8 mV
+     - 0.192 %: 17.3 mV
      - 0.22 %: 19.8 mV
      - `divider` at tt, 16 seeds (row divider_ratio_sigma)
    * - ripple / 2 + abs(mean - 3.0 V), worst corner and load
-     - 89.6 mV and 3.0158 V: 44.8 + 15.8 = 60.5 mV
+     - 89.5 mV and 3.0151 V: 44.7 + 15.1 = 59.9 mV
      -
-     - `regulation` at fast and no load; next are fast at 20 uA (45.1 +
-       9.7 mV) and at 40 uA (47.2 + 5.1 mV); at tt the worst is 40 uA
-       (35.6 + 5.6 mV)
+     - `regulation` at fast and no load; next are fast at 20 uA (45.7 +
+       11.0 mV) and at 40 uA (46.2 + 6.9 mV); at tt the worst is 40 uA
+       (35.4 + 5.2 mV)
    * - sum
-     - 128.9 mV
-     - 133.6 mV
+     - 119.1 mV
+     - 133.0 mV
      - at most 150 mV
 
-In the CI run of commit f119c69 the budget's worst case was tt at no load,
-155.3 mV with a 12/1 um input pair (2.41 mV), and the comparator's sigma
-limit was set from 2.55 to 2.15 mV to close it. Two changes since close it
-with margin. The input pair is 20/1 um (2.02 mV over the same seeds;
-16/1 um gave 2.16 mV, doc/failures/comparator_offset_mismatch.md), at
-1.8 uW at tt and less than half a point of efficiency. And the no-load
-figures of that run were those of a transient (ripple 98.8 mV and mean
-3.027 V at tt): from a snapshot of the settled skip orbit the tt no-load
-period gives 57.3 mV and 3.011 V, which 40 us runs confirm
-(doc/failures/no_load_window_not_settled.md). The 16 comparator seeds give
--4.78 to 4.34 mV.
+In the CI run of commit 5e7cca6 the sum was 128.9 mV (comparator 2.00 mV,
+divider 0.209 %, fast at no load 60.5 mV). The second level's devices
+changed the draws of the same 16 seeds in the divider and comparator
+benches, which sit in one deck with the divider: the divider's sigma came
+to 0.258 % and the comparator's to 2.34 mV, both past their rows, with no
+change to the circuits that they measure at SEL low. The divider's units
+went from 1.5 x 322 um to 2 x 432 um and the comparator's input pair from
+20/1 um to 20/2 um (doc/failures/divider_ratio_sigma.md and
+comparator_offset_mismatch.md), which the table above measures.
 
 The nominal rows guard the systematic part: comparator_offset (at most
 6 mV either way, no mismatch) and divider_ratio (at most 0.3 % either
-way). In the CI run of commit 5e7cca6 the comparator's nominal offset is
--0.56 / 0.06 / -1.84 mV at tt / slow / fast (-0.49 / -0.04 / -1.94 mV in
-that of commit e9e5917, under the 1 GOhm node shunts), and the divider's
-ratio error against 4.956 is -0.031 / -0.026 / -0.041 % (threshold
-2.973 V at tt). The equal units' head resistance cancels in the ratio;
-that of the short fixed 3.34 kOhm unit does not, and it is a fixed part of
+way). In the CI run of commit e4dd12a the comparator's nominal offset is
+0.08 / 0.16 / -0.24 mV at tt / slow / fast, and the divider's ratio error
+against 4.956 is -0.028 / -0.024 / -0.033 % (the off level switch's
+leakage included, D22). The equal units' head resistance cancels in the
+ratio; that of the short fixed unit does not, and it is a fixed part of
 the ratio, never trimmed.
 
+Regulation window at 3.3 V (D18)
+--------------------------------
+
+The same budget at SEL high, against 3.3 V +/- 150 mV: 5 x comparator
+sigma x 5.456 + 3 x divider sigma at SEL high x 3.3 V + ripple / 2 +
+abs(mean - 3.3 V), from the same CI run. The level switch's on-resistance
+(0.008 / 0.006 / 0.015 % of the ratio, D22) is in the divider's nominal
+ratio and so in the mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - term
+     - figure
+     - run
+   * - 5 x comparator sigma x 5.456
+     - 1.69 mV: 46.2 mV
+     - `comparator` at tt, 16 seeds (row comparator_offset_sigma)
+   * - 3 x divider sigma x 3.3 V
+     - 0.180 %: 17.8 mV
+     - `divider` at tt, 16 seeds (row divider_ratio_sel1_sigma)
+   * - ripple / 2 + abs(mean - 3.3 V), worst corner and load
+     - 78.7 mV and 3.3118 V: 39.4 + 11.8 = 51.1 mV
+     - `regulation` at SEL high, fast and no load; next fast at 40 uA
+       (41.3 + 2.5 mV), slow at 40 uA (19.7 + 20.2 mV); tt at 0 / 40 uA
+       3.2992 / 3.2900 V, 55.6 / 58.4 mV; slow 3.2876 / 3.2798 V, 34.3 /
+       39.5 mV
+   * - sum
+     - 115.1 mV
+     - at most 150 mV
+
+The 16 seeds of `make mismatch-sel1` (regulation at SEL high, 40 uA, tt;
+doc/mismatch_sel1.csv, with its commit) check the sum's mismatch terms on
+the whole circuit.
+
 The planted fault comparator_pair_width (tests/faults/) makes one input
-device 16 um wide against 20 um; the comparator bench then gives 10.05 /
-9.38 / 10.74 mV at tt / slow / fast (single runs on a patched copy), and
-comparator_offset fails at every corner.
+device 16 um wide against 20 um; with the 20/2 um pair the comparator
+bench then gives 10.13 / 9.43 / 10.28 mV at tt / slow / fast (single runs
+on a patched copy, 2026-12-25), and comparator_offset fails at every
+corner; the CI run of commit e4dd12a caught it.
