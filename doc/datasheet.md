@@ -64,67 +64,120 @@ source column says what was simulated: *extracted* is the whole circuit with
 the pump core extracted from its layout (capacitance only) and every other
 block, the skip-control logic included, as its schematic or netlist;
 *schematic* is a block bench on schematics; *model* is the real-number
-model. Every figure of the table is from `.ci/run` on a clean clone of
-commit 5e7cca6 on 2026-12-25 (`signoff run`), and the curves below are
-drawn from its raw files.
+model. Every figure of the tables is from `.ci/run` on a clean clone of
+commit e4dd12a on 2026-12-25 (`signoff run`). The curves below name their
+own runs.
+
+### 3.0 V (SEL low)
 
 | parameter | condition | min | typ (tt) | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
 | supply VDD | | 1.08 | 1.2 | 1.32 | V | | |
 | temperature | | -40 | 27 | 125 | C | | |
-| mean output | no load | 2.993 (slow) | 3.003 | 3.016 (fast) | V | 2.85 to 3.15 | extracted |
-| mean output | 20 uA | 2.989 (slow) | 2.999 | 3.010 (fast) | V | 2.85 to 3.15 | extracted |
-| mean output | 40 uA | 2.985 (slow) | 2.994 | 3.005 (fast) | V | 2.85 to 3.15 | extracted |
-| mean output, 16 mismatch seeds | tt, no load | 2.990 | | 3.019 | V | 2.85 to 3.15 | extracted |
-| mean output, 16 mismatch seeds | tt, 40 uA | 2.977 | | 3.011 | V | 2.85 to 3.15 | extracted |
+| mean output | no load | 2.992 (slow) | 3.003 | 3.015 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output | 20 uA | 2.988 (slow) | 2.999 | 3.011 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output | 40 uA | 2.984 (slow) | 2.995 | 3.007 (fast) | V | 2.85 to 3.15 | extracted |
+| mean output, 16 mismatch seeds | tt, no load | 2.992 | | 3.020 | V | 2.85 to 3.15 | extracted |
+| mean output, 16 mismatch seeds | tt, 40 uA | 2.980 | | 3.012 | V | 2.85 to 3.15 | extracted |
 | mean output | 50 uA, slow | | | 2.982 | V | at least 2.85 (stretch) | extracted |
-| ripple, peak to peak | 40 uA, 200 pF | 49.9 (slow) | 71.2 | 94.3 (fast) | mV | at most 150 | extracted |
-| start-up time to 2.85 V | from 0 V, 40 uA, 200 pF | 2.11 (fast) | 2.78 | 4.22 (slow) | us | at most 20 | extracted |
-| settled output after start-up | 40 uA | 3.002 (slow) | 3.007 | 3.011 (fast) | V | 2.85 to 3.15 | extracted |
-| efficiency | 40 uA | 44.4 (fast) | 51.5 | 56.0 (slow) | % | at least 40 (55 at tt, stretch) | extracted |
-| input power | no load, 1.2 V, 27 C | | 22.1 | | uW | at most 40 | extracted |
-| largest sg13_hv terminal voltage | VDD 1.32 V, start-up, disable, restart | 3.156 (fast) | 3.175 | 3.290 (slow) | V | at most 3.6 | extracted |
-| PMOS junction forward bias | VDD 1.32 V, start and restart | 0.918 (fast) | 1.005 | 1.034 (slow) | V | at most 0.5 (own row, unmet) | extracted |
-| lowest n region in the substrate | VDD 1.32 V | -0.225 (fast) | -0.172 | -0.156 (slow) | V | at least -0.5 (own row) | extracted |
+| ripple, peak to peak | 40 uA, 200 pF | 49.8 (slow) | 70.7 | 92.4 (fast) | mV | at most 150 | extracted |
+| start-up time to 2.85 V | from 0 V, 40 uA, 200 pF | 2.11 (fast) | 2.81 | 4.32 (slow) | us | at most 20 | extracted |
+| settled output after start-up | 40 uA | 3.016 (fast) | 3.017 | 3.023 (slow) | V | 2.85 to 3.15 | extracted |
+| efficiency | 40 uA | 43.6 (fast) | 51.5 | 55.2 (slow) | % | at least 40 (55 at tt, stretch) | extracted |
+| input power | no load, 1.2 V, 27 C | | 26.0 | | uW | at most 40 | extracted |
+| largest sg13_hv terminal voltage | VDD 1.32 V, start-up at SEL low, level step, disable, restart at SEL high | 3.254 (fast) | 3.270 | 3.283 (slow) | V | at most 3.6 | extracted |
+| the same, SEL-low part of that run | VDD 1.32 V | 3.167 (fast) | 3.190 | 3.212 (slow) | V | at most 3.6 | extracted |
+| PMOS junction forward bias | VDD 1.32 V, start and restart | 0.918 (fast) | 1.004 | 1.034 (slow) | V | at most 0.5 (own row, unmet) | extracted |
+| lowest n region in the substrate | VDD 1.32 V | -0.223 (fast) | -0.172 | -0.156 (slow) | V | at least -0.5 (own row) | extracted |
 | core output current | output held 0.3 to 2.85 V | 140.0 (slow) | 230.9 | 312.8 (fast) | uA | at least 69 (own row) | schematic drivers, extracted core |
-| comparator offset | no mismatch | -1.84 (fast) | -0.56 | 0.06 (slow) | mV | within 6 (own row) | schematic |
-| comparator offset sigma | 16 seeds, tt | | 2.00 | | mV | at most 2.15 (own row) | schematic |
-| divider ratio error against 4.956 | no mismatch | -0.041 (fast) | -0.031 | -0.026 (slow) | % | within 0.3 (own row) | schematic |
-| divider ratio sigma | 16 seeds, tt | | 0.209 | | % | at most 0.22 (own row) | schematic |
+| comparator offset | no mismatch | -0.24 (fast) | 0.08 | 0.16 (slow) | mV | within 6 (own row) | schematic |
+| comparator offset sigma | 16 seeds, tt | | 1.69 | | mV | at most 2.15 (own row) | schematic |
+| divider ratio error against 4.956 | no mismatch | -0.033 (fast) | -0.028 | -0.024 (slow) | % | within 0.3 (own row) | schematic |
+| divider ratio sigma | 16 seeds, tt | | 0.192 | | % | at most 0.22 (own row) | schematic |
 | READY set | after VOUT crosses its threshold | | 2 | | decisions (CLK cycles) | | model and RTL |
 | READY cleared | VOUT below threshold | | 4 | | decisions (CLK cycles) | | model and RTL |
 | first gated pulse after EN rises | | | 3rd | | rising edge of CLK | | RTL |
-| model mean output against transistors | 40 uA | 1.11 (slow) | 2.51 | 2.89 (fast) | mV | at most 40 | model |
+| model mean output against transistors | 40 uA | 0.41 (tt) | 0.41 | 3.74 (slow) | mV | at most 40 | model |
 | logic slack, setup / hold | slow library corner, 5 % derate | | 4.007 / 0.229 | | ns | at least 0 | stock flow, routed |
 | logic slack, setup / hold | fast library corner, 5 % derate | | 4.470 / 0.069 | | ns | at least 0 | stock flow, routed |
 
+### 3.3 V (SEL high)
+
+| parameter | condition | min | typ (tt) | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| mean output | no load | 3.288 (slow) | 3.299 | 3.312 (fast) | V | 3.15 to 3.45 (own row) | extracted |
+| mean output | 40 uA | 3.280 (slow) | 3.290 | 3.303 (fast) | V | 3.15 to 3.45 (own row) | extracted |
+| mean output, 16 mismatch seeds | tt, 40 uA | see doc/mismatch_sel1.csv | | | V | 3.15 to 3.45 | extracted, make mismatch-sel1 |
+| ripple, peak to peak | 40 uA, 200 pF | 39.5 (slow) | 58.4 | 82.7 (fast) | mV | at most 150 (own row) | extracted |
+| efficiency | 40 uA | 46.9 (fast) | 54.2 | 57.8 (slow) | % | at least 40 (own row) | extracted |
+| start-up time to 3.15 V | from 0 V, 40 uA, 200 pF | 2.37 (fast) | 3.16 | 4.82 (slow) | us | at most 20 (own row) | extracted |
+| settled output after start-up | 40 uA | 3.308 (slow) | 3.308 | 3.310 (fast) | V | 3.15 to 3.45 (own row) | extracted |
+| SEL rising to VOUT above 3.15 V | regulating at 3.0 V, 40 uA | 0.118 (fast) | 0.221 | 0.365 (slow) | us | at most 2 (own row) | extracted |
+| SEL falling to VOUT below 3.15 V | regulating at 3.3 V, 40 uA | 1.69 (fast) | 2.56 | 3.26 (slow) | us | at most 8 (own row) | extracted |
+| SEL falling to VOUT below 3.15 V | no load | 10.1 (fast) | 12.1 | 19.0 (slow) | us | | model (make model-sweeps) |
+| largest VOUT after SEL rises | 40 uA | 3.281 (slow) | 3.303 | 3.332 (fast) | V | at most 3.45 (own row) | extracted |
+| READY low after SEL rises | 40 uA | 0.10 (fast) | 0.25 | 0.65 (slow) | us | 0.05 to 3.3 (own row) | extracted |
+| largest sg13_hv terminal voltage, SEL-high part | VDD 1.32 V, level step, disable, restart | 3.254 (fast) | 3.270 | 3.283 (slow) | V | at most 3.6 | extracted |
+| divider ratio error against 5.456 | no mismatch | -0.047 (fast) | -0.034 | -0.028 (slow) | % | within 0.3 (own row) | schematic |
+| divider ratio sigma | 16 seeds, tt | | 0.180 | | % | at most 0.22 (own row) | schematic |
+| divider tap 100 ns after SEL rises | VOUT held at 3.0 V, per cent of the 53 mV step | 4.59 (slow) | 5.04 | 5.91 (fast) | % | at most 10 (own row) | schematic |
+| model mean output against transistors | 40 uA | 2.92 (tt) | 2.92 | 4.04 (slow) | mV | at most 40 (own row) | model |
+
+SEL may change while the pump runs or while EN is low; it needs no
+synchroniser. Going up, the switched capacitor steps the divider's tap
+down at once and the pump climbs at its full rate; going down, the tap can
+rise only with the divider's time constant (6.0 / 8.1 / 3.9 us at tt /
+slow / fast, model bench), and the output falls at the load's rate, so at
+no load it takes 10 to 19 us to leave the 3.3 V window.
+
 Supply power at 40 uA by block, from the regulation runs of the same run
-(uW, tt / slow / fast): plate drivers 169.0 / 158.8 / 192.0, core input
-51.1 / 45.5 / 57.5, clock input, skip-control logic and comparator clock
-6.7 / 4.8 / 12.0, comparator 5.9 / 4.1 / 9.5, divider (from VOUT) 5.8 / 4.0 /
-9.8, against 119.8 / 119.4 / 120.2 delivered to the load.
+(uW, tt / slow / fast), at 3.0 V: plate drivers 166.1 / 158.9 / 191.9, core
+input 50.2 / 45.5 / 57.4, clock input, skip-control logic, comparator clock
+and SEL buffer 6.7 / 4.8 / 12.1, comparator 9.8 / 6.9 / 14.7, divider (from
+VOUT) 5.8 / 4.0 / 9.9, against 119.8 / 119.4 / 120.3 delivered to the load;
+at 3.3 V: 174.9 / 169.2 / 196.4, 51.4 / 45.6 / 57.9, 6.8 / 5.1 / 12.2, 9.9 /
+7.0 / 14.9, 7.2 / 4.9 / 12.2, against 131.6 / 131.2 / 132.1.
 
 ## Typical curves
 
 Output and efficiency against load at the three corners: lines from the
 model (`make model-sweeps` at commit 3a79ac3, with the parameters of the
 model runs of commits aa11f16 and 3a79ac3), points from the transistors of
-the CI run named above. `make datasheet-plots RUN=...` draws these curves
+the CI run of commit 5e7cca6, before the level select, the wider divider
+units and the 20/2 um comparator pair (this curve, start-up and ripple
+were not redrawn from the run of commit e4dd12a; its figures are in the
+tables above). `make datasheet-plots RUN=...` draws these curves
 again from a sign-off run's folder and the model's load tables and traces
 (`make model-sweeps` first).
 
 ![output and efficiency against load](datasheet/load.png)
 
 Cold start-up from a discharged 200 pF output at 40 uA: solid lines from
-the transistors of the same CI run (startup bench), dotted lines from the
+the transistors of the CI run of commit 5e7cca6 (startup bench), dotted lines from the
 model's sweeps at commit 3a79ac3.
 
 ![cold start-up](datasheet/startup.png)
 
 Skip-mode output at 40 uA, the last 1.5 us of the regulation runs of the
-same CI run.
+CI run of commit 5e7cca6.
 
 ![skip-mode ripple](datasheet/ripple.png)
+
+Mean output and efficiency against load at both levels, from the model
+(`make model-sweeps` at commit ea0c33a, parameters from the model runs of
+commits 38290f0 and 5d1ca77; `make model-plots` draws it). The
+transistors' points at 40 uA, from the CI run of commit e4dd12a: 2.995 /
+2.984 / 3.007 V and 51.5 / 55.2 / 43.6 % at 3.0 V, 3.290 / 3.280 / 3.303 V
+and 54.2 / 57.8 / 46.9 % at 3.3 V (tt / slow / fast).
+
+![output and efficiency against load at both levels](datasheet/load_levels.png)
+
+The level change, 3.0 V to 3.3 V and back, at no load and at 40 uA, from
+the model (the same sweeps). At 40 uA the transistors' level_change bench
+gives 0.12 to 0.37 us up to 3.15 V and 1.69 to 3.26 us down to it (CI run
+of commit e4dd12a).
+
+![level change](datasheet/level.png)
 
 The drawn pump core (layout/pump_core.py), 112 952 um2.
 
