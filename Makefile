@@ -2,10 +2,12 @@
 CONFIG := signoff/purepump.toml
 CORNER ?= tt
 ILOAD ?= 40u
+# output level of the whole-circuit targets: 0 for 3.0 V, 1 for 3.3 V
+SEL ?= 0
 # python with KLayout's module, for the kit's PCells
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test layout logic layout-png signoff regulation startup stress pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state mismatch-sel1 cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots model-plots clean
+.PHONY: all test layout logic layout-png signoff regulation startup stress level_change pulse idle_power nov comparator divider core_iv noise isolbox tables savelist skip-state mismatch-sel1 cases logic_bench logic_gates model model-start model-params model-sweeps datasheet-plots model-plots clean
 
 all: test layout logic signoff
 
@@ -56,9 +58,17 @@ signoff: logic
 
 # whole pump in skip mode: mean, ripple and efficiency
 regulation: logic
-	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD) --samples 0
+	signoff sim $(CONFIG) regulation --corner $(CORNER) --at iload=$(ILOAD) --at sel=$(SEL) --samples 0
 
-startup stress pulse idle_power nov comparator divider core_iv noise: logic
+# whole circuit from a cold start at the level SEL picks
+startup: logic
+	signoff sim $(CONFIG) startup --corner $(CORNER) --at sel=$(SEL) --samples 0
+
+# the stress bench runs at 1.32 V, as its rows do
+stress: logic
+	signoff sim $(CONFIG) stress --corner $(CORNER) --at vdd=1.32 --samples 0
+
+pulse idle_power nov comparator divider core_iv noise level_change: logic
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # deep n-well substrate junctions of the isolated p-wells, every corner

@@ -214,8 +214,10 @@ more than the 20/1 um pair of the CI run of commit 5e7cca6 (5.9 / 4.1 /
     make model           # the model's block runs, the model and the transistors at 40 uA, one corner
     make test            # the measurement, generator and model code's tests
 
-`make regulation CORNER=slow ILOAD=0` picks another corner or load; every
-whole-circuit target runs `make logic` first. `make logic_gates` runs the
+`make regulation CORNER=slow ILOAD=0 SEL=1` picks another corner, load or
+level (`make startup` takes SEL too; `make level_change` is the level change
+at 40 uA, `make stress` the stress run at 1.32 V); every whole-circuit
+target runs `make logic` first. `make logic_gates` runs the
 logic testbench on the flow's routed netlist. `make model-params` and `make
 model-sweeps` run the model bench and the core's cold-start table at every
 corner, then the model's load sweep, load steps, cold start-up and EN
@@ -223,7 +225,8 @@ toggles: the traces into build/model_sweeps/ (not committed), the load
 sweep and the traces' figures, a row a corner with their command and
 commit, into doc/model/, and their tables into doc/model.md and the
 datasheet. `make datasheet-plots RUN=...` redraws the datasheet's curves
-from a sign-off run's folder and those traces. `make skip-state` runs the
+from a sign-off run's folder and those traces, and `make model-plots` the
+model's curves at both levels and of the level change. `make skip-state` runs the
 40 us no-load orbit at every corner at both levels (SEL low and high, three
 runs at once) and writes the analog .ic lines of bench/skip_state.inc from
 the last whole skip period of each, picked by VDD and by the deck's `sel`.
