@@ -547,7 +547,7 @@ place of 1155 s: the level change let its disable span shrink from 8 to
 (1012 s, +173 s). The second level added 3022 s of runs and about 320 s of
 wall time; the comparator's longer pair and the SEL-low stop times moved
 the rest. The 16 seeds at 3.3 V (`make mismatch-sel1`) took 3464 s at
-commit d1edfc6.
+commit d1edfc6, where all 16 ran.
 
 Regulation window (D7)
 ----------------------
@@ -663,8 +663,10 @@ ratio and so in the mean.
      - at most 150 mV
 
 The 16 seeds of `make mismatch-sel1` (regulation at SEL high, 40 uA, tt;
-doc/mismatch_sel1.csv, with its commit) check the sum's mismatch terms on
-the whole circuit.
+doc/mismatch_sel1.csv) check the sum's mismatch terms on the whole
+circuit: at commit 317a462, 15 seeds gave 3.274 to 3.309 V, and seed 15
+stopped at 2.05 us with ngspice's timestep too small at the bench's clock
+input (doc/failures/mismatch_sel1_seed_timestep.md).
 
 The planted fault comparator_pair_width (tests/faults/) makes one input
 device 16 um wide against 20 um; with the 20/2 um pair the comparator

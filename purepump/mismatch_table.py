@@ -51,12 +51,29 @@ def seed(run):
     return int(found.group(1))
 
 
+class StoppedEarly(MeasurementError):
+    """A run that ngspice stopped before the deck's stop time."""
+
+
+def simulator_reason(run):
+    """The line of the run's ngspice log that says why it stopped, if any."""
+    path = os.path.join(run, "run.log")
+    if not os.path.exists(path):
+        return "no run.log"
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            if "too small" in line or "aborted" in line:
+                return line.strip()
+    return "no reason in run.log"
+
+
 def figures(run, stop, bench="regulation"):
     """The run's figures; its record must reach the deck's stop time, since
     a run that ngspice stopped early can still leave a record."""
     wave = read_raw(os.path.join(run, f"{bench}.raw"))
     if wave.time[-1] < stop * (1 - 1e-6):
-        raise MeasurementError(f"{run}: the record ends at {wave.time[-1]:g} s, before {stop:g} s")
+        raise StoppedEarly(f"{run}: the record ends at {wave.time[-1]:g} s, before {stop:g} s"
+                           f" ({simulator_reason(run)})")
     values = post.regulation(wave, run)
     missing = [name for name in FIGURES if name not in values]
     if missing:
@@ -85,17 +102,29 @@ def table(folder, count, stop, command, commit, title):
         "sample,seed," + ",".join(FIGURES),
     ]
     rows = []
+    misses = []
     for number in sorted(samples):
-        values = figures(samples[number], stop)
+        try:
+            values = figures(samples[number], stop)
+        except StoppedEarly as error:
+            # a listed miss: the seed's row stays, empty, and the table fails
+            misses.append(f"sample {number}: no value: {error}")
+            print(misses[-1])
+            lines.append(f"{number},{seed(samples[number])}," + ",".join("" for _ in FIGURES))
+            continue
         rows.append(values)
         print(f"sample {number}: " + ", ".join(f"{name} {value:.6g}" for name, value in zip(FIGURES, values)))
         lines.append(f"{number},{seed(samples[number])}," + ",".join(f"{value:.6g}" for value in values))
+    if not rows:
+        raise MeasurementError(f"{folder}: no seed gave a value")
     for name, pick in (("min", min), ("max", max)):
         lines.append(f"{name},," + ",".join(f"{pick(column):.6g}" for column in zip(*rows)))
     if nominal is not None:
         values = figures(nominal, stop)
         lines.append("nominal,," + ",".join(f"{value:.6g}" for value in values))
-    return "\n".join(lines) + "\n"
+    for miss in misses:
+        lines.append(f"# miss, {miss}; min and max are over the other seeds")
+    return "\n".join(lines) + "\n", misses
 
 
 def main(argv):
@@ -109,14 +138,16 @@ def main(argv):
     parser.add_argument("--title", default="regulation at tt, one row a mismatch seed")
     args = parser.parse_args(argv[1:])
     try:
-        text = table(args.folder, args.samples, args.stop, args.command, args.commit, args.title)
+        text, misses = table(args.folder, args.samples, args.stop, args.command, args.commit, args.title)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     with open(args.out, "w") as handle:
         handle.write(text)
     print(f"wrote {args.out}")
-    return 0
+    for miss in misses:
+        print(f"error: {miss}", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -90,7 +90,30 @@ def test_run_stopped_early_fails(tmp_path, monkeypatch):
     out = tmp_path / "table.csv"
     end = SPLIT.time[-1]
     arguments = ["table", str(folder), str(out), "--samples", "2", "--command", "x", "--commit", "abc1234"]
+    # every seed stopped early: no table
     assert mismatch_table.main(arguments + ["--stop", f"{end * 1.001:g}"]) == 1
     assert not out.exists()
     assert mismatch_table.main(arguments + ["--stop", f"{end:g}"]) == 0
     assert "# commit: abc1234" in out.read_text().splitlines()
+
+
+def test_one_seed_stopped_early_is_a_listed_miss(tmp_path, monkeypatch):
+    folder, waves = run_folder(tmp_path, (0.01, -0.02, 0.0))
+    end = SPLIT.time[-1]
+    stopped = str(folder / "spec" / "regulation" / "tt_iload_40u_sel_1.0_sample_2" / "regulation.raw")
+    short = {name: SPLIT[name][SPLIT.time < end / 2] for name in SPLIT.names()}
+    short["time"] = SPLIT.time[SPLIT.time < end / 2]
+    waves[stopped] = Waveform(short)
+    (tmp_path / "run" / "spec" / "regulation" / "tt_iload_40u_sel_1.0_sample_2" / "run.log").write_text(
+        "doAnalyses: TRAN:  Timestep too small; trouble with node \"clk\"\n")
+    monkeypatch.setattr(mismatch_table, "read_raw", lambda path: waves[path])
+    out = tmp_path / "table.csv"
+    arguments = ["table", str(folder), str(out), "--samples", "3", "--command", "x", "--commit", "abc1234"]
+    assert mismatch_table.main(arguments + ["--stop", f"{end:g}"]) == 1
+    lines = out.read_text().splitlines()
+    print("\n".join(lines))
+    rows = {line.split(",")[0]: line.split(",")[1:] for line in lines if not line.startswith("#")}
+    assert rows["2"] == ["2", "", "", "", ""]
+    assert float(rows["min"][1]) == pytest.approx(3.0)
+    assert float(rows["max"][1]) == pytest.approx(3.01)
+    assert any(line.startswith("# miss, sample 2: no value") and "Timestep too small" in line for line in lines)

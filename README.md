@@ -96,7 +96,7 @@ cmim).
 | divider_ratio_sel1_sigma, 16 seeds | at most 0.22 % | 0.180 | | | divider |
 | level_step_tap: tap 100 ns after SEL rises, from its new level | at most 10 % of the step | 5.04 | 4.59 | 5.91 | divider |
 | largest hv terminal voltage in the SEL-high part of the stress run (in hv_stress) | at most 3.6 V | 3.270 | 3.283 | 3.254 | stress |
-| mismatch at 3.3 V, 16 seeds at 40 uA: a make target, not in CI | 3.15 to 3.45 V | see doc/mismatch_sel1.csv | | | make mismatch-sel1 |
+| mismatch at 3.3 V, 16 seeds at 40 uA: a make target, not in CI (commit 317a462) | 3.15 to 3.45 V | 3.274 to 3.309 over 15 seeds; seed 15 **stopped by the simulator** at 2.05 us (pending) | | | make mismatch-sel1 |
 
 In the same stress runs the largest hv terminal voltage in the SEL-low part
 was 3.190 / 3.212 / 3.167 V, each on the extracted core's g1 pull-down

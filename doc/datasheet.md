@@ -107,7 +107,7 @@ own runs.
 |---|---|---|---|---|---|---|---|
 | mean output | no load | 3.288 (slow) | 3.299 | 3.312 (fast) | V | 3.15 to 3.45 (own row) | extracted |
 | mean output | 40 uA | 3.280 (slow) | 3.290 | 3.303 (fast) | V | 3.15 to 3.45 (own row) | extracted |
-| mean output, 16 mismatch seeds | tt, 40 uA | see doc/mismatch_sel1.csv | | | V | 3.15 to 3.45 | extracted, make mismatch-sel1 |
+| mean output, 16 mismatch seeds | tt, 40 uA | 3.274 | | 3.309 | V | 3.15 to 3.45 | extracted, make mismatch-sel1 at commit 317a462: 15 seeds, seed 15 stopped by the simulator (doc/mismatch_sel1.csv) |
 | ripple, peak to peak | 40 uA, 200 pF | 39.5 (slow) | 58.4 | 82.7 (fast) | mV | at most 150 (own row) | extracted |
 | efficiency | 40 uA | 46.9 (fast) | 54.2 | 57.8 (slow) | % | at least 40 (own row) | extracted |
 | start-up time to 3.15 V | from 0 V, 40 uA, 200 pF | 2.37 (fast) | 3.16 | 4.82 (slow) | us | at most 20 (own row) | extracted |
