@@ -161,8 +161,9 @@ build/skip_orbit/sel%/skip_orbit.raw:
 #   [[spec]] name = "vout_mean_mismatch_sel1" figure = "regulation.vout_mean_v"
 #   min = 3.15 max = 3.45 unit = "V" at = {iload = "40u", sel = 1} samples = 16
 # signoff sim ends non-zero here, since it judges the 3.0 V rows of the
-# bench at this point too; the table's script fails on any seed that did not
-# run to its stop time. The commit is read before the runs.
+# bench at this point too; the table's script writes a seed that did not
+# run to its stop time as an empty row and a listed miss, and fails. The
+# commit is read before the runs.
 MISMATCH_SEL1 = signoff sim $(CONFIG) regulation --corner tt --at sel=1 --at iload=40u --samples 16 -j 3 --out build/mismatch_sel1
 mismatch-sel1: logic
 	commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
