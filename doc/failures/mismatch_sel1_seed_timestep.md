@@ -18,9 +18,18 @@ clock source through 1 kOhm into a kit buf_1, with no other capacitance.
 The comparator bench met the same stop at its clock input and was mended
 with 20 fF of wire on that node (bench/comparator.sp).
 
+## Trial
+
+A scratch copy of the regulation deck and bench/stimulus.inc with 20 fF
+from CLK to ground, as the comparator bench has, run on the same 15 seeds
+(`signoff sim` of a scratch configuration, `--corner tt --samples 15`,
+2026-12-25, circuits of commit 317a462): every seed ran to 4 us, seed 15
+gave 3.294 V and 60.7 mV, and the others moved by under 1 mV (3.2747 to
+3.3081 V over the 15).
+
 ## Fix
 
-None yet. The table keeps seed 15 as an empty row and a listed miss, and
-the make target fails on it. The next attempt is the comparator bench's
-20 fF of wire at CLK in bench/stimulus.inc; it changes every whole-circuit
-run, so it waits for a CI run of its own. Listed in signoff/pending.
+Not adopted yet: the wire capacitance changes every whole-circuit run of
+the locked rows, so it waits for a CI run of its own. Until then the table
+keeps seed 15 as an empty row and a listed miss, and the make target fails
+on it. Listed in signoff/pending.
