@@ -397,8 +397,9 @@ closed or measured by the runs named in each row.
        the 8-unit string at SEL low. Divider bench in the CI run of commit
        e4dd12a: tap step 53 mV at once, 5.0 / 4.6 / 5.9 % of the step
        left 100 ns after SEL rises (row level_step_tap, at most 10 %); the
-       fault level_cap_on_vss (the capacitor's bottom plate on VSS) gives
-       99.97 % at tt and is caught. level_change at 40 uA, same run: SEL
+       fault level_cap_on_vss (the capacitor's bottom plate on VSS) gave
+       99.97 % at tt on a patched copy of commit cdafa56 and was caught
+       in the CI run. level_change at 40 uA, same run: SEL
        rising to 3.15 V in 0.221 / 0.365 / 0.118 us, falling to below
        3.15 V in 2.56 / 3.26 / 1.69 us, largest VOUT 3.303 / 3.281 /
        3.332 V, READY low 0.25 / 0.65 / 0.10 us (tt / slow / fast).

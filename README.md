@@ -1,7 +1,8 @@
 # purepump
 
 purepump is a regulated charge pump IP on IHP SG13G2. It lifts a 1.2 V core
-rail (1.08 to 1.32 V, -40 to 125 C) to 3.0 V at up to 40 uA. The core is a
+rail (1.08 to 1.32 V, -40 to 125 C) to 3.0 V at up to 40 uA, or to 3.3 V
+with the SEL pin high. The core is a
 three-stage NCP-2 pump on sg13_hv MOS and cap_cmim flying capacitors
 (24.6 pF a stage); a StrongARM comparator compares the divided output with a
 0.6 V reference once a cycle and gates the 20 MHz pump clock (skip mode).
