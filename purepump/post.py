@@ -140,14 +140,15 @@ def level_select_rise(wave):
 def stress_figures(wave, run_dir):
     files = sorted(glob.glob(os.path.join(run_dir, "*.sp")) + glob.glob(os.path.join(run_dir, "*.spice")))
     found = netlist.devices(files, prefix="sg13_hv_")
-    worst = stress.terminal_stress(wave, found)
-    print(f"worst device: {worst[0][1]} v{worst[0][2]} at {1e6 * worst[0][3]:.3f} us of {len(found)} high-voltage devices")
-
-    # largest terminal voltage at each level: SEL low before its edge, high after
+    # largest terminal voltage at each level: SEL low up to its edge, high
+    # from it; the two windows cover the run, so the worst of both is the run's
     rise = level_select_rise(wave)
+    tops = {name: stress.terminal_stress(wave, found, **window)[0]
+            for name, window in (("sel0", {"stop": rise}), ("sel1", {"start": rise}))}
+    worst = max(tops.values(), key=lambda top: top[0])
+    print(f"worst device: {worst[1]} v{worst[2]} at {1e6 * worst[3]:.3f} us of {len(found)} high-voltage devices")
     levels = {}
-    for name, window in (("sel0", {"stop": rise}), ("sel1", {"start": rise})):
-        top = stress.terminal_stress(wave, found, **window)[0]
+    for name, top in tops.items():
         print(f"worst device at {name}: {top[1]} v{top[2]} {top[0]:.4f} V at {1e6 * top[3]:.3f} us")
         levels[f"hv_max_{name}_v"] = top[0]
 
@@ -155,7 +156,7 @@ def stress_figures(wave, run_dir):
     nplus, pplus, isolated = stress.junction_bias(wave, every)
     print(f"lowest n region in the substrate: {nplus[1]}, largest p+ forward bias: {pplus[1]}")
     figures = {
-        "hv_max_v": worst[0][0],
+        "hv_max_v": worst[0],
         **levels,
         "hv_devices": len(found),
         "mos_devices": len(every),
