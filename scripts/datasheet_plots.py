@@ -81,9 +81,21 @@ def plot_load(points, model, out):
         if points[corner]["efficiency"]:
             load, efficiency = zip(*sorted(points[corner]["efficiency"]))
             bottom.plot(load, efficiency, "o", color=colour)
-    top.axhspan(2.85, 3.15, color="0.92", zorder=0)
+    finish_load(figure, top, bottom, out, columns=2)
+
+
+# the output windows: 3.0 V and 3.3 V +/- 150 mV, and their shades
+WINDOW_3V0 = (2.85, 3.15, "0.92")
+WINDOW_3V3 = (3.15, 3.45, "0.96")
+
+
+def finish_load(figure, top, bottom, out, columns, windows=(WINDOW_3V0,)):
+    """The output windows, the 40 % efficiency limit and the labels of a
+    load figure (mean above, efficiency below), written to out."""
+    for low, high, shade in windows:
+        top.axhspan(low, high, color=shade, zorder=0)
     top.set_ylabel("mean VOUT (V)")
-    top.legend(fontsize=7, ncol=2)
+    top.legend(fontsize=7, ncol=columns)
     bottom.axhline(40, color="0.5", linestyle="--", linewidth=0.8)
     bottom.set_ylabel("efficiency (%)")
     bottom.set_xlabel("load current (uA)")
@@ -101,17 +113,8 @@ def plot_load_levels(low, high, out):
             top.plot(curve["iload_ua"], curve["vout_mean_v"], style, color=colour, label=f"{corner}, {name}")
             loaded = curve["iload_ua"] > 0
             bottom.plot(curve["iload_ua"][loaded], curve["efficiency_pct"][loaded], style, color=colour)
-    top.axhspan(2.85, 3.15, color="0.92", zorder=0)
-    top.axhspan(3.15, 3.45, color="0.96", zorder=0)
-    top.set_ylabel("mean VOUT (V)")
     top.set_title("model, mean and efficiency at both levels", fontsize=9)
-    top.legend(fontsize=7, ncol=3)
-    bottom.axhline(40, color="0.5", linestyle="--", linewidth=0.8)
-    bottom.set_ylabel("efficiency (%)")
-    bottom.set_xlabel("load current (uA)")
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    finish_load(figure, top, bottom, out, columns=3, windows=(WINDOW_3V0, WINDOW_3V3))
 
 
 def plot_level(traces, out, before=2.0, after=(4.0, 30.0)):
