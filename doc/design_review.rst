@@ -596,15 +596,15 @@ clone of commit e4dd12a (2026-12-25):
    * - 5 x comparator sigma x 4.956
      - 1.69 mV: 41.9 mV
      - 2.15 mV: 53.3 mV
-     - `comparator` at tt, 16 seeds (row comparator_offset_sigma)
+     - `comparator` at tt, 16 seeds, schematic (row comparator_offset_sigma)
    * - 3 x divider sigma x 3.0 V
      - 0.192 %: 17.3 mV
      - 0.22 %: 19.8 mV
-     - `divider` at tt, 16 seeds (row divider_ratio_sigma)
+     - `divider` at tt, 16 seeds, schematic (row divider_ratio_sigma)
    * - ripple / 2 + abs(mean - 3.0 V), worst corner and load
      - 89.5 mV and 3.0151 V: 44.7 + 15.1 = 59.9 mV
      -
-     - `regulation` at fast and no load; next are fast at 20 uA (45.7 +
+     - `regulation` at fast and no load, extracted core; next are fast at 20 uA (45.7 +
        11.0 mV) and at 40 uA (46.2 + 6.9 mV); at tt the worst is 40 uA
        (35.4 + 5.2 mV)
    * - sum
@@ -649,13 +649,13 @@ ratio and so in the mean.
      - run
    * - 5 x comparator sigma x 5.456
      - 1.69 mV: 46.2 mV
-     - `comparator` at tt, 16 seeds (row comparator_offset_sigma)
+     - `comparator` at tt, 16 seeds, schematic (row comparator_offset_sigma)
    * - 3 x divider sigma x 3.3 V
      - 0.180 %: 17.8 mV
-     - `divider` at tt, 16 seeds (row divider_ratio_sel1_sigma)
+     - `divider` at tt, 16 seeds, schematic (row divider_ratio_sel1_sigma)
    * - ripple / 2 + abs(mean - 3.3 V), worst corner and load
      - 78.7 mV and 3.3118 V: 39.4 + 11.8 = 51.1 mV
-     - `regulation` at SEL high, fast and no load; next fast at 40 uA
+     - `regulation` at SEL high, fast and no load, extracted core; next fast at 40 uA
        (41.3 + 2.5 mV), slow at 40 uA (19.7 + 20.2 mV); tt at 0 / 40 uA
        3.2992 / 3.2900 V, 55.6 / 58.4 mV; slow 3.2876 / 3.2798 V, 34.3 /
        39.5 mV

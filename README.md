@@ -47,7 +47,9 @@ pump_core), read from its spec/values.csv. The datasheet (doc/datasheet.md)
 has the same figures as an electrical table with min, typ and max, the
 curves and the noise estimate. Corners of the locked limits: tt (1.2 V,
 27 C), slow (ss, 1.08 V, -40 C, low cmim), fast (ff, 1.32 V, 125 C, high
-cmim).
+cmim). Rows of the startup, regulation, idle_power, stress, level_change,
+model, core_iv and pulse benches simulate the extracted core; rows of the
+comparator, divider and nov benches are on schematics.
 
 ### 3.0 V (SEL low): the specification's rows
 
