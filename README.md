@@ -43,7 +43,9 @@ clean clone of commit e4dd12a on 2026-12-25 (`signoff run` of
 signoff/purepump.toml and signoff/pump_core.toml, exit 0 in about 2138 s on
 8 cores: SIGNOFF OPEN for purepump, spec 38 of 39 with nwell_junction,
 which is pending, the only open row, faults 5 of 5 caught; SIGNOFF PASS for
-pump_core), read from its spec/values.csv. The datasheet (doc/datasheet.md)
+pump_core), read from its spec/values.csv. `.ci/run` on a clean clone of
+commit 85d6fbe (the review's refactors of the stress post and the plots,
+and documents) gave all 133 figures equal, exit 0 in about 2100 s. The datasheet (doc/datasheet.md)
 has the same figures as an electrical table with min, typ and max, the
 curves and the noise estimate. Corners of the locked limits: tt (1.2 V,
 27 C), slow (ss, 1.08 V, -40 C, low cmim), fast (ff, 1.32 V, 125 C, high
